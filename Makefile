@@ -1,0 +1,67 @@
+# fuku-tiles: entry points. `make channel` and `make test` are the two set-up commands.
+PDK_ROOT ?= /opt/pdk
+MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+MAGIC    := magic -dnull -noconsole -rcfile $(MAGICRC)
+VENV     := build/venv
+PYTHON   := $(VENV)/bin/python
+SIGNOFF  ?= signoff
+
+.PHONY: all channel views prims test tcltest pytest venv signoff signoff-prims signoff-channel \
+        kitarea docs pending clean
+
+all: channel
+
+$(VENV)/.done: requirements.txt
+	python3 -m venv $(VENV)
+	$(VENV)/bin/pip install --quiet --disable-pip-version-check -r requirements.txt
+	touch $@
+
+venv: $(VENV)/.done
+
+# The primitives of prims/catalog.tcl: build/mag/<cell>.mag and <cell>.spice.
+prims:
+	mkdir -p build/mag
+	rm -f build/mag/catalog.done
+	$(MAGIC) prims/build.tcl </dev/null
+	test -f build/mag/catalog.done
+
+# Netlist and layout of fuku_channel from the committed sizes.json (DR-1). Not built yet.
+views: prims
+	@echo "fuku_channel: not built yet (views are the primitives only)"
+
+channel: prims views
+	@echo "fuku_channel: not built yet; the open list:"
+	@cat signoff/pending
+
+# Magic exits 0 on an uncaught error: the tests write build/tcltest.done only when all pass.
+tcltest:
+	rm -f build/tcltest.done
+	$(MAGIC) tests/run.tcl </dev/null
+	test -f build/tcltest.done
+
+pytest: venv
+	$(PYTHON) -m pytest -q tests
+
+signoff-prims: prims
+	$(SIGNOFF) run signoff/primitives.toml
+
+signoff-channel: views
+	$(SIGNOFF) run signoff/channel.toml
+
+signoff: signoff-prims signoff-channel
+
+# The kit's own device generators for the same devices, for docs/primitives.md.
+kitarea: prims
+	mkdir -p build/kit
+	$(MAGIC) prims/kitarea.tcl </dev/null
+
+docs: kitarea
+	tclsh prims/docgen.tcl > docs/primitives.md
+
+test: tcltest pytest prims views signoff
+
+pending:
+	@cat signoff/pending
+
+clean:
+	rm -rf build/mag build/kit build/signoff

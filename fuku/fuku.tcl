@@ -1,0 +1,228 @@
+# fuku/fuku.tcl: the fuku primitives for Magic on sky130A.
+#   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc
+#   source fuku/fuku.tcl
+# Each call draws one cell into build/mag/<cell>.mag, writes its subcircuit build/mag/<cell>.spice
+# from the parameters, places an instance at the box in the edit cell and returns a dict
+# (fuku-tiles: architecture, section 2).
+
+namespace eval fuku {
+    variable home [file dirname [file normalize [info script]]]
+    # Where cells are written; relative to Magic's working folder.
+    variable outdir build/mag
+}
+
+source [file join $fuku::home rules.tcl]
+source [file join $fuku::home draw.tcl]
+source [file join $fuku::home mos.tcl]
+source [file join $fuku::home pair.tcl]
+
+# fuku::fail call what: stop with the project's error form.
+proc fuku::fail {call what} {
+    return -code error -errorcode FUKU "fuku: $call: $what"
+}
+
+# fuku::options call spec argv: parse -option value pairs.
+# spec is a dict option -> default; the default "*required" marks a required option.
+proc fuku::options {call spec argv} {
+    if {[llength $argv] % 2} {
+        fuku::fail $call "missing value for [lindex $argv end]"
+    }
+    set out [dict create]
+    foreach {k v} $argv {
+        if {![dict exists $spec $k]} {
+            fuku::fail $call "unknown option $k (known: [join [dict keys $spec] {, }])"
+        }
+        if {[string match -* $v] && ![string is double -strict $v]} {
+            fuku::fail $call "missing value for $k"
+        }
+        dict set out $k $v
+    }
+    dict for {k v} $spec {
+        if {![dict exists $out $k]} {
+            if {$v eq "*required"} { fuku::fail $call "$k is required" }
+            dict set out $k $v
+        }
+    }
+    return $out
+}
+
+# fuku::um2nm call opt value: a length in um on the 5 nm grid, as integer nm.
+proc fuku::um2nm {call opt value} {
+    if {![string is double -strict $value]} {
+        fuku::fail $call "$opt $value is not a number"
+    }
+    set nm [expr {round($value * 1000.0)}]
+    if {abs($nm - $value * 1000.0) > 1e-6 || $nm % 5} {
+        fuku::fail $call "$opt $value is off the 0.005 um grid"
+    }
+    return $nm
+}
+
+proc fuku::count {call opt value min} {
+    if {![string is integer -strict $value]} {
+        fuku::fail $call "$opt $value is not a whole number"
+    }
+    if {$value < $min} {
+        fuku::fail $call "$opt $value is below $min"
+    }
+    return [expr {$value}]
+}
+
+# fuku::device call name: the device's dict, or a fuku: error.
+proc fuku::device {call name} {
+    variable device
+    if {![info exists device($name)]} {
+        fuku::fail $call "unknown device $name (known: [join [lsort [array names device]] {, }])"
+    }
+    return $device($name)
+}
+
+# fuku::checksize call dev w_nm l_nm: the kit's model range (DR-10).
+proc fuku::checksize {call devname w_nm l_nm} {
+    set d [fuku::device $call $devname]
+    foreach {opt v lo hi} [list -w $w_nm [dict get $d -wmin] [dict get $d -wmax] \
+                                -l $l_nm [dict get $d -lmin] [dict get $d -lmax]] {
+        set lo_nm [expr {round($lo * 1000)}]
+        set hi_nm [expr {round($hi * 1000)}]
+        if {$v < $lo_nm || $v > $hi_nm} {
+            fuku::fail $call "$devname $opt [fuku::num $v] um is outside the kit's model range $lo to $hi um"
+        }
+    }
+    return $d
+}
+
+# fuku::num nm: nm as an um number without trailing zeros (2000 -> 2, 350 -> 0.35).
+proc fuku::num {nm} {
+    set s [format %.3f [expr {$nm / 1000.0}]]
+    set s [string trimright [string trimright $s 0] .]
+    return $s
+}
+
+# fuku::tag nm: the number in a cell name (0.5 -> 0p5).
+proc fuku::tag {nm} {
+    return [string map {. p} [fuku::num $nm]]
+}
+
+# fuku::instcheck call name: the -name must be a plain name, free in the edit cell.
+proc fuku::instcheck {call name} {
+    if {$name eq ""} { return }
+    if {![regexp {^[A-Za-z_][A-Za-z0-9_]*$} $name]} {
+        fuku::fail $call "-name $name is not a plain name"
+    }
+    if {$name in [fuku::instances]} {
+        fuku::fail $call "an instance $name exists in the edit cell"
+    }
+}
+
+# fuku::instances: instance names of the edit cell's children.
+proc fuku::instances {} {
+    select clear
+    set names {}
+    foreach c [cellname list children [cellname list self]] {
+        foreach i [cellname list instances $c] {
+            if {$i ne "Topmost cell in the window"} { lappend names $i }
+        }
+    }
+    return $names
+}
+
+# fuku::make call cell ports draw spicebody name: the shared tail of every generator.
+# Draws the cell with the script draw (run inside the cell), writes <cell>.mag and
+# <cell>.spice, places an instance at the box and restores the edit cell.
+proc fuku::make {call cell ports draw spicebody name} {
+    variable outdir
+    file mkdir $outdir
+    set magfile [file join $outdir $cell.mag]
+    set spfile  [file join $outdir $cell.spice]
+
+    set units [units]
+    units internal
+    set snap [snap]
+    snap internal
+    set savebox [box values]
+    set drcstate [drc status]
+    drc off
+
+    # The cell is a pure function of the parameters: one drawn earlier in this session
+    # is saved again as it is.
+    set fresh [expr {[lsearch -exact [cellname list allcells] $cell] < 0}]
+    if {$fresh} {
+        cellname create $cell
+    }
+    pushstack $cell
+    set err [catch {
+        if {$fresh} {
+            uplevel #0 $draw
+        }
+        select top cell
+        set bb [box values]
+        select clear
+        set here [pwd]
+        cd $outdir
+        set serr [catch {save $cell} smsg]
+        cd $here
+        if {$serr} { error $smsg }
+        if {![file exists $magfile]} { error "fuku: $call: Magic wrote no $magfile" }
+    } msg opts]
+    popstack
+    if {$err} {
+        if {$fresh} { cellname delete $cell }
+        if {$savebox ne ""} { box values {*}$savebox }
+        units {*}$units
+        snap $snap
+        if {$drcstate} { drc on }
+        return -options $opts $msg
+    }
+    fuku::stamp $magfile
+
+    # subcircuit from the parameters, not extracted
+    set f [open $spfile w]
+    fconfigure $f -translation lf
+    puts $f "* $cell: written by fuku::$call from its parameters (not extracted)"
+    puts $f ".subckt $cell [join $ports { }]"
+    puts -nonewline $f $spicebody
+    puts $f ".ends"
+    close $f
+
+    # place at the box (at the origin when there is none) and name the instance
+    if {$savebox eq ""} { set savebox {0 0 0 0} }
+    box values {*}$savebox
+    select clear
+    set inst [getcell $cell]
+    if {$inst eq "" || $inst ni [cellname list instances $cell]} {
+        fuku::fail $call "Magic placed no instance of $cell at the box (an equal instance there already?)"
+    }
+    if {$name ne ""} {
+        identify $name
+        if {$name ni [cellname list instances $cell]} {
+            fuku::fail $call "Magic did not name the instance $name"
+        }
+        set inst $name
+    }
+    box values {*}$savebox
+    units {*}$units
+    snap $snap
+    if {$drcstate} { drc on }
+
+    lassign $bb x1 y1 x2 y2
+    # internal units are 5 nm
+    set wum [expr {($x2 - $x1) * 0.005}]
+    set hum [expr {($y2 - $y1) * 0.005}]
+    return [dict create cell $cell instance $inst file $magfile spice $spfile \
+        width_um [format %.3f $wum] height_um [format %.3f $hum] \
+        area_um2 [format %.3f [expr {$wum * $hum}]]]
+}
+
+# fuku::stamp file: a fixed timestamp, so the same call gives the same bytes.
+proc fuku::stamp {file} {
+    set f [open $file r]
+    set text [read $f]
+    close $f
+    regsub -line {^timestamp [0-9]+$} $text {timestamp 0} text
+    # areas pending a DRC check depend on the session, not on the cell
+    regsub {<< checkpaint >>\n(rect [^\n]*\n)*} $text {} text
+    set f [open $file w]
+    fconfigure $f -translation lf
+    puts -nonewline $f $text
+    close $f
+}

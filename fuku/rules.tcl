@@ -1,0 +1,83 @@
+# fuku/rules.tcl: the sky130 rules that fuku draws to, one line a rule, in um,
+# named as in the sky130 periodic table of rules; then the model range of each device (DR-10).
+# Where fuku draws wider than the rule, the drawing code says so.
+
+namespace eval fuku {
+    variable rule
+    variable device
+}
+
+proc fuku::rule {name value about} {
+    variable rule
+    set rule($name) $value
+}
+
+# --- diffusion and tap
+fuku::rule difftap.1    0.150 "diffusion or tap width"
+fuku::rule difftap.2    0.420 "transistor width (1.8 V)"
+fuku::rule difftap.3    0.270 "diffusion to diffusion spacing"
+fuku::rule difftap.8    0.180 "nwell enclosure of p+ diffusion"
+fuku::rule difftap.9    0.340 "n+ diffusion to nwell spacing"
+fuku::rule difftap.10   0.180 "nwell enclosure of n+ tap"
+fuku::rule difftap.11   0.130 "p+ tap to nwell spacing"
+fuku::rule difftap.14   0.290 "diffusion width, thick oxide"
+fuku::rule difftap.15a  0.300 "diffusion to diffusion spacing, thick oxide"
+fuku::rule difftap.15b  0.370 "thick-oxide n+ diffusion to p+ tap spacing"
+# --- poly
+fuku::rule poly.1a      0.150 "poly width"
+fuku::rule poly.2       0.210 "poly to poly spacing"
+fuku::rule poly.4       0.075 "poly to diffusion spacing"
+fuku::rule poly.7       0.250 "diffusion extension beyond a gate"
+fuku::rule poly.8       0.130 "poly extension beyond diffusion (end cap)"
+# --- licon
+fuku::rule licon.1      0.170 "licon size"
+fuku::rule licon.2      0.170 "licon spacing"
+fuku::rule licon.5a     0.040 "diffusion enclosure of licon"
+fuku::rule licon.5c     0.060 "diffusion enclosure of licon, one direction"
+fuku::rule licon.7      0.120 "tap enclosure of licon, one direction"
+fuku::rule licon.8      0.050 "poly enclosure of licon"
+fuku::rule licon.8a     0.080 "poly enclosure of licon, one direction"
+fuku::rule licon.11     0.055 "licon to gate spacing"
+fuku::rule licon.14     0.190 "poly licon to diffusion spacing"
+fuku::rule licon.9      0.235 "poly licon to tap spacing (licon.9 with psdm.5a)"
+# --- li
+fuku::rule li.1         0.170 "li width"
+fuku::rule li.3         0.170 "li spacing"
+fuku::rule li.5         0.080 "li enclosure of licon, one direction"
+# --- mcon and metal1
+fuku::rule ct.1         0.170 "mcon size"
+fuku::rule ct.2         0.190 "mcon spacing"
+fuku::rule m1.1         0.140 "metal1 width"
+fuku::rule m1.2         0.140 "metal1 spacing"
+fuku::rule m1.4         0.030 "metal1 enclosure of mcon"
+fuku::rule m1.5         0.060 "metal1 enclosure of mcon, one direction"
+fuku::rule m1.6         0.083 "metal1 area, um2"
+# --- via and metal2
+fuku::rule via.1a       0.150 "via size"
+fuku::rule via.2        0.170 "via spacing"
+fuku::rule via.4a       0.055 "metal1 enclosure of via"
+fuku::rule via.5a       0.085 "metal1 enclosure of via, one direction"
+fuku::rule m2.1         0.140 "metal2 width"
+fuku::rule m2.2         0.140 "metal2 spacing"
+fuku::rule m2.4         0.055 "metal2 enclosure of via"
+fuku::rule m2.5         0.085 "metal2 enclosure of via, one direction"
+# --- nwell
+fuku::rule nwell.1      0.840 "nwell width"
+fuku::rule nwell.2a     1.270 "nwell spacing"
+
+# --- devices: Magic layers and the kit's model range (combined continuous models, sky130A).
+# lmin for the 01v8_lvt devices is the project's floor of 0.35 um (fuku-tiles: architecture, section 2).
+# -class lv: 1.8 V layers; mv: thick-oxide layers.
+proc fuku::devicedef {name args} {
+    variable device
+    set device($name) [dict create {*}$args]
+}
+fuku::devicedef nfet_01v8_lvt -model sky130_fd_pr__nfet_01v8_lvt -type n -class lv \
+    -gate nfetlvt -diff ndiff -diffc ndc -tap psubdiff -tapc psc -well "" \
+    -wmin 0.42 -wmax 100 -lmin 0.35 -lmax 20
+fuku::devicedef pfet_01v8_lvt -model sky130_fd_pr__pfet_01v8_lvt -type p -class lv \
+    -gate pfetlvt -diff pdiff -diffc pdc -tap nsubdiff -tapc nsc -well nwell \
+    -wmin 0.42 -wmax 100 -lmin 0.35 -lmax 20
+fuku::devicedef nfet_03v3_nvt -model sky130_fd_pr__nfet_03v3_nvt -type n -class mv \
+    -gate nnfet -diff mvndiff -diffc mvndc -tap mvpsubdiff -tapc mvpsc -well "" \
+    -wmin 0.42 -wmax 100 -lmin 0.5 -lmax 0.908

@@ -1,0 +1,11 @@
+# prims/catalog.tcl: the three sizes of each primitive as fuku:: calls
+# (fuku-tiles: architecture, section 2). The user's call is the middle one.
+# Each entry: primitive, size, call.
+set fuku::catalog {
+    mos  small {fuku::mos -dev nfet_01v8_lvt -w 1 -l 0.35 -nf 2}
+    mos  user  {fuku::mos -dev nfet_01v8_lvt -w 5 -l 0.35 -nf 40 -name csa_in}
+    mos  large {fuku::mos -dev nfet_03v3_nvt -w 10 -l 0.5 -nf 4}
+    pair small {fuku::pair -dev nfet_01v8_lvt -w 1 -l 0.35 -nf 2 -pattern ABBA -dummies 1}
+    pair user  {fuku::pair -dev nfet_01v8_lvt -w 2 -l 0.5 -nf 16 -pattern ABBA -dummies 2}
+    pair large {fuku::pair -dev pfet_01v8_lvt -w 4 -l 1 -nf 32 -pattern ABAB -dummies 2}
+}

@@ -1,0 +1,96 @@
+# fuku-tiles
+
+fuku-tiles is two things on sky130A (fuku-tiles: architecture, introduction):
+
+- **fuku**, a Magic Tcl library of area-lean layout primitives: `fuku::mos`, `fuku::pair`,
+  `fuku::mirror`, `fuku::resarray`, `fuku::mimarray`, `fuku::guardring`.
+  Each call draws one cell into `build/mag/<cell>.mag` from paint layers. It writes the matching
+  subcircuit `build/mag/<cell>.spice` from the same parameters. It places an instance at the box,
+  named by `-name`. It returns a dict: cell, instance, file, spice, width_um, height_um, area_um2.
+  The cell name is a pure function of the parameters (fuku-tiles: architecture, section 2).
+- **fuku_channel**, a detector read-out channel built only from those primitives: a
+  charge-sensitive preamplifier, a CR-RC shaper with a 2-bit peaking trim, an output follower
+  and a gated baseline rebalance (fuku-tiles: architecture, section 3). Not built yet.
+
+## Set-up
+
+    make channel
+    make test
+
+Kit: `PDK_ROOT` (default `/opt/pdk`) must hold `sky130A`. Tools on PATH: magic, netgen,
+ngspice, klayout, iverilog, signoff.
+
+Today `make channel` builds the primitives, says that fuku_channel is not built yet, and prints
+signoff/pending. `make test` runs the unit tests, the primitives and both sign-off runs.
+CI runs `bash .ci/run`: it checks the tools and the kit, installs missing Debian packages,
+builds the venv, runs `make test` with an empty HOME, and prints signoff/pending last.
+
+## A Magic session
+
+Inside `magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc`
+(fuku-tiles: architecture, introduction and section 2):
+
+    source fuku/fuku.tcl
+    load demo
+    fuku::mos -dev nfet_01v8_lvt -w 5 -l 0.35 -nf 40 -name csa_in
+    fuku::pair -dev nfet_01v8_lvt -w 2 -l 0.5 -nf 16 -pattern ABBA -dummies 2
+    fuku::mirror -dev pfet_01v8_lvt -l 0.5 -ratio 1:25 -centroid
+    fuku::resarray -dev res_xhigh_po -w 0.69 -units 8 -ratio 1:30 -dummies 1
+    fuku::mimarray -unit_um 10 -count 4 -centroid
+    fuku::guardring -around csa_in -kind psub
+
+Today only `fuku::mos` and `fuku::pair` exist. `fuku::mirror`, `fuku::resarray`,
+`fuku::mimarray` and `fuku::guardring` are on the open list, signoff/pending.
+A bad parameter stops with `fuku: <call>: <what is wrong>` and writes nothing.
+
+## Makefile targets
+
+| target | does |
+|---|---|
+| `all`, `channel` | `prims` and `views`; prints signoff/pending (fuku_channel not built yet) |
+| `prims` | the cells of prims/catalog.tcl into build/mag |
+| `views` | netlist and layout of fuku_channel from design/sizes.json; today the primitives only |
+| `venv` | build/venv from requirements.txt |
+| `tcltest` | the Tcl tests, in Magic |
+| `pytest` | the Python tests, in build/venv |
+| `test` | `tcltest`, `pytest`, `prims`, `views`, `signoff`: CI's command |
+| `signoff` | `signoff-prims`, then `signoff-channel` |
+| `signoff-prims` | `signoff run signoff/primitives.toml` |
+| `signoff-channel` | `signoff run signoff/channel.toml` |
+| `kitarea` | the kit's own device generators for the same devices, into build/kit |
+| `docs` | docs/primitives.md from `kitarea` |
+| `pending` | prints signoff/pending |
+| `clean` | removes build/mag, build/kit, build/signoff |
+
+`make mc N=300` (fuku-tiles: architecture, section 7) is not in the Makefile yet.
+
+## Folders
+
+From fuku-tiles: architecture, section 1. Generated layout, extraction and waveforms live in
+build/ and are never committed.
+
+| folder | part | language | today |
+|---|---|---|---|
+| fuku/ | the generators, one file each, plus shared drawing code and rules.tcl | Magic Tcl | used |
+| prims/ | catalog.tcl: three sizes of each primitive as fuku:: calls; their benches | Tcl, ngspice | used |
+| design/model/ | ENC and optimum-split model (step 1) | Python, numpy | not used yet |
+| design/sizing/ | sizing code (step 2); writes design/sizes.json | Python | not used yet |
+| design/netlist/ | fuku_channel and its subcircuits (step 3), from sizes.json | SPICE | not used yet |
+| design/layout/ | the channel floorplan and wires (step 5) | Magic Tcl | not used yet |
+| benches/ | one ngspice deck a bench; shared .control includes; post scripts | ngspice, Python | not used yet |
+| analysis/ | the project's own measurements: INL fit, ENC from noise, hand model, plots | Python | not used yet |
+| checks/ | the project's own layout rule scripts (the input guard ring) | KLayout Python | not used yet |
+| rtl/ | the rebalance sequencer and its Icarus bench | Verilog | not used yet |
+| signoff/ | primitives.toml, channel.toml, the locked limits, pending | TOML, text | used |
+| tests/ | pytest and tcltest; tests/cases, tests/fixtures, tests/faults | | used |
+| docs/ | datasheet, primitives table, the review table | Markdown, PNG | used (primitives table) |
+
+## Sign-off
+
+`signoff` is a tool the project needs. It is installed on the machine, not in this repo;
+`signoff help` describes it. The project never writes, wraps or tests a check that it makes.
+
+Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` (exit 0) means that items
+remain on signoff/pending, the one list of unmet figures and parts not built yet
+(fuku-tiles: architecture, section 8). `SIGNOFF FAIL` exits 1 and fails `make test` and CI.
+No release while signoff/pending holds a row.

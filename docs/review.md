@@ -1,0 +1,45 @@
+# fuku-tiles: review table
+
+One row for each finding of "fuku-tiles: design review of the architecture": the test or run
+that covers it, and its state. "fuku-tiles: architecture", section 5, asks for this table.
+
+States:
+- covered: the project has a test or run for it. Whether that passes is what CI and signoff
+  record.
+- fixed: the cause was changed, and a test holds the change.
+- not built yet: the part does not exist yet. Its rule is in the plan, or in "fuku-tiles: rules
+  for the channel parts not built yet", and its row is in signoff/pending.
+
+Today only fuku::mos and fuku::pair are drawn.
+
+## Design review of the architecture
+
+| DR | finding | test or run | state |
+|---|---|---|---|
+| DR-1 | sizing faults never reach the measured netlist | faults built with `make views` from the committed sizes.json; the floorplan reads every size from it | not built yet |
+| DR-2 | extraction gives one device per finger; `m=` shares one mismatch draw | generators fuku/mos.tcl and fuku/pair.tcl write one instance per finger, never `m=` | covered |
+| DR-3 | enc_check could not compute its figure | enc_check command bench, with a split device and none | not built yet |
+| DR-4 | `-around csa_in` found no instance | tcltest: every generator places an instance under `-name` and restores the edit cell (mos, pair) | covered; the ring's cell name: not built yet |
+| DR-5 | an opened feedback MiM crashed the deck | probed nets labelled in the top cell; may_fail in the pulse bench | not built yet |
+| DR-6 | no passive tau holds 40 to 60 ns at ss and ff | 2-bit peaking trim; shared trim search in the benches | not built yet |
+| DR-7 | an on-chip res_xhigh_po reference breaks idd at ff, ENC at ss | external R_P; sizing prints each branch current at each corner | not built yet |
+| DR-8 | a 1:25 load mirror adds about 1350 e | `fuku::mirror -gate split` with a gate filter; N^2 term in the model | not built yet |
+| DR-9 | discrete-bin models fail over 100 um | decks use the model set signoff supplies: no model lines in the decks; `make signoff-prims` | covered |
+| DR-10 | generators accepted sizes the kit cannot simulate | fuku/rules.tcl model ranges; tcltest cases just past each edge | covered |
+| DR-11 | the output follower's noise is not shaped | 1 pF output load in the benches; follower term in the model | not built yet |
+| DR-12 | the tenth-width device may not fail ENC | step-1 model prints the faulted ENC beside the design's, at each corner | not built yet |
+| DR-13 | CI ran the benches seven times | `make test` runs `make views`, never `make channel` | covered |
+| DR-14 | the leakage bench needs the sequencer | sequencer before the netlist ("fuku-tiles: architecture", section 9, step 6) | not built yet |
+
+## Second review of the plan
+
+The four cases of "Cases from a second review of the plan". Each held for the plan as
+written. Its arithmetic was recomputed ("fuku-tiles: rules for the channel parts not built yet",
+section 5). Only case 4 could be run today: its run is the fit's test.
+
+| case | our reading | state | where the rule lives |
+|---|---|---|---|
+| 1. baseline row passes with the loop dead | a dead loop moves the output only 10 to 16 mV, under 30 mV, while the CSA moves 250 mV and compresses large pulses at ss | not built yet | "fuku-tiles: rules for the channel parts not built yet", section 2; pending fuku:checks:baseline_leak, fuku:faults:stuck_sample |
+| 2. time-scaling hides hold droop | benches hold 20 us, the loop 40 ms: 0.2 mV of droop in a bench is 400 mV in use | not built yet | same, section 3; pending fuku:benches:hold_droop |
+| 3. veto inside an open window | "skipped while veto is high" leaves sample open under a hit, and a lost window's retry undefined | not built yet | same, section 1; pending fuku:rtl:veto_in_window |
+| 4. INL divided by the output with its baseline | over 0.8 V in place of 0.3 V, a 2.0% bow reads 0.75% and passes | fixed | analysis/inl.py, tests/test_inl.py; same, section 4 |
