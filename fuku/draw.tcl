@@ -51,12 +51,15 @@ proc fuku::draw::column {lo hi size space} {
 #   dev      the device dict of fuku/rules.tcl
 #   w l      finger width and gate length, nm
 #   regions  list of N+1 nets, left to right (source/drain regions)
-#   gates    list of N nets; "~" marks a dummy, whose gate is tied to the body
+#   gates    list of N nets; "~" marks a dummy, whose gate joins its end region's net
 #   up       nets whose strips go up, in bus order: the first on metal1, the second on metal2
 #   down     the net whose strips go down, on metal1
-#   top bot  the gate nets on the top and bottom poly bars ("" for none)
-#   ports    net -> port index
-# returns a dict with the drawn extent.
+#   top bot  the gate nets contacted above and below the diffusion ("" for none)
+#   body     the body net; ports: net -> port index
+# One gate net (bot ""): a poly bar above the diffusion, its pad over the first source region.
+# Two gate nets: a poly contact on each finger, above for top and below for bot, joined on li
+# to a pad beyond the row's end (top: left, bot: right), so that the buses sit right next to
+# the diffusion. Dummies take their contact on the side their group's gate strap does not cross.
 proc fuku::draw::row {spec} {
     dict with spec {}
     set lic    [r licon.1]
@@ -70,18 +73,21 @@ proc fuku::draw::row {spec} {
     set ctsp   [r ct.2]
     set m1sp   [r m1.2]
     set m1e    [r m1.5]
-    set m1w    260 ;# strip and pad width: holds a via (via.1a + 2 via.4a)
+    set m1w    260 ;# strip width: holds a via (via.1a + 2 via.4a)
     set vcut   260 ;# Magic's drawn via: cut plus via.4a all round
     set vext   30  ;# via.5a - via.4a, the one-direction extra
     set endcap [r poly.8]
-    set psp    [r poly.2]
     set pdsp   [r poly.4]
     set pe     [r licon.8]
     set pe1    [r licon.8a]
     # poly contact to diffusion: licon.14, or licon.9 with psdm.5a next to p+ diffusion
     set pcd    [expr {[dict get $dev -type] eq "p" ? [r licon.9] : [r licon.14]}]
+    set pct    [r licon.9]
     set tapenc [r licon.7]
     set bw     230 ;# bus width: ct.1 + 2 m1.4
+    # gate pad: metal1 over one mcon, wide enough for m1.6
+    set ph [expr {$lic + 2 * $m1e}]
+    set pw [expr {max($m1w, 5 * int(ceil($fuku::rule(m1.6) * 1e6 / $ph / 5.0)))}]
 
     set gate   [dict get $dev -gate]
     set diff   [dict get $dev -diff]
@@ -89,114 +95,76 @@ proc fuku::draw::row {spec} {
     set tap    [dict get $dev -tap]
     set tapc   [dict get $dev -tapc]
     set well   [dict get $dev -well]
-    if {[dict get $dev -class] eq "mv"} {
-        set tapsp [r difftap.15b]
-    } else {
-        set tapsp [r difftap.3]
-    }
+    set tapsp  [r [expr {[dict get $dev -class] eq "mv" ? "difftap.15b" : "difftap.3"}]]
+    set split  [expr {$top ne "" && $bot ne ""}]
 
     set N [llength $gates]
     set sdw [expr {$lic + 2 * $gc}]         ;# inner region width
     set outer [expr {$enc + $lic + $gc}]    ;# end region width
+    set half [expr {$lic / 2}]
     # x of each gate's left edge and of each region's centre
     set gx {}
-    set cx {}
+    set cx [list [expr {$enc + $half}]]
     for {set i 0} {$i < $N} {incr i} {
-        lappend gx [expr {$outer + $i * ($l + $sdw)}]
+        set x [expr {$outer + $i * ($l + $sdw)}]
+        lappend gx $x
+        lappend cx [expr {$x + $l + $gc + $half}]
     }
     set xr [expr {$outer + $N * $l + ($N - 1) * $sdw + $outer}]
-    for {set i 0} {$i <= $N} {incr i} {
-        if {$i == 0} {
-            lappend cx [expr {$enc + $lic / 2}]
-        } else {
-            lappend cx [expr {[lindex $gx [expr {$i - 1}]] + $l + $gc + $lic / 2}]
-        }
-    }
-    set half [expr {$lic / 2}]
     set T $w
     set B 0
+    set first [lsearch -not -exact $gates "~"]
 
     # --- diffusion and gates
     rect $diff 0 $B $xr $T
-    for {set i 0} {$i < $N} {incr i} {
-        set x [lindex $gx $i]
-        rect $gate $x $B [expr {$x + $l}] $T
-    }
+    foreach x $gx { rect $gate $x $B [expr {$x + $l}] $T }
 
-    # --- contacts, li and metal1 strips of each region
+    # --- contact columns of every region
     set cys [column [expr {$B + $encd}] [expr {$T - $encd}] $lic $licsp]
     set cy0 [lindex $cys 0]
     set cy1 [expr {[lindex $cys end] + $lic}]
     set mys [column $cy0 $cy1 $ct $ctsp]
     set my0 [expr {[lindex $mys 0] - $m1e}]
     set my1 [expr {[lindex $mys end] + $ct + $m1e}]
+    set sxl [expr {[lindex $cx 0] - $m1w / 2}]      ;# the row's metal1, left and right
+    set sxr [expr {[lindex $cx end] + $m1w / 2}]
 
-    # vertical plan above the diffusion (y relative to T) and below it (relative to B)
-    set twobars [expr {$top ne "" && $bot ne ""}]
-    # a bar must clear the other gates' end caps when both bars are used
-    set barlo [expr {$twobars ? $endcap + $psp : $pdsp}]
-    set barlo [expr {max($barlo, $pcd - $pe)}]
-    set tb0 [expr {$T + $barlo}]                  ;# top bar, bottom edge
-    set tc0 [expr {$tb0 + $pe}]                   ;# its contacts
-    set tc1 [expr {$tc0 + $lic}]
-    set tb1 [expr {$tc1 + $pe}]
-    # gate pad: metal1 over one mcon, wide enough for m1.6
-    set ph [expr {$lic + 2 * $m1e}]
-    set pw [expr {max($m1w, 5 * int(ceil($fuku::rule(m1.6) * 1e6 / $ph / 5.0)))}]
-    set tp0 [expr {$tc0 - $m1e}]                  ;# gate pad metal1
-    set tp1 [expr {$tc1 + $m1e}]
-    # the pad and the region strips must keep m1.2
-    if {$tp0 - $my1 < $m1sp} {
-        set d [expr {$m1sp - ($tp0 - $my1)}]
-        foreach v {tb0 tc0 tc1 tb1 tp0 tp1} { incr $v $d }
-    }
-    set bb1 [expr {$B - $barlo}]
-    set bc1 [expr {$bb1 - $pe}]
-    set bc0 [expr {$bc1 - $lic}]
-    set bb0 [expr {$bc0 - $pe}]
-    set bp1 [expr {$bc1 + $m1e}]
-    set bp0 [expr {$bc0 - $m1e}]
-    if {$my0 - $bp1 < $m1sp} {
-        set d [expr {$m1sp - ($my0 - $bp1)}]
-        foreach v {bb0 bc0 bc1 bb1 bp0 bp1} { incr $v -$d }
-    }
-
-    # buses
+    # --- vertical plan
     set up1 [lindex $up 0]
     set up2 [lindex $up 1]
-    if {$top eq ""} {
-        set tpad [expr {$my1}]
+    if {$split} {
+        # poly contacts on the fingers, next to the diffusion
+        set tc0 [expr {$T + $pcd}]
+        set tc1 [expr {$tc0 + $lic}]
+        set bc1 [expr {$B - $pcd}]
+        set bc0 [expr {$bc1 - $lic}]
+        # the second up net's via sits on its strip; the strip grows up to hold it
+        set vtop [expr {max($my1, $my0 + $vcut + 2 * $vext)}]
+        set ub0 [expr {($up2 eq "" ? $my1 : $vtop) + $m1sp}]
+        set db1 [expr {$my0 - $m1sp}]
     } else {
-        set tpad $tp1
-    }
-    if {$up2 eq ""} {
-        # one up net: its bus beside the pad, clear of the strips going down
+        # a poly bar above the diffusion; its pad over the first region going down
+        set tb0 [expr {$T + max($pdsp, $pcd - $pe)}]
+        set tc0 [expr {$tb0 + $pe}]
+        if {$tc0 - $m1e - $my1 < $m1sp} { set tc0 [expr {$my1 + $m1sp + $m1e}] }
+        set tb0 [expr {$tc0 - $pe}]
+        set tc1 [expr {$tc0 + $lic}]
+        set tb1 [expr {$tc1 + $pe}]
         set ub0 [expr {$my1 + $m1sp}]
-        set v2top {}
-    } else {
-        # second up net ends in vias under the first net's bus
-        set v2top $tpad
-        set ub0 [expr {$tpad + $m1sp}]
+        set db1 [expr {$my0 - $m1sp}]
     }
     set ub1 [expr {$ub0 + $bw}]
-    if {$bot eq ""} {
-        set bpad $my0
-    } else {
-        set bpad $bp0
-    }
-    set db1 [expr {$bpad - $m1sp}]
     set db0 [expr {$db1 - $bw}]
-    # body tap under the down bus: metal1 bus, contacts, tap strip, clear of the diffusion
+    # body tap under the down bus, clear of the diffusion and of poly contacts below it
     set kt1 [expr {min($db0 - $m1sp - 30 + $encd, $B - $tapsp)}]
+    if {$split} { set kt1 [expr {min($kt1, $bc0 - $pct)}] }
     set kc1 [expr {$kt1 - $encd}]
     set kc0 [expr {$kc1 - $lic}]
     set kt0 [expr {$kc0 - $encd}]
     set kb1 [expr {$kc1 + 30}]
     set kb0 [expr {$kc0 - 30}]
 
-    # region strips
-    set xmin 0
-    set xmax $xr
+    # --- region strips: contacts, li, mcon, metal1 to their bus
     set upx1 {}
     set upx2 {}
     set downx {}
@@ -210,15 +178,13 @@ proc fuku::draw::row {spec} {
         foreach y $mys { rect mcon $x0 $y $x1 [expr {$y + $ct}] }
         set sx0 [expr {$c - $m1w / 2}]
         set sx1 [expr {$c + $m1w / 2}]
-        set xmin [expr {min($xmin, $sx0)}]
-        set xmax [expr {max($xmax, $sx1)}]
         if {$net eq $up1} {
             rect m1 $sx0 $my0 $sx1 $ub1
             lappend upx1 $sx0 $sx1
         } elseif {$net eq $up2} {
-            set vy1 [expr {$v2top - $vext}]
+            set vy1 [expr {$vtop - $vext}]
             set vy0 [expr {$vy1 - $vcut}]
-            rect m1 $sx0 $my0 $sx1 $v2top
+            rect m1 $sx0 $my0 $sx1 $vtop
             rect via1 $sx0 $vy0 $sx1 $vy1
             rect m2 $sx0 [expr {$vy0 - $vext}] $sx1 $ub1
             lappend upx2 $sx0 $sx1
@@ -244,101 +210,120 @@ proc fuku::draw::row {spec} {
     rect m1 $a $db0 $b $db1
     pin $down metal1 [dict get $ports $down] $a $db0 $b $db1
 
-    # --- gate bars: top and bottom
-    foreach side {top bot} {
-        set net [set $side]
-        if {$net eq ""} continue
+    # --- gates
+    if {$split} {
+        # dummies left of the core take their contact below, right of it above
+        foreach side {top bot} {
+            set net [set $side]
+            set c0 [expr {$side eq "top" ? $tc0 : $bc0}]
+            set c1 [expr {$c0 + $lic}]
+            set pcs {}
+            for {set i 0} {$i < $N} {incr i} {
+                set x [lindex $gx $i]
+                if {[lindex $gates $i] ne $net} continue
+                set px0 [g5 [expr {$x + $l / 2.0 - $half}]]
+                lappend pcs $px0
+                if {$side eq "top"} {
+                    rect poly $x $T [expr {$x + $l}] [expr {$c1 + $pe}]
+                } else {
+                    rect poly $x [expr {$c0 - $pe}] [expr {$x + $l}] $B
+                }
+                rect pc $px0 $c0 [expr {$px0 + $lic}] $c1
+            }
+            # the pad beyond the row's end, clear of the strips and buses (m1.2)
+            if {$side eq "top"} {
+                set p1x [expr {$sxl - $m1sp}]
+                set p0x [expr {$p1x - $pw}]
+            } else {
+                set p0x [expr {$sxr + $m1sp}]
+                set p1x [expr {$p0x + $pw}]
+            }
+            set mx0 [g5 [expr {($p0x + $p1x) / 2.0 - $half}]]
+            rect mcon $mx0 $c0 [expr {$mx0 + $ct}] $c1
+            set lx0 [expr {min($mx0, [lindex $pcs 0] - $lienc)}]
+            set lx1 [expr {max($mx0 + $ct, [lindex $pcs end] + $lic + $lienc)}]
+            rect li $lx0 $c0 $lx1 $c1
+            rect m1 $p0x [expr {$c0 - $m1e}] $p1x [expr {$c1 + $m1e}]
+            pin $net metal1 [dict get $ports $net] $p0x [expr {$c0 - $m1e}] $p1x [expr {$c1 + $m1e}]
+        }
+        set dside(left) bot
+        set dside(right) top
+    } else {
         set xs {}
         for {set i 0} {$i < $N} {incr i} {
-            if {[lindex $gates $i] eq $net} { lappend xs $i }
+            if {[lindex $gates $i] eq $top} { lappend xs $i }
         }
         set g0 [lindex $gx [lindex $xs 0]]
         set g1 [expr {[lindex $gx [lindex $xs end]] + $l}]
-        if {$side eq "top"} {
-            lassign [list $tb0 $tb1 $tc0 $tc1 $tp0 $tp1] b0 b1 c0 c1 p0 p1
-        } else {
-            lassign [list $bb0 $bb1 $bc0 $bc1 $bp0 $bp1] b0 b1 c0 c1 p0 p1
-        }
-        # gate poly from the diffusion to the bar
         foreach i $xs {
             set x [lindex $gx $i]
-            if {$side eq "top"} {
-                rect poly $x $T [expr {$x + $l}] $b1
-            } else {
-                rect poly $x $b0 [expr {$x + $l}] $B
-            }
+            rect poly $x $T [expr {$x + $l}] $tb1
         }
-        rect poly $g0 $b0 $g1 $b1
+        rect poly $g0 $tb0 $g1 $tb1
         set pcs [column [expr {$g0 + $pe1}] [expr {$g1 - $pe1}] $lic $licsp]
-        foreach x $pcs { rect pc $x $c0 [expr {$x + $lic}] $c1 }
-        # the pad sits over the first region whose strip goes the other way
-        set want [expr {$side eq "top" ? "down" : "up"}]
-        set k -1
-        for {set i 0} {$i <= $N} {incr i} {
-            set rn [lindex $regions $i]
-            set goes [expr {$rn eq $down ? "down" : "up"}]
-            if {$goes eq $want} { set k $i; break }
-        }
+        foreach x $pcs { rect pc $x $tc0 [expr {$x + $lic}] $tc1 }
+        # the pad over the first region going down
+        set k [lsearch -exact $regions $down]
         set pc [lindex $cx $k]
         set lx0 [expr {min([lindex $pcs 0] - $lienc, $pc - $half)}]
         set lx1 [expr {max([lindex $pcs end] + $lic + $lienc, $pc + $half)}]
-        rect li $lx0 $c0 $lx1 $c1
-        rect mcon [expr {$pc - $half}] $c0 [expr {$pc + $half}] $c1
-        set px0 [fuku::draw::g5 [expr {$pc - $pw / 2.0}]]
-        rect m1 $px0 $p0 [expr {$px0 + $pw}] $p1
-        pin $net metal1 [dict get $ports $net] $px0 $p0 [expr {$px0 + $pw}] $p1
+        rect li $lx0 $tc0 $lx1 $tc1
+        rect mcon [expr {$pc - $half}] $tc0 [expr {$pc + $half}] $tc1
+        set px0 [g5 [expr {$pc - $pw / 2.0}]]
+        rect m1 $px0 [expr {$tc0 - $m1e}] [expr {$px0 + $pw}] [expr {$tc1 + $m1e}]
+        pin $top metal1 [dict get $ports $top] $px0 [expr {$tc0 - $m1e}] [expr {$px0 + $pw}] [expr {$tc1 + $m1e}]
+        # dummies, if any, contact on their net's side
+        set dside(left) ""
+        set dside(right) ""
     }
 
-    # --- gate end caps of the fingers not on a bar on that side
-    # A dummy's gate, source and drain are all its end's net: a poly contact next to the
-    # diffusion, on the side where that net's strips go, joined on li to the dummy's outer region.
-    set first [lsearch -not -exact $gates "~"]
+    # --- end caps, and the dummies: gate, source and drain all on the end region's net,
+    # a poly contact joined on li to the dummy's outer region
     for {set i 0} {$i < $N} {incr i} {
         set x [lindex $gx $i]
         set net [lindex $gates $i]
-        if {$net eq "~"} {
-            set ro [expr {$i < $first ? $i : $i + 1}]
-            set rnet [lindex $regions $ro]
-            set rc [lindex $cx $ro]
-            set px0 [fuku::draw::g5 [expr {$x + $l / 2.0 - $half}]]
-            if {$rnet eq $down} {
-                set d1 [expr {$B - $pcd}]
-                set d0 [expr {$d1 - $lic}]
-                rect poly $x [expr {$d0 - $pe}] [expr {$x + $l}] $B
-                rect poly $x $T [expr {$x + $l}] [expr {$T + $endcap}]
-                rect li [expr {$rc - $half}] $d0 [expr {$rc + $half}] [expr {$cy0 - $lienc}]
-            } else {
-                set d0 [expr {$T + $pcd}]
-                set d1 [expr {$d0 + $lic}]
-                rect poly $x $T [expr {$x + $l}] [expr {$d1 + $pe}]
-                rect poly $x [expr {$B - $endcap}] [expr {$x + $l}] $B
-                rect li [expr {$rc - $half}] [expr {$cy1 + $lienc}] [expr {$rc + $half}] $d1
-            }
-            rect pc $px0 $d0 [expr {$px0 + $lic}] $d1
-            # one li bar a group of dummies: their contacts and outer regions
-            set grp [expr {$i < $first ? "left" : "right"}]
-            foreach {v e} [list [expr {$px0 - $lienc}] [expr {$px0 + $lic + $lienc}] \
-                               [expr {$rc - $half}] [expr {$rc + $half}]] {
-                if {![info exists dbar($grp)]} { set dbar($grp) [list $v $e $d0 $d1] }
-                lassign $dbar($grp) a b
-                set dbar($grp) [list [expr {min($a, $v)}] [expr {max($b, $e)}] $d0 $d1]
-            }
+        if {$net ne "~"} {
+            if {$net ne $top} { rect poly $x $T [expr {$x + $l}] [expr {$T + $endcap}] }
+            if {$net ne $bot} { rect poly $x [expr {$B - $endcap}] [expr {$x + $l}] $B }
             continue
         }
-        if {$net ne $top} { rect poly $x $T [expr {$x + $l}] [expr {$T + $endcap}] }
-        if {$net ne $bot} { rect poly $x [expr {$B - $endcap}] [expr {$x + $l}] $B }
+        set grp [expr {$i < $first ? "left" : "right"}]
+        set ro [expr {$grp eq "left" ? $i : $i + 1}]
+        set rnet [lindex $regions $ro]
+        set rc [lindex $cx $ro]
+        set px0 [g5 [expr {$x + $l / 2.0 - $half}]]
+        set side $dside($grp)
+        if {$side eq ""} { set side [expr {$rnet eq $down ? "bot" : "top"}] }
+        if {$side eq "bot"} {
+            set d1 [expr {$B - $pcd}]
+            set d0 [expr {$d1 - $lic}]
+            rect poly $x [expr {$d0 - $pe}] [expr {$x + $l}] $B
+            rect poly $x $T [expr {$x + $l}] [expr {$T + $endcap}]
+            rect li [expr {$rc - $half}] $d0 [expr {$rc + $half}] [expr {$cy0 - $lienc}]
+        } else {
+            set d0 [expr {$T + $pcd}]
+            set d1 [expr {$d0 + $lic}]
+            rect poly $x $T [expr {$x + $l}] [expr {$d1 + $pe}]
+            rect poly $x [expr {$B - $endcap}] [expr {$x + $l}] $B
+            rect li [expr {$rc - $half}] [expr {$cy1 + $lienc}] [expr {$rc + $half}] $d1
+        }
+        rect pc $px0 $d0 [expr {$px0 + $lic}] $d1
+        # one li bar a group of dummies: their contacts and outer regions
+        foreach {v e} [list [expr {$px0 - $lienc}] [expr {$px0 + $lic + $lienc}] \
+                           [expr {$rc - $half}] [expr {$rc + $half}]] {
+            if {![info exists dbar($grp)]} { set dbar($grp) [list $v $e $d0 $d1] }
+            lassign $dbar($grp) a b
+            set dbar($grp) [list [expr {min($a, $v)}] [expr {max($b, $e)}] $d0 $d1]
+        }
     }
-
     foreach grp [array names dbar] {
         lassign $dbar($grp) a b d0 d1
         rect li $a $d0 $b $d1
     }
 
     # --- body tap: a strip under the whole row, contacts, li, metal1
-    set tx0 0
-    set tx1 $xr
-    rect $tap $tx0 $kt0 $tx1 $kt1
-    set kcs [column [expr {$tx0 + $tapenc}] [expr {$tx1 - $tapenc}] $lic $licsp]
+    rect $tap 0 $kt0 $xr $kt1
+    set kcs [column $tapenc [expr {$xr - $tapenc}] $lic $licsp]
     foreach x $kcs { rect $tapc $x $kc0 [expr {$x + $lic}] $kc1 }
     set lx0 [expr {[lindex $kcs 0] - $lienc}]
     set lx1 [expr {[lindex $kcs end] + $lic + $lienc}]
