@@ -55,8 +55,10 @@ kitarea: prims
 	mkdir -p build/kit
 	$(MAGIC) prims/kitarea.tcl </dev/null
 
+# docs/primitives.md from the last `make signoff-prims` and the kit's areas; fails on a stale report.
 docs: kitarea
-	tclsh prims/docgen.tcl > docs/primitives.md
+	tclsh prims/docgen.tcl > build/primitives.md
+	mv build/primitives.md docs/primitives.md
 
 test: tcltest pytest prims views signoff
 

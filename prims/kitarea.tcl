@@ -1,0 +1,159 @@
+# prims/kitarea.tcl: the kit's own device generator for the devices of each catalog cell.
+#
+# Run by `make kitarea` from the repo root:
+#   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc prims/kitarea.tcl
+# Draws each device with magic::gencell sky130::sky130_fd_pr__<dev>, the kit generator's defaults
+# otherwise (its own guard ring of body tap, all four sides), writes the kit cell's GDS and measures
+# its bounding box with prims/gdsbox.py (KLayout), as signoff measures CELL.area_um2 (the GDS that
+# Magic writes, implants included), and writes build/kit/kitarea.txt:
+#   <our cell> <kit area um2> <kit w um> <kit h um> <how drawn>
+# Everything it draws stays under build/kit/. Any gencell error exits 1 and leaves no kitarea.txt.
+#
+# Environment, for tests only:
+#   KITAREA_DIR    output folder (default build/kit)
+#   KITAREA_TABLE  a Tcl file that sets `table`, a dict in the form below (default: the dict below)
+
+namespace eval kitarea {
+    # One place for the cells. Until prims/catalog.tcl can be read, this mirrors its mos and pair rows.
+    #   devices: how many matched devices the cell holds; nf: fingers per device;
+    #   dummies: dummy fingers on each side.
+    variable table {
+        fuku_mos_nfet_01v8_lvt_w1_l0p35_nf2           {dev nfet_01v8_lvt w 1  l 0.35 nf 2  devices 1 dummies 0}
+        fuku_mos_nfet_01v8_lvt_w5_l0p35_nf40          {dev nfet_01v8_lvt w 5  l 0.35 nf 40 devices 1 dummies 0}
+        fuku_mos_nfet_03v3_nvt_w10_l0p5_nf4           {dev nfet_03v3_nvt w 10 l 0.5  nf 4  devices 1 dummies 0}
+        fuku_pair_nfet_01v8_lvt_w1_l0p35_nf2_abba_d1  {dev nfet_01v8_lvt w 1  l 0.35 nf 2  devices 2 dummies 1}
+        fuku_pair_nfet_01v8_lvt_w2_l0p5_nf16_abba_d2  {dev nfet_01v8_lvt w 2  l 0.5  nf 16 devices 2 dummies 2}
+        fuku_pair_pfet_01v8_lvt_w4_l1_nf32_abab_d2    {dev pfet_01v8_lvt w 4  l 1    nf 32 devices 2 dummies 2}
+    }
+    variable errtext ""
+    variable gdsbox [file normalize prims/gdsbox.py]
+}
+
+# Magic's gencell catches its own check and draw errors and only prints them on stderr.
+# While one gencell runs, ::puts also keeps what goes to stderr, so that it can fail here.
+proc kitarea::hold_stderr {} {
+    variable errtext ""
+    rename ::puts ::kitarea::puts_orig
+    proc ::puts {args} {
+        set a $args
+        set nl "\n"
+        if {[lindex $a 0] eq "-nonewline"} {
+            set nl ""
+            set a [lrange $a 1 end]
+        }
+        if {[llength $a] == 2 && [lindex $a 0] eq "stderr"} {
+            append ::kitarea::errtext [lindex $a 1] $nl
+        }
+        tailcall ::kitarea::puts_orig {*}$args
+    }
+}
+
+proc kitarea::release_stderr {} {
+    rename ::puts {}
+    rename ::kitarea::puts_orig ::puts
+}
+
+proc kitarea::fail {msg} {
+    puts stderr "kitarea: $msg"
+    exit 1
+}
+
+# Draws one kit device for catalog cell $cell into cell kit_$cell; returns {w_um h_um how}.
+proc kitarea::draw {cell row} {
+    foreach key {dev w l nf devices dummies} {
+        if {![dict exists $row $key]} {
+            error "$cell: no $key in the table"
+        }
+        set $key [dict get $row $key]
+    }
+    set kitnf [expr {$devices * $nf + 2 * $dummies}]
+    if {$devices == 1 && $dummies == 0} {
+        set how "one device nf=$kitnf, kit guard ring"
+    } else {
+        set how "one device nf=$kitnf = ${devices}x$nf + 2x$dummies dummy fingers,\
+                 gates and drains all joined, kit guard ring"
+    }
+
+    cellname create kit_$cell
+    load kit_$cell
+    box 0 0 0 0
+    hold_stderr
+    set rc [catch {magic::gencell sky130::sky130_fd_pr__$dev kit w $w l $l nf $kitnf m 1} err]
+    release_stderr
+    if {$rc} {
+        error "$cell: gencell sky130_fd_pr__$dev: $err"
+    }
+    set msgs {}
+    foreach line [split [string trim $::kitarea::errtext] \n] {
+        if {$line ne "" && ![string match "Warning*" $line]} {
+            lappend msgs $line
+        }
+    }
+    if {[llength $msgs]} {
+        error "$cell: gencell sky130_fd_pr__$dev: [join $msgs {; }]"
+    }
+
+    set kitcell [instance list celldef kit]
+    if {$kitcell eq ""} {
+        error "$cell: gencell sky130_fd_pr__$dev placed no instance"
+    }
+    # The kit's check may clamp a size (and say so on stderr); hold it to what was asked.
+    set got [cellname list property $kitcell parameters]
+    foreach {key want} [list w $w l $l nf $kitnf m 1] {
+        if {![dict exists $got $key] || abs([dict get $got $key] - $want) > 1e-6} {
+            error "$cell: kit cell $kitcell has $key [expr {[dict exists $got $key] ? [dict get $got $key] : {none}}], asked $want"
+        }
+    }
+    save kit_$cell
+
+    load $kitcell
+    save $kitcell
+    gds write $kitcell.gds
+    if {[catch {exec klayout -zz -r $::kitarea::gdsbox -rd files=$kitcell.gds} out]} {
+        error "$cell: gdsbox: $out"
+    }
+    if {![regexp {^\S+ ([0-9.]+) ([0-9.]+)$} [string trim $out] -> wum hum]} {
+        error "$cell: gdsbox printed: $out"
+    }
+    if {$wum <= 0 || $hum <= 0} {
+        error "$cell: kit cell $kitcell is empty"
+    }
+    return [list $wum $hum "$how, cell $kitcell"]
+}
+
+proc kitarea::main {} {
+    variable table
+    set dir build/kit
+    if {[info exists ::env(KITAREA_DIR)]} {
+        set dir $::env(KITAREA_DIR)
+    }
+    if {[info exists ::env(KITAREA_TABLE)]} {
+        source $::env(KITAREA_TABLE)
+    }
+    file mkdir $dir
+    cd $dir
+    # Nothing stale: a failed run leaves no kitarea.txt, and load never reads an old cell.
+    foreach f [glob -nocomplain *.mag kitarea.txt kitarea.txt.tmp] {
+        file delete $f
+    }
+
+    set lines [list \
+        "# written by `make kitarea` (prims/kitarea.tcl), magic [package present Tclmagic], sky130A tech [lindex [tech version] 0]" \
+        "# cell kit_area_um2 kit_w_um kit_h_um how_drawn; the kit has no pair generator and no dummy option"]
+    dict for {cell row} $table {
+        lassign [draw $cell $row] wum hum how
+        set line [format "%s %.3f %.3f %.3f %s" $cell [expr {$wum * $hum}] $wum $hum $how]
+        lappend lines $line
+        puts "kitarea: $line"
+    }
+    set f [open kitarea.txt.tmp w]
+    puts $f [join $lines \n]
+    close $f
+    file rename -force kitarea.txt.tmp kitarea.txt
+    puts "kitarea: wrote [file join $dir kitarea.txt], [dict size $table] cells"
+}
+
+if {[catch {kitarea::main} err]} {
+    kitarea::fail $err
+}
+exit 0
