@@ -1,4 +1,5 @@
 # fuku-tiles: entry points. `make channel` and `make test` are the two set-up commands.
+SHELL    := /bin/bash
 PDK_ROOT ?= /opt/pdk
 MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 MAGIC    := magic -dnull -noconsole -rcfile $(MAGICRC)
@@ -6,7 +7,7 @@ VENV     := build/venv
 PYTHON   := $(VENV)/bin/python
 SIGNOFF  ?= signoff
 
-.PHONY: all channel views prims test tcltest pytest venv signoff signoff-prims signoff-channel \
+.PHONY: all channel views prims test tcltest pytest venv signoff signoff-prims signoff-sweep signoff-channel \
         kitarea docs pending clean
 
 all: channel
@@ -21,9 +22,12 @@ venv: $(VENV)/.done
 # The primitives of prims/catalog.tcl: build/mag/<cell>.mag and <cell>.spice.
 prims:
 	mkdir -p build/mag
-	rm -f build/mag/catalog.done
+	rm -f build/mag/catalog.done build/mag/sweep.done
 	$(MAGIC) prims/build.tcl </dev/null
 	test -f build/mag/catalog.done
+	test -f build/mag/sweep.done
+	@diff <(sed -n 's/^ *"\(fuku_[a-z0-9_]*\)",$$/\1/p' signoff/sweep.toml) build/mag/sweep.done \
+	  || { echo "prims: signoff/sweep.toml does not list the cells of prims/sweep.tcl"; exit 1; }
 
 # Netlist and layout of fuku_channel from the committed sizes.json (DR-1). Not built yet.
 views: prims
@@ -45,10 +49,14 @@ pytest: venv
 signoff-prims: prims
 	$(SIGNOFF) run signoff/primitives.toml
 
+# the sweep's cells through drc, lvs and pex only: it adds no row of the specification
+signoff-sweep: prims
+	$(SIGNOFF) run signoff/sweep.toml --only drc,lvs,pex
+
 signoff-channel: views
 	$(SIGNOFF) run signoff/channel.toml
 
-signoff: signoff-prims signoff-channel
+signoff: signoff-prims signoff-sweep signoff-channel
 
 # The kit's own device generators for the same devices, for docs/primitives.md.
 kitarea: prims
