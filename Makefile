@@ -8,7 +8,7 @@ PYTHON   := $(VENV)/bin/python
 SIGNOFF  ?= signoff
 
 .PHONY: all channel views prims test tcltest pytest venv signoff signoff-prims signoff-sweep signoff-channel \
-        kitarea docs pending clean
+        kitarea docs checks pending clean
 
 all: channel
 
@@ -68,7 +68,13 @@ docs: kitarea
 	tclsh prims/docgen.tcl > build/primitives.md
 	mv build/primitives.md docs/primitives.md
 
-test: tcltest pytest prims views signoff
+# Own checks beside signoff: the docs generator, the GDS box, the pair bench (tests/).
+checks: signoff-prims
+	tclsh tests/test_docgen.tcl
+	bash tests/test_gdsbox.sh
+	bash tests/test_pairbench.sh
+
+test: tcltest pytest prims views signoff checks
 
 pending:
 	@cat signoff/pending

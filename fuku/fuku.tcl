@@ -155,7 +155,7 @@ proc fuku::make {call cell ports draw spicebody name} {
             uplevel #0 $draw
         }
         select top cell
-        set bb [box values]
+        set bb [fuku::footprint [box values]]
         select clear
         set here [pwd]
         cd $outdir
@@ -211,6 +211,32 @@ proc fuku::make {call cell ports draw spicebody name} {
     return [dict create cell $cell instance $inst file $magfile spice $spfile \
         width_um [format %.3f $wum] height_um [format %.3f $hum] \
         area_um2 [format %.3f [expr {$wum * $hum}]]]
+}
+
+# fuku::footprint bbox: the box of the cell as written to GDS, in internal units, inside the
+# edit cell. Implants, threshold and well layers are grown from the paint by the output style
+# (nsdm and psdm 0.125 um past diffusion, lvtn past the gate, hvi past diffusion), so the GDS
+# box is larger than the paint's. `cif see` paints each grown layer as feedback, clipped to the
+# box; the box is the paint's grown by 1 um, more than any growth in the style.
+namespace eval fuku { variable growlayers {NSDM PSDM LVTN HVTP HVTR HVI NWELL NPC} }
+proc fuku::footprint {bb} {
+    variable growlayers
+    lassign $bb x1 y1 x2 y2
+    foreach layer $growlayers {
+        box values [expr {$x1 - 200}] [expr {$y1 - 200}] [expr {$x2 + 200}] [expr {$y2 + 200}]
+        feedback clear
+        cif see $layer
+        for {set i 1} {$i <= [feedback count]} {incr i} {
+            feedback find $i
+            lassign [box values] a b c d
+            if {$a < $x1} { set x1 $a }
+            if {$b < $y1} { set y1 $b }
+            if {$c > $x2} { set x2 $c }
+            if {$d > $y2} { set y2 $d }
+        }
+    }
+    feedback clear
+    return [list $x1 $y1 $x2 $y2]
 }
 
 # fuku::stamp file: a fixed timestamp, so the same call gives the same bytes.

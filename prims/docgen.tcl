@@ -112,7 +112,14 @@ proc docgen::sha256 {file} {
 # it holds no run date, so the report file's time stands in.
 proc docgen::readreport {path} {
     set text [readfile $path "signoff report"]
-    if {[catch {::json::json2dict $text} doc] || [catch {dict size $doc}]} {
+    # json2dict stops at the end of the first value: one value, and the text ends where the object does.
+    set trimmed [string trim $text]
+    if {[catch {::json::many-json2dict $trimmed} docs] || [llength $docs] != 1
+        || [string index $trimmed 0] ne "\{" || [string index $trimmed end] ne "\}"} {
+        error "$path is not a JSON object"
+    }
+    set doc [lindex $docs 0]
+    if {[catch {dict size $doc}]} {
         error "$path is not a JSON object"
     }
     if {![dict exists $doc figures] || [catch {dict size [dict get $doc figures]}]} {

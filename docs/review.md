@@ -33,13 +33,7 @@ Today only fuku::mos and fuku::pair are drawn.
 
 ## Second review of the plan
 
-The four cases of "Cases from a second review of the plan". Each held for the plan as
-written. Its arithmetic was recomputed ("fuku-tiles: rules for the channel parts not built yet",
-section 5). Only case 4 could be run today: its run is the fit's test.
-
-| case | our reading | state | where the rule lives |
-|---|---|---|---|
-| 1. baseline row passes with the loop dead | a dead loop moves the output only 10 to 16 mV, under 30 mV, while the CSA moves 250 mV and compresses large pulses at ss | not built yet | "fuku-tiles: rules for the channel parts not built yet", section 2; pending fuku:checks:baseline_leak, fuku:faults:stuck_sample |
-| 2. time-scaling hides hold droop | benches hold 20 us, the loop 40 ms: 0.2 mV of droop in a bench is 400 mV in use | not built yet | same, section 3; pending fuku:benches:hold_droop |
-| 3. veto inside an open window | "skipped while veto is high" leaves sample open under a hit, and a lost window's retry undefined | not built yet | same, section 1; pending fuku:rtl:veto_in_window |
-| 4. INL divided by the output with its baseline | over 0.8 V in place of 0.3 V, a 2.0% bow reads 0.75% and passes | fixed | analysis/inl.py, tests/test_inl.py; same, section 4 |
+The four cases of "Cases from a second review of the plan" held for the plan as written.
+Each is entered in "fuku-tiles: design review record", section "Second review of the plan",
+with its state: case 4 fixed (analysis/inl.py, tests/test_inl.py), cases 1 to 3 not built yet
+and on signoff/pending.
