@@ -68,11 +68,13 @@ docs: kitarea
 	tclsh prims/docgen.tcl > build/primitives.md
 	mv build/primitives.md docs/primitives.md
 
-# Own checks beside signoff: the docs generator, the GDS box, the pair bench (tests/).
+# Own checks beside signoff: the docs generator, the GDS box, the benches (tests/).
 checks: signoff-prims
 	tclsh tests/test_docgen.tcl
 	bash tests/test_gdsbox.sh
 	bash tests/test_pairbench.sh
+	bash tests/test_mirrorbench.sh
+	bash tests/test_mimcap.sh
 
 test: tcltest pytest prims views signoff checks
 

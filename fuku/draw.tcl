@@ -2,7 +2,37 @@
 # fuku::draw::row draws a row of fingers on one diffusion, with contacts, buses, gate bars and
 # the body tap; mos and pair only choose the nets of its regions and gates.
 
-namespace eval fuku::draw {}
+# Every rectangle is drawn at (x + ox, y + oy): fuku::draw::at sets the origin of the next row.
+namespace eval fuku::draw {
+    variable ox 0
+    variable oy 0
+    # dry 1: rect and pin paint nothing; rect still grows the box (a row's size before drawing it)
+    variable dry 0
+}
+
+# fuku::draw::dryrun script: runs script with nothing painted; returns the box it would draw.
+proc fuku::draw::dryrun {script} {
+    variable dry
+    variable rb
+    set save $dry
+    set dry 1
+    set err [catch {uplevel 1 $script} out opts]
+    set dry $save
+    if {$err} { return -options $opts $out }
+    return $rb
+}
+
+# fuku::draw::at x y script: runs script with the origin at (x, y) nm, then restores it.
+proc fuku::draw::at {x y script} {
+    variable ox
+    variable oy
+    set save [list $ox $oy]
+    set ox $x
+    set oy $y
+    set err [catch {uplevel 1 $script} out opts]
+    lassign $save ox oy
+    return -options $opts $out
+}
 
 # a rule in nm
 proc fuku::draw::r {name} {
@@ -10,6 +40,12 @@ proc fuku::draw::r {name} {
 }
 
 proc fuku::draw::setbox {x1 y1 x2 y2} {
+    variable ox
+    variable oy
+    set x1 [expr {$x1 + $ox}]
+    set x2 [expr {$x2 + $ox}]
+    set y1 [expr {$y1 + $oy}]
+    set y2 [expr {$y2 + $oy}]
     foreach v [list $x1 $y1 $x2 $y2] {
         if {$v % 5} { error "fuku: draw: $v nm is off the 5 nm grid" }
     }
@@ -17,13 +53,24 @@ proc fuku::draw::setbox {x1 y1 x2 y2} {
 }
 
 proc fuku::draw::rect {layer x1 y1 x2 y2} {
+    variable rb
     if {$x2 <= $x1 || $y2 <= $y1} { error "fuku: draw: empty $layer $x1 $y1 $x2 $y2" }
-    fuku::draw::setbox $x1 $y1 $x2 $y2
-    paint $layer
+    if {!$fuku::draw::dry} {
+        fuku::draw::setbox $x1 $y1 $x2 $y2
+        paint $layer
+    }
+    # the box of what was drawn since the last reset, in the origin's coordinates
+    if {[info exists rb] && [llength $rb] == 4} {
+        lassign $rb a b c d
+        set rb [list [expr {min($a, $x1)}] [expr {min($b, $y1)}] [expr {max($c, $x2)}] [expr {max($d, $y2)}]]
+    } else {
+        set rb [list $x1 $y1 $x2 $y2]
+    }
 }
 
 # a port label on metal, with its index in the subcircuit
 proc fuku::draw::pin {name layer index x1 y1 x2 y2} {
+    if {$fuku::draw::dry} return
     fuku::draw::setbox $x1 $y1 $x2 $y2
     label $name c $layer
     port make $index
@@ -47,21 +94,58 @@ proc fuku::draw::column {lo hi size space} {
     return $out
 }
 
+# fuku::draw::rowgeom N l: the x plan of a row of N fingers of length l (nm), as row draws it:
+# xr (the diffusion's right end), sxl sxr (the row's metal1, left and right).
+proc fuku::draw::rowgeom {N l} {
+    set lic [r licon.1]
+    set gc  [r licon.11]
+    set enc [r licon.5a]
+    set m1w 260
+    set outer [expr {$enc + $lic + $gc}]
+    set sdw [expr {$lic + 2 * $gc}]
+    set xr [expr {2 * $outer + $N * $l + ($N - 1) * $sdw}]
+    set half [expr {$lic / 2}]
+    return [dict create xr $xr sxl [expr {$enc + $half - $m1w / 2}] sxr [expr {$xr - $enc - $half + $m1w / 2}]]
+}
+
 # fuku::draw::row spec: spec is a dict
 #   dev      the device dict of fuku/rules.tcl
 #   w l      finger width and gate length, nm
 #   regions  list of N+1 nets, left to right (source/drain regions)
 #   gates    list of N nets; "~" marks a dummy, whose gate joins its end region's net
 #   up       nets whose strips go up, in bus order: the first on metal1, the second on metal2
-#   down     the net whose strips go down, on metal1
+#   down     nets whose strips go down, the same way: the first on metal1, the second on metal2
 #   top bot  the gate nets contacted above and below the diffusion ("" for none)
 #   body     the body net; ports: net -> port index
+# Optional:
+#   lefts    gate nets contacted above the diffusion, one level each, the first next to it; each
+#            level's li runs left to a pad beyond the row's left end (top and bot are then "")
+#   padx     the right edge of the first level's pad (default: m1.2 left of the row's metal1);
+#            each further level's pad sits one pad and m1.2 further left
+#   ext      a dict net -> x: that net's bus (the body's: the tap's metal1) runs right to x
+#            (default: each ends at the row)
+#   well     0: no well drawn (the caller draws one around several rows); default 1
+#   pins     0: no port labels (the caller labels its straps); default 1
+#   busw     bus width in nm (default 230; 280 holds a via1 or a via2 where a strap lands)
+# Returns a dict: xr (the diffusion's right end), ub0 ub1 db0 db1 (up and down buses),
+# kb0 kb1 (the tap's metal1), busr (the buses' right end), pads {net x0 y0 x1 y1 ...},
+# box (all that was drawn, well included), nets (the nets that have a bus here), fingers {gate drain xc yc ...}: each finger that is
+# not a dummy, its gate and drain nets and the centre of its gate, in the caller's coordinates.
 # One gate net (bot ""): a poly bar above the diffusion, its pad over the first source region.
 # Two gate nets: a poly contact on each finger, above for top and below for bot, joined on li
 # to a pad beyond the row's end (top: left, bot: right), so that the buses sit right next to
 # the diffusion. Dummies take their contact on the side their group's gate strap does not cross.
 proc fuku::draw::row {spec} {
+    variable rb
+    set rb {}
+    set lefts {}
+    set padx ""
+    set ext ""
+    set well 1
+    set pins 1
+    set busw ""
     dict with spec {}
+    set drawwell $well
     set lic    [r licon.1]
     set licsp  [r licon.2]
     set gc     [r licon.11]
@@ -84,7 +168,7 @@ proc fuku::draw::row {spec} {
     set pcd    [expr {[dict get $dev -type] eq "p" ? [r licon.9] : [r licon.14]}]
     set pct    [r licon.9]
     set tapenc [r licon.7]
-    set bw     230 ;# bus width: ct.1 + 2 m1.4
+    set bw     [expr {$busw eq "" ? 230 : $busw}] ;# bus width: ct.1 + 2 m1.4, or wider to hold a via
     # gate pad: metal1 over one mcon, wide enough for m1.6
     set ph [expr {$lic + 2 * $m1e}]
     set pw [expr {max($m1w, 5 * int(ceil($fuku::rule(m1.6) * 1e6 / $ph / 5.0)))}]
@@ -95,6 +179,8 @@ proc fuku::draw::row {spec} {
     set tap    [dict get $dev -tap]
     set tapc   [dict get $dev -tapc]
     set well   [dict get $dev -well]
+    set lmode  [expr {[llength $lefts] > 0}]
+    if {$lmode && ($top ne "" || $bot ne "")} { error "fuku: draw: lefts with top or bot" }
     set tapsp  [r [expr {[dict get $dev -class] eq "mv" ? "difftap.15b" : "difftap.3"}]]
     set split  [expr {$top ne "" && $bot ne ""}]
 
@@ -110,7 +196,7 @@ proc fuku::draw::row {spec} {
         lappend gx $x
         lappend cx [expr {$x + $l + $gc + $half}]
     }
-    set xr [expr {$outer + $N * $l + ($N - 1) * $sdw + $outer}]
+    set xr [dict get [rowgeom $N $l] xr]
     set T $w
     set B 0
     set first [lsearch -not -exact $gates "~"]
@@ -118,6 +204,16 @@ proc fuku::draw::row {spec} {
     # --- diffusion and gates
     rect $diff 0 $B $xr $T
     foreach x $gx { rect $gate $x $B [expr {$x + $l}] $T }
+    set fingers {}
+    for {set i 0} {$i < $N} {incr i} {
+        set g [lindex $gates $i]
+        if {$g eq "~"} continue
+        set left [lindex $regions $i]
+        set right [lindex $regions [expr {$i + 1}]]
+        set dn [expr {$left eq [lindex $down 0] ? $right : $left}]
+        lappend fingers $g $dn [expr {$fuku::draw::ox + [lindex $gx $i] + $l / 2.0}] \
+            [expr {$fuku::draw::oy + ($B + $T) / 2.0}]
+    }
 
     # --- contact columns of every region
     set cys [column [expr {$B + $encd}] [expr {$T - $encd}] $lic $licsp]
@@ -132,17 +228,23 @@ proc fuku::draw::row {spec} {
     # --- vertical plan
     set up1 [lindex $up 0]
     set up2 [lindex $up 1]
-    if {$split} {
+    set down1 [lindex $down 0]
+    set down2 [lindex $down 1]
+    # a metal2 net's via sits on its strip; the strip grows past the contacts to hold it
+    set vtop [expr {max($my1, $my0 + $vcut + 2 * $vext)}]
+    set vbot [expr {min($my0, $my1 - $vcut - 2 * $vext)}]
+    # left dummies take their gate contact below the diffusion in split and lefts mode
+    set lowpc [expr {$split || ($lmode && [lindex $gates 0] eq "~")}]
+    set bc1 [expr {$B - $pcd}]
+    set bc0 [expr {$bc1 - $lic}]
+    if {$split || $lmode} {
         # poly contacts on the fingers, next to the diffusion
         set tc0 [expr {$T + $pcd}]
         set tc1 [expr {$tc0 + $lic}]
-        set bc1 [expr {$B - $pcd}]
-        set bc0 [expr {$bc1 - $lic}]
-        # the second up net's via sits on its strip; the strip grows up to hold it
-        set vtop [expr {max($my1, $my0 + $vcut + 2 * $vext)}]
         set ub0 [expr {($up2 eq "" ? $my1 : $vtop) + $m1sp}]
-        set db1 [expr {$my0 - $m1sp}]
+        set db1 [expr {($down2 eq "" ? $my0 : $vbot) - $m1sp}]
     } else {
+        if {$up2 ne "" || $down2 ne ""} { error "fuku: draw: a second up or down net needs split or lefts" }
         # a poly bar above the diffusion; its pad over the first region going down
         set tb0 [expr {$T + max($pdsp, $pcd - $pe)}]
         set tc0 [expr {$tb0 + $pe}]
@@ -157,7 +259,7 @@ proc fuku::draw::row {spec} {
     set db0 [expr {$db1 - $bw}]
     # body tap under the down bus, clear of the diffusion and of poly contacts below it
     set kt1 [expr {min($db0 - $m1sp - 30 + $encd, $B - $tapsp)}]
-    if {$split} { set kt1 [expr {min($kt1, $bc0 - $pct)}] }
+    if {$lowpc} { set kt1 [expr {min($kt1, $bc0 - $pct)}] }
     set kc1 [expr {$kt1 - $encd}]
     set kc0 [expr {$kc1 - $lic}]
     set kt0 [expr {$kc0 - $encd}]
@@ -168,6 +270,7 @@ proc fuku::draw::row {spec} {
     set upx1 {}
     set upx2 {}
     set downx {}
+    set downx2 {}
     for {set i 0} {$i <= $N} {incr i} {
         set c [lindex $cx $i]
         set net [lindex $regions $i]
@@ -188,30 +291,72 @@ proc fuku::draw::row {spec} {
             rect via1 $sx0 $vy0 $sx1 $vy1
             rect m2 $sx0 [expr {$vy0 - $vext}] $sx1 $ub1
             lappend upx2 $sx0 $sx1
-        } elseif {$net eq $down} {
+        } elseif {$net eq $down1} {
             rect m1 $sx0 $db0 $sx1 $my1
             lappend downx $sx0 $sx1
+        } elseif {$net eq $down2} {
+            set vy0 [expr {$vbot + $vext}]
+            set vy1 [expr {$vy0 + $vcut}]
+            rect m1 $sx0 $vbot $sx1 $my1
+            rect via1 $sx0 $vy0 $sx1 $vy1
+            rect m2 $sx0 $db0 $sx1 [expr {$vy1 + $vext}]
+            lappend downx2 $sx0 $sx1
         } else {
             error "fuku: draw: region net $net has no bus"
         }
     }
-    # buses
-    if {[llength $upx1]} {
-        set a [tcl::mathfunc::min {*}$upx1]; set b [tcl::mathfunc::max {*}$upx1]
-        rect m1 $a $ub0 $b $ub1
-        pin $up1 metal1 [dict get $ports $up1] $a $ub0 $b $ub1
+    # buses, each to its ext on the right when given
+    set nets {}
+    set busr $sxr
+    dict for {net x} $ext {
+        if {$x < $sxr} { error "fuku: draw: ext $net $x is inside the row" }
+        set busr [expr {max($busr, $x)}]
     }
-    if {[llength $upx2]} {
-        set a [tcl::mathfunc::min {*}$upx2]; set b [tcl::mathfunc::max {*}$upx2]
-        rect m2 $a $ub0 $b $ub1
-        pin $up2 metal2 [dict get $ports $up2] $a $ub0 $b $ub1
+    foreach {xs net layer pinlayer y0 y1} [list $upx1 $up1 m1 metal1 $ub0 $ub1 $upx2 $up2 m2 metal2 $ub0 $ub1 \
+                                             $downx $down1 m1 metal1 $db0 $db1 $downx2 $down2 m2 metal2 $db0 $db1] {
+        if {![llength $xs]} continue
+        set a [tcl::mathfunc::min {*}$xs]
+        set b [expr {[dict exists $ext $net] ? [dict get $ext $net] : [tcl::mathfunc::max {*}$xs]}]
+        rect $layer $a $y0 $b $y1
+        lappend nets $net
+        if {$pins} { pin $net $pinlayer [dict get $ports $net] $a $y0 $b $y1 }
     }
-    set a [tcl::mathfunc::min {*}$downx]; set b [tcl::mathfunc::max {*}$downx]
-    rect m1 $a $db0 $b $db1
-    pin $down metal1 [dict get $ports $down] $a $db0 $b $db1
+    set pads {}
 
     # --- gates
-    if {$split} {
+    if {$lmode} {
+        # one level a gate net above the diffusion; pads beyond the left end, stepping left.
+        # A pad holds a via (via.5a one way), so that a strap on metal2 can land on it.
+        set lpw [expr {max($pw, $vcut + 2 * $vext)}]
+        set p1x [expr {$padx eq "" ? $sxl - $m1sp : $padx}]
+        if {$p1x > $sxl - $m1sp} { error "fuku: draw: padx $p1x is inside the row" }
+        for {set k 0} {$k < [llength $lefts]} {incr k} {
+            set net [lindex $lefts $k]
+            set c0 [expr {$T + $pcd + $k * ($lic + $lisp)}]
+            set c1 [expr {$c0 + $lic}]
+            set pcs {}
+            for {set i 0} {$i < $N} {incr i} {
+                if {[lindex $gates $i] ne $net} continue
+                set x [lindex $gx $i]
+                set px0 [g5 [expr {$x + $l / 2.0 - $half}]]
+                lappend pcs $px0
+                rect poly $x $T [expr {$x + $l}] [expr {$c1 + $pe}]
+                rect pc $px0 $c0 [expr {$px0 + $lic}] $c1
+            }
+            # a level whose net has no finger in this row stays empty
+            if {![llength $pcs]} continue
+            set x1 [expr {$p1x - $k * ($lpw + $m1sp)}]
+            set x0 [expr {$x1 - $lpw}]
+            set mx0 [g5 [expr {($x0 + $x1) / 2.0 - $half}]]
+            rect mcon $mx0 $c0 [expr {$mx0 + $ct}] $c1
+            rect li [expr {$mx0 - $lienc}] $c0 [expr {[lindex $pcs end] + $lic + $lienc}] $c1
+            rect m1 $x0 [expr {$c0 - $m1e}] $x1 [expr {$c1 + $m1e}]
+            lappend pads $net $x0 [expr {$c0 - $m1e}] $x1 [expr {$c1 + $m1e}]
+            if {$pins} { pin $net metal1 [dict get $ports $net] $x0 [expr {$c0 - $m1e}] $x1 [expr {$c1 + $m1e}] }
+        }
+        set dside(left) bot
+        set dside(right) top
+    } elseif {$split} {
         # dummies left of the core take their contact below, right of it above
         foreach side {top bot} {
             set net [set $side]
@@ -244,7 +389,8 @@ proc fuku::draw::row {spec} {
             set lx1 [expr {max($mx0 + $ct, [lindex $pcs end] + $lic + $lienc)}]
             rect li $lx0 $c0 $lx1 $c1
             rect m1 $p0x [expr {$c0 - $m1e}] $p1x [expr {$c1 + $m1e}]
-            pin $net metal1 [dict get $ports $net] $p0x [expr {$c0 - $m1e}] $p1x [expr {$c1 + $m1e}]
+            lappend pads $net $p0x [expr {$c0 - $m1e}] $p1x [expr {$c1 + $m1e}]
+            if {$pins} { pin $net metal1 [dict get $ports $net] $p0x [expr {$c0 - $m1e}] $p1x [expr {$c1 + $m1e}] }
         }
         set dside(left) bot
         set dside(right) top
@@ -263,7 +409,7 @@ proc fuku::draw::row {spec} {
         set pcs [column [expr {$g0 + $pe1}] [expr {$g1 - $pe1}] $lic $licsp]
         foreach x $pcs { rect pc $x $tc0 [expr {$x + $lic}] $tc1 }
         # the pad over the first region going down
-        set k [lsearch -exact $regions $down]
+        set k [lsearch -exact $regions $down1]
         set pc [lindex $cx $k]
         set lx0 [expr {min([lindex $pcs 0] - $lienc, $pc - $half)}]
         set lx1 [expr {max([lindex $pcs end] + $lic + $lienc, $pc + $half)}]
@@ -271,7 +417,8 @@ proc fuku::draw::row {spec} {
         rect mcon [expr {$pc - $half}] $tc0 [expr {$pc + $half}] $tc1
         set px0 [g5 [expr {$pc - $pw / 2.0}]]
         rect m1 $px0 [expr {$tc0 - $m1e}] [expr {$px0 + $pw}] [expr {$tc1 + $m1e}]
-        pin $top metal1 [dict get $ports $top] $px0 [expr {$tc0 - $m1e}] [expr {$px0 + $pw}] [expr {$tc1 + $m1e}]
+        lappend pads $top $px0 [expr {$tc0 - $m1e}] [expr {$px0 + $pw}] [expr {$tc1 + $m1e}]
+        if {$pins} { pin $top metal1 [dict get $ports $top] $px0 [expr {$tc0 - $m1e}] [expr {$px0 + $pw}] [expr {$tc1 + $m1e}] }
         # dummies, if any, contact on their net's side
         set dside(left) ""
         set dside(right) ""
@@ -293,7 +440,7 @@ proc fuku::draw::row {spec} {
         set rc [lindex $cx $ro]
         set px0 [g5 [expr {$x + $l / 2.0 - $half}]]
         set side $dside($grp)
-        if {$side eq ""} { set side [expr {$rnet eq $down ? "bot" : "top"}] }
+        if {$side eq ""} { set side [expr {$rnet eq $down1 ? "bot" : "top"}] }
         if {$side eq "bot"} {
             set d1 [expr {$B - $pcd}]
             set d0 [expr {$d1 - $lic}]
@@ -332,13 +479,15 @@ proc fuku::draw::row {spec} {
     foreach x $kms { rect mcon $x $kc0 [expr {$x + $ct}] $kc1 }
     set mx0 [expr {[lindex $kms 0] - $m1e}]
     set mx1 [expr {[lindex $kms end] + $ct + $m1e}]
+    if {[dict exists $ext $body]} { set mx1 [dict get $ext $body] }
     rect m1 $mx0 $kb0 $mx1 $kb1
-    pin $body metal1 [dict get $ports $body] $mx0 $kb0 $mx1 $kb1
+    if {$pins} { pin $body metal1 [dict get $ports $body] $mx0 $kb0 $mx1 $kb1 }
 
     # --- well
-    if {$well ne ""} {
+    if {$well ne "" && $drawwell} {
         set e [r difftap.8]
         rect $well [expr {-$e}] [expr {$kt0 - $e}] [expr {$xr + $e}] [expr {$T + $e}]
     }
-    return [dict create xr $xr]
+    return [dict create xr $xr ub0 $ub0 ub1 $ub1 db0 $db0 db1 $db1 kb0 $kb0 kb1 $kb1 \
+        kt0 $kt0 T $T busr $busr pads $pads box $rb fingers $fingers nets $nets]
 }

@@ -15,32 +15,44 @@ source [file join $fuku::home rules.tcl]
 source [file join $fuku::home draw.tcl]
 source [file join $fuku::home mos.tcl]
 source [file join $fuku::home pair.tcl]
+source [file join $fuku::home mimarray.tcl]
+source [file join $fuku::home mirror.tcl]
 
 # fuku::fail call what: stop with the project's error form.
 proc fuku::fail {call what} {
     return -code error -errorcode FUKU "fuku: $call: $what"
 }
 
-# fuku::options call spec argv: parse -option value pairs.
-# spec is a dict option -> default; the default "*required" marks a required option.
+# fuku::options call spec argv: parse -option value pairs, and flags.
+# spec is a dict option -> default; the default "*required" marks a required option,
+# "*flag" an option that takes no value (1 when given, else 0).
 proc fuku::options {call spec argv} {
-    if {[llength $argv] % 2} {
-        fuku::fail $call "missing value for [lindex $argv end]"
-    }
     set out [dict create]
-    foreach {k v} $argv {
+    set i 0
+    while {$i < [llength $argv]} {
+        set k [lindex $argv $i]
         if {![dict exists $spec $k]} {
             fuku::fail $call "unknown option $k (known: [join [dict keys $spec] {, }])"
         }
+        if {[dict get $spec $k] eq "*flag"} {
+            dict set out $k 1
+            incr i
+            continue
+        }
+        if {$i + 1 >= [llength $argv]} {
+            fuku::fail $call "missing value for $k"
+        }
+        set v [lindex $argv [expr {$i + 1}]]
         if {[string match -* $v] && ![string is double -strict $v]} {
             fuku::fail $call "missing value for $k"
         }
         dict set out $k $v
+        incr i 2
     }
     dict for {k v} $spec {
         if {![dict exists $out $k]} {
             if {$v eq "*required"} { fuku::fail $call "$k is required" }
-            dict set out $k $v
+            dict set out $k [expr {$v eq "*flag" ? 0 : $v}]
         }
     }
     return $out

@@ -61,9 +61,35 @@ fuku::rule m2.1         0.140 "metal2 width"
 fuku::rule m2.2         0.140 "metal2 spacing"
 fuku::rule m2.4         0.055 "metal2 enclosure of via"
 fuku::rule m2.5         0.085 "metal2 enclosure of via, one direction"
+# --- via2 and metal3
+fuku::rule via2.1a      0.200 "via2 size"
+fuku::rule via2.4       0.040 "metal2 enclosure of via2"
+fuku::rule via2.4a      0.085 "metal2 enclosure of via2, one direction"
+fuku::rule m3.1         0.300 "metal3 width"
+fuku::rule m3.2         0.300 "metal3 spacing"
+fuku::rule m3.4         0.065 "metal3 enclosure of via2"
 # --- nwell
 fuku::rule nwell.1      0.840 "nwell width"
 fuku::rule nwell.2a     1.270 "nwell spacing"
+# --- mim: cap_mim_m3_1 (Magic layers mimcap over metal3, mimcc up to metal4), via3 and metal4
+fuku::rule capm.1       1.000 "mimcap width"
+fuku::rule capm.2a      0.840 "mimcap spacing, same bottom plate"
+fuku::rule capm.3       0.140 "metal3 enclosure of mimcap"
+fuku::rule capm.4       0.140 "mimcap enclosure of via3"
+fuku::rule capm.5       0.140 "mimcap spacing to via3"
+fuku::rule via3.1       0.200 "via3 size"
+fuku::rule via3.4       0.060 "metal3 enclosure of via3"
+fuku::rule via3.5       0.090 "metal3 enclosure of via3, two adjacent edges"
+fuku::rule m4.1         0.300 "metal4 width"
+fuku::rule m4.2         0.300 "metal4 spacing"
+fuku::rule m4.3         0.065 "metal4 enclosure of via3"
+# the model's size range of cap_mim_m3_1 (DR-10). The combined continuous model states none; these
+# are the kit's own, from its Magic generator (sky130A.tcl, sky130_fd_pr__cap_mim_m3_1_defaults).
+# Kept here, not as a device, so that fuku::mos and fuku::pair never take a capacitor for a fet.
+fuku::rule cap_mim_m3_1.wmin  2.000 "cap_mim_m3_1 least width"
+fuku::rule cap_mim_m3_1.wmax 30.000 "cap_mim_m3_1 greatest width"
+fuku::rule cap_mim_m3_1.lmin  2.000 "cap_mim_m3_1 least length"
+fuku::rule cap_mim_m3_1.lmax 30.000 "cap_mim_m3_1 greatest length"
 
 # --- devices: Magic layers and the kit's model range (combined continuous models, sky130A).
 # lmin for the 01v8_lvt devices is the project's floor of 0.35 um (fuku-tiles: architecture, section 2).

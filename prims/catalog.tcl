@@ -8,4 +8,10 @@ set fuku::catalog {
     pair small {fuku::pair -dev nfet_01v8_lvt -w 1 -l 0.35 -nf 2 -pattern ABBA -dummies 1}
     pair user  {fuku::pair -dev nfet_01v8_lvt -w 2 -l 0.5 -nf 16 -pattern ABBA -dummies 2}
     pair large {fuku::pair -dev pfet_01v8_lvt -w 4 -l 1 -nf 32 -pattern ABAB -dummies 2}
+    mirror small {fuku::mirror -dev nfet_01v8_lvt -l 0.35 -ratio 1:1}
+    mirror user  {fuku::mirror -dev pfet_01v8_lvt -l 0.5 -ratio 1:25 -centroid}
+    mirror large {fuku::mirror -dev nfet_01v8_lvt -l 1 -ratio 1:4:8 -centroid -gate split}
+    mimarray small {fuku::mimarray -unit_um 5 -count 1}
+    mimarray user  {fuku::mimarray -unit_um 10 -count 4 -centroid}
+    mimarray large {fuku::mimarray -unit_um 10 -count 16 -ratio 1:3 -centroid}
 }

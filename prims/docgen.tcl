@@ -182,6 +182,23 @@ proc docgen::devices {cell} {
                   $cell -> d w l nf pattern dummies]} {
         set count 2
         set tail ", [string toupper $pattern], $dummies [expr {$dummies == 1 ? {dummy} : {dummies}}] a side"
+    } elseif {[regexp "^fuku_mirror_${dev}_w${num}_l${num}_r(\[0-9x\]+)(_cc)?(_gs)?_d(\[0-9\]+)\$" \
+                  $cell -> d w l ratio cc gs dummies]} {
+        # the finger counts and rows are the generator's choice, not in the name: no gate area
+        set w [string map {p .} $w]
+        set l [string map {p .} $l]
+        set text "mirror $d w $w l $l, ratio [string map {x :} $ratio]"
+        if {$cc ne ""} { append text ", common centroid" }
+        if {$gs ne ""} { append text ", split gate" }
+        append text ", $dummies [expr {$dummies == 1 ? {dummy} : {dummies}}] at each row end"
+        return [dict create text $text gate_um2 ""]
+    } elseif {[regexp {^fuku_mimarray_u([0-9]+(?:p[0-9]+)?)_n([0-9]+)(?:_r([0-9]+)x([0-9]+)(_cc)?)?$} \
+                  $cell -> u n a b cc]} {
+        set u [string map {p .} $u]
+        set text "cap_mim_m3_1, $n [expr {$n == 1 ? {unit} : {units}}] of $u x $u um"
+        if {$a ne ""} { append text ", $a and $b units" }
+        if {$cc ne ""} { append text ", common centroid" }
+        return [dict create text $text gate_um2 ""]
     } else {
         return {}
     }
@@ -254,8 +271,12 @@ proc docgen::render {report kit catalog commit} {
         } else {
             set dtext [dict get $d text]
             set g [dict get $d gate_um2]
-            set gtext [fmt $g]
-            lappend shares [list [expr {100.0 * $g / $ours}] $cell]
+            if {$g eq ""} {
+                set gtext "-"
+            } else {
+                set gtext [fmt $g]
+                lappend shares [list [expr {100.0 * $g / $ours}] $cell]
+            }
         }
         if {[dict exists $kit $cell]} {
             set k [dict get $kit $cell]
@@ -277,6 +298,21 @@ proc docgen::render {report kit catalog commit} {
         lappend out "What limits the area: the gate (all fingers, dummies too) is\
                      [format %.0f [lindex $lo 0]] % of [lindex $lo 1] and [format %.0f [lindex $hi 0]] % of [lindex $hi 1];\
                      the rest is contacted diffusion between fingers, gate and drain wiring, and the body tap."
+        lappend out ""
+    }
+    set prims {}
+    foreach row $catalog { lappend prims [lindex $row 0] }
+    if {"mirror" in $prims} {
+        lappend out "A mirror with -centroid has three rows or more; each row carries its own buses and body\
+                     tap, and straps join the rows beyond their ends (gates at the left, drains, source and\
+                     body at the right). The kit's cell is one device of all the fingers, with no second\
+                     drain, no centroid and no straps: a lower bound, not a mirror."
+        lappend out ""
+    }
+    if {"mimarray" in $prims} {
+        lappend out "A mimarray is its units, capm.2a (0.84 um) between them, the metal3 plate's margin, the\
+                     metal4 buses beyond it and, with three columns or more, a dummy column at each end.\
+                     The kit's cell has no ratio and no dummies."
         lappend out ""
     }
     if {[llength $pairs]} {

@@ -14,9 +14,11 @@
 #   KITAREA_TABLE  a Tcl file that sets `table`, a dict in the form below (default: the dict below)
 
 namespace eval kitarea {
-    # One place for the cells. Until prims/catalog.tcl can be read, this mirrors its mos and pair rows.
+    # One place for the cells. Until prims/catalog.tcl can be read, this mirrors its mos, pair and
+    # mirror rows.
     #   devices: how many matched devices the cell holds; nf: fingers per device;
-    #   dummies: dummy fingers on each side.
+    #   dummies: dummy fingers on each side. A mirror is one device of all its fingers (the
+    #   generator's count, from its dict), with the dummies of all its rows.
     variable table {
         fuku_mos_nfet_01v8_lvt_w1_l0p35_nf2           {dev nfet_01v8_lvt w 1  l 0.35 nf 2  devices 1 dummies 0}
         fuku_mos_nfet_01v8_lvt_w5_l0p35_nf40          {dev nfet_01v8_lvt w 5  l 0.35 nf 40 devices 1 dummies 0}
@@ -24,6 +26,18 @@ namespace eval kitarea {
         fuku_pair_nfet_01v8_lvt_w1_l0p35_nf2_abba_d1  {dev nfet_01v8_lvt w 1  l 0.35 nf 2  devices 2 dummies 1}
         fuku_pair_nfet_01v8_lvt_w2_l0p5_nf16_abba_d2  {dev nfet_01v8_lvt w 2  l 0.5  nf 16 devices 2 dummies 2}
         fuku_pair_pfet_01v8_lvt_w4_l1_nf32_abab_d2    {dev pfet_01v8_lvt w 4  l 1    nf 32 devices 2 dummies 2}
+        fuku_mirror_nfet_01v8_lvt_w1_l0p35_r1x1_d1       {dev nfet_01v8_lvt w 1 l 0.35 nf 2  devices 1 dummies 1}
+        fuku_mirror_pfet_01v8_lvt_w1_l0p5_r1x25_cc_d1    {dev pfet_01v8_lvt w 1 l 0.5  nf 52 devices 1 dummies 3}
+        fuku_mirror_nfet_01v8_lvt_w1_l1_r1x4x8_cc_gs_d1  {dev nfet_01v8_lvt w 1 l 1    nf 26 devices 1 dummies 3}
+    }
+    # --- mim: the kit's cap_mim_m3_1 generator for the mimarray cells: the same unit (w = l =
+    # -unit_um) and count, as nx x ny units, top and bottom plates joined (bconnect 1 tconnect 1,
+    # the kit's defaults). The kit has no ratio and no dummies: a -ratio cell is drawn as one
+    # capacitor of all its units.
+    variable mimtable {
+        fuku_mimarray_u5_n1              {unit 5  count 1  nx 1 ny 1}
+        fuku_mimarray_u10_n4             {unit 10 count 4  nx 2 ny 2}
+        fuku_mimarray_u10_n16_r4x12_cc   {unit 10 count 16 nx 4 ny 4}
     }
     variable errtext ""
     variable gdsbox [file normalize prims/gdsbox.py]
@@ -74,11 +88,32 @@ proc kitarea::draw {cell row} {
                  gates and drains all joined, kit guard ring"
     }
 
+    return [gen $cell $dev [list w $w l $l nf $kitnf m 1] $how]
+}
+
+# --- mim: draws the kit's cap_mim_m3_1 for mimarray cell $cell; returns {w_um h_um how}.
+proc kitarea::drawmim {cell row} {
+    foreach key {unit count nx ny} {
+        if {![dict exists $row $key]} {
+            error "$cell: no $key in the mim table"
+        }
+        set $key [dict get $row $key]
+    }
+    if {$nx * $ny != $count} {
+        error "$cell: nx $nx x ny $ny is not $count units"
+    }
+    set how "one cap_mim_m3_1 array nx=$nx ny=$ny of w=l=$unit um, plates joined"
+    return [gen $cell cap_mim_m3_1 [list w $unit l $unit nx $nx ny $ny] $how]
+}
+
+# Draws kit device sky130_fd_pr__$dev with parameters $params into cell kit_$cell, holds the
+# kit cell to what was asked, writes its GDS and measures it; returns {w_um h_um how}.
+proc kitarea::gen {cell dev params how} {
     cellname create kit_$cell
     load kit_$cell
     box 0 0 0 0
     hold_stderr
-    set rc [catch {magic::gencell sky130::sky130_fd_pr__$dev kit w $w l $l nf $kitnf m 1} err]
+    set rc [catch {magic::gencell sky130::sky130_fd_pr__$dev kit {*}$params} err]
     release_stderr
     if {$rc} {
         error "$cell: gencell sky130_fd_pr__$dev: $err"
@@ -99,7 +134,7 @@ proc kitarea::draw {cell row} {
     }
     # The kit's check may clamp a size (and say so on stderr); hold it to what was asked.
     set got [cellname list property $kitcell parameters]
-    foreach {key want} [list w $w l $l nf $kitnf m 1] {
+    foreach {key want} $params {
         if {![dict exists $got $key] || abs([dict get $got $key] - $want) > 1e-6} {
             error "$cell: kit cell $kitcell has $key [expr {[dict exists $got $key] ? [dict get $got $key] : {none}}], asked $want"
         }
@@ -127,7 +162,10 @@ proc kitarea::main {} {
     if {[info exists ::env(KITAREA_DIR)]} {
         set dir $::env(KITAREA_DIR)
     }
+    variable mimtable
     if {[info exists ::env(KITAREA_TABLE)]} {
+        # a test's table: its mim cells only if it sets mimtable
+        set mimtable {}
         source $::env(KITAREA_TABLE)
     }
     file mkdir $dir
@@ -140,8 +178,11 @@ proc kitarea::main {} {
     set lines [list \
         "# written by `make kitarea` (prims/kitarea.tcl), magic [package present Tclmagic], sky130A tech [lindex [tech version] 0]" \
         "# cell kit_area_um2 kit_w_um kit_h_um how_drawn; the kit has no pair generator and no dummy option"]
-    dict for {cell row} $table {
-        lassign [draw $cell $row] wum hum how
+    set rows {}
+    dict for {cell row} $table { lappend rows draw $cell $row }
+    dict for {cell row} $mimtable { lappend rows drawmim $cell $row }
+    foreach {drawer cell row} $rows {
+        lassign [$drawer $cell $row] wum hum how
         set line [format "%s %.3f %.3f %.3f %s" $cell [expr {$wum * $hum}] $wum $hum $how]
         lappend lines $line
         puts "kitarea: $line"
@@ -150,7 +191,7 @@ proc kitarea::main {} {
     puts $f [join $lines \n]
     close $f
     file rename -force kitarea.txt.tmp kitarea.txt
-    puts "kitarea: wrote [file join $dir kitarea.txt], [dict size $table] cells"
+    puts "kitarea: wrote [file join $dir kitarea.txt], [expr {[llength $rows] / 3}] cells"
 }
 
 if {[catch {kitarea::main} err]} {

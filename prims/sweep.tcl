@@ -1,4 +1,4 @@
-# prims/sweep.tcl: more sizes of mos and pair, at the edges of the parameter space, drawn by
+# prims/sweep.tcl: more sizes of each primitive, at the edges of the parameter space, drawn by
 # `make prims` beside the catalog and run through DRC, LVS and PEX by signoff/sweep.toml.
 # Each entry: primitive, what it covers, call.
 set fuku::sweep {
@@ -12,4 +12,13 @@ set fuku::sweep {
     pair {nvt ABAB}                         {fuku::pair -dev nfet_03v3_nvt -w 2 -l 0.5 -nf 4 -pattern ABAB -dummies 1}
     pair {nfet ABAB, narrowest}             {fuku::pair -dev nfet_01v8_lvt -w 0.42 -l 0.35 -nf 2 -pattern ABAB -dummies 0}
     pair {long gates}                       {fuku::pair -dev nfet_01v8_lvt -w 0.6 -l 2 -nf 6 -pattern ABBA -dummies 1}
+    mirror {pfet one row, no dummies}       {fuku::mirror -dev pfet_01v8_lvt -w 0.42 -l 0.35 -ratio 1:2 -dummies 0}
+    mirror {one row, two outputs, split}    {fuku::mirror -dev nfet_01v8_lvt -w 2 -l 0.5 -ratio 2:3:1 -gate split}
+    mirror {centroid, three odd counts}     {fuku::mirror -dev nfet_01v8_lvt -l 0.35 -ratio 1:3:5 -centroid}
+    mirror {nvt centroid, two dummies}      {fuku::mirror -dev nfet_03v3_nvt -w 0.6 -l 0.5 -ratio 1:8 -centroid -dummies 2}
+    mirror {pfet centroid split, 1:1}       {fuku::mirror -dev pfet_01v8_lvt -w 1.5 -l 1 -ratio 1:1 -centroid -gate split}
+    mimarray {smallest unit}                {fuku::mimarray -unit_um 2 -count 1}
+    mimarray {one capacitor, three columns} {fuku::mimarray -unit_um 4 -count 6}
+    mimarray {ratio 1:1, centroid}          {fuku::mimarray -unit_um 6 -count 4 -ratio 1:1 -centroid}
+    mimarray {ratio, no centroid}           {fuku::mimarray -unit_um 3 -count 6 -ratio 1:2}
 }

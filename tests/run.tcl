@@ -143,6 +143,12 @@ test spice-1 {user's pair: 16 instances a device, no m=} -body {
          [regexp -all {m=} $t] [regexp -line {^\.subckt \S+ da db ga gb s b$} $t]
 } -result {16 16 0 1}
 
+# --- the other primitives, a file each (a file that does not load fails the run)
+foreach f {tests/mirror.tcl tests/mimarray.tcl} {
+    set err [catch {source $f} msg]
+    test load-[file rootname [file tail $f]] "$f loads" -body { list $err $msg } -result {0 {}}
+}
+
 set passed $::tcltest::numTests(Passed)
 set failed $::tcltest::numTests(Failed)
 cleanupTests

@@ -20,20 +20,13 @@ fail=0
 ok() { pass=$((pass + 1)); echo "pass: $1"; }
 bad() { fail=$((fail + 1)); echo "FAIL: $1"; }
 
-PDK_ROOT=${PDK_ROOT:-/opt/pdk}
-C=$PDK_ROOT/sky130A/libs.tech/combined
+. tests/benchdeck.sh
+C=$KIT_COMBINED
 cell=fuku_pair_nfet_01v8_lvt_w2_l0p5_nf16_abba_d2
 net=build/mag/$cell.spice
 bench=prims/benches/pair.sp
 tmp=$(mktemp -d)
 trap '[ -n "${KEEP:-}" ] || rm -rf "$tmp"' EXIT
-
-# near A B TOL: |A - B| <= TOL
-near() { awk -v a="$1" -v b="$2" -v t="$3" 'BEGIN { d = a - b; if (d < 0) d = -d; exit !(d <= t) }'; }
-# inside X LO HI: LO <= X <= HI
-inside() { awk -v x="$1" -v lo="$2" -v hi="$3" 'BEGIN { exit !(x >= lo && x <= hi) }'; }
-# number X: X parses as a decimal number
-number() { [[ $1 =~ ^[-+]?[0-9]*\.?[0-9]+([eE][-+]?[0-9]+)?$ ]]; }
 
 # --- the compares themselves, each just inside and just past its limit ---
 near -0.99 -1 0.02 && ok "near: -0.99 within 0.02 of -1" || bad "near: -0.99 within 0.02 of -1"
@@ -63,15 +56,7 @@ hand=$(awk -v m="$mm" 'BEGIN { printf "%.4f", sqrt(2) * m * 1000 / sqrt(2 * 0.5 
 deck() {
     {
         echo "* pair bench check, seed $1, $2 in series with gate B"
-        echo ".param MC_MM_SWITCH=1 MC_PR_SWITCH=0 corner_factor=1 process_mc_factor=1 mismatch_factor=1"
-        for f in continuous/parameters_fet_tt.spice continuous/parameters_res_nom.spice \
-                 continuous/parameters_cap_nom.spice continuous/models_global.spice continuous/models_fet.spice \
-                 corners/tt.spice; do
-            echo ".include $C/$f"
-        done
-        echo ".option seed=$1"
-        echo ".temp 27"
-        echo ".param vdd=1.2"
+        kit_header "$1"
         echo ".include $PWD/$net"
         sed -e 's/^Xdut da db ga gb s 0 /Xdut da db ga gbx s 0 /' -e '/^\.end *$/d' "$bench"
         echo "Voff gbx gb $2"

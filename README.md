@@ -39,8 +39,8 @@ Inside `magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130
     fuku::mimarray -unit_um 10 -count 4 -centroid
     fuku::guardring -around csa_in -kind psub
 
-Today only `fuku::mos` and `fuku::pair` exist. `fuku::mirror`, `fuku::resarray`,
-`fuku::mimarray` and `fuku::guardring` are on the open list, signoff/pending.
+Today `fuku::mos`, `fuku::pair`, `fuku::mirror` and `fuku::mimarray` exist. `fuku::resarray`
+and `fuku::guardring` are on the open list, signoff/pending.
 A bad parameter stops with `fuku: <call>: <what is wrong>` and writes nothing.
 
 ## Makefile targets
@@ -53,7 +53,8 @@ A bad parameter stops with `fuku: <call>: <what is wrong>` and writes nothing.
 | `venv` | build/venv from requirements.txt |
 | `tcltest` | the Tcl tests, in Magic |
 | `pytest` | the Python tests, in build/venv |
-| `test` | `tcltest`, `pytest`, `prims`, `views`, `signoff`: CI's command |
+| `test` | `tcltest`, `pytest`, `prims`, `views`, `signoff`, `checks`: CI's command |
+| `checks` | the own checks of tests/: docs generator, GDS box, pair, mirror and MIM benches |
 | `signoff` | `signoff-prims`, then `signoff-channel` |
 | `signoff-prims` | `signoff run signoff/primitives.toml` |
 | `signoff-channel` | `signoff run signoff/channel.toml` |

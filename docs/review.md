@@ -10,22 +10,23 @@ States:
 - not built yet: the part does not exist yet. Its rule is in the plan, or in "fuku-tiles: rules
   for the channel parts not built yet", and its row is in signoff/pending.
 
-Today only fuku::mos and fuku::pair are drawn.
+Today fuku::mos, fuku::pair, fuku::mirror and fuku::mimarray are drawn; fuku::resarray and
+fuku::guardring are not.
 
 ## Design review of the architecture
 
 | DR | finding | test or run | state |
 |---|---|---|---|
 | DR-1 | sizing faults never reach the measured netlist | faults built with `make views` from the committed sizes.json; the floorplan reads every size from it | not built yet |
-| DR-2 | extraction gives one device per finger; `m=` shares one mismatch draw | generators fuku/mos.tcl and fuku/pair.tcl write one instance per finger, never `m=` | covered |
+| DR-2 | extraction gives one device per finger; `m=` shares one mismatch draw | fuku/mos.tcl, pair.tcl, mirror.tcl and mimarray.tcl write one instance per finger or unit, never `m=`; tcltest spice-1, mirror-spice-1, mim-spice-1 | covered |
 | DR-3 | enc_check could not compute its figure | enc_check command bench, with a split device and none | not built yet |
-| DR-4 | `-around csa_in` found no instance | tcltest: every generator places an instance under `-name` and restores the edit cell (mos, pair) | covered; the ring's cell name: not built yet |
+| DR-4 | `-around csa_in` found no instance | tcltest: every generator places an instance under `-name` and restores the edit cell (session-1 to 3, mirror-session-1, the mimarray session test) | covered; the ring's cell name: not built yet |
 | DR-5 | an opened feedback MiM crashed the deck | probed nets labelled in the top cell; may_fail in the pulse bench | not built yet |
 | DR-6 | no passive tau holds 40 to 60 ns at ss and ff | 2-bit peaking trim; shared trim search in the benches | not built yet |
 | DR-7 | an on-chip res_xhigh_po reference breaks idd at ff, ENC at ss | external R_P; sizing prints each branch current at each corner | not built yet |
-| DR-8 | a 1:25 load mirror adds about 1350 e | `fuku::mirror -gate split` with a gate filter; N^2 term in the model | not built yet |
+| DR-8 | a 1:25 load mirror adds about 1350 e | `fuku::mirror -gate split`: the reference on its own gate g0 (tcltest mirror-spice-1; the large catalog cell through `make signoff-prims`); the gate filter and the N^2 term in the model | -gate split covered; the filter and the model: not built yet |
 | DR-9 | discrete-bin models fail over 100 um | decks use the model set signoff supplies: no model lines in the decks; `make signoff-prims` | covered |
-| DR-10 | generators accepted sizes the kit cannot simulate | fuku/rules.tcl model ranges; tcltest cases just past each edge | covered |
+| DR-10 | generators accepted sizes the kit cannot simulate | fuku/rules.tcl model ranges; tcltest cases just past each edge (mos, pair, mirror; mimarray's unit of 2 to 30 um) | covered |
 | DR-11 | the output follower's noise is not shaped | 1 pF output load in the benches; follower term in the model | not built yet |
 | DR-12 | the tenth-width device may not fail ENC | step-1 model prints the faulted ENC beside the design's, at each corner | not built yet |
 | DR-13 | CI ran the benches seven times | `make test` runs `make views`, never `make channel` | covered |
