@@ -8,7 +8,7 @@ behavioural loop moves gate B until the drain currents are equal, and prints
 
 | figure | value | run |
 |---|---:|---|
-| sigma of vos_mv, extracted netlist, 30 samples | 1.82 mV | `make signoff-prims`, tt, 27 C, commit abca67f (limit: at most 3 mV) |
+| sigma of vos_mv, extracted netlist, 30 samples | 1.82 mV | `make signoff-prims`, tt, 27 C, commit abca67f (capacitance only) and d642cd9 (with wire resistance) (limit: at most 3 mV) |
 | sigma of vos_mv, fuku's own netlist, seeds 1..60 | 1.82 mV | `bash tests/test_pairbench.sh`, tt, 27 C, commit abca67f |
 | hand estimate | 1.93 mV | sqrt(2) x 5.456 mV um / sqrt(2 um x 0.5 um x 16) |
 | vos_mv moved by +1 mV, -1 mV, +10 mV at gate B | -1.000, +1.000, -10.000 mV | `bash tests/test_pairbench.sh` |
