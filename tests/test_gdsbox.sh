@@ -10,10 +10,7 @@
 set -u
 cd "$(dirname "${BASH_SOURCE[0]}")/.."
 
-pass=0
-fail=0
-ok() { pass=$((pass + 1)); echo "pass: $1"; }
-bad() { fail=$((fail + 1)); echo "FAIL: $1"; }
+. tests/lib.sh
 
 tmp=$(mktemp -d)
 trap 'rm -rf "$tmp"' EXIT
@@ -117,5 +114,4 @@ else
     fi
 fi
 
-echo "$pass passed, $fail failed"
-[ "$fail" -eq 0 ]
+summary

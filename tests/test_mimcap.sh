@@ -14,11 +14,8 @@
 set -u
 cd "$(dirname "${BASH_SOURCE[0]}")/.."
 
-pass=0
-fail=0
-ok() { pass=$((pass + 1)); echo "pass: $1"; }
-bad() { fail=$((fail + 1)); echo "FAIL: $1"; }
-close() { echo "$pass passed, $fail failed"; [ "$fail" -eq 0 ]; exit $?; }
+. tests/lib.sh
+close() { summary; exit $?; }
 
 . tests/benchdeck.sh
 C=$KIT_COMBINED

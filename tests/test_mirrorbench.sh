@@ -12,10 +12,7 @@
 set -u
 cd "$(dirname "${BASH_SOURCE[0]}")/.."
 
-pass=0
-fail=0
-ok() { pass=$((pass + 1)); echo "pass: $1"; }
-bad() { fail=$((fail + 1)); echo "FAIL: $1"; }
+. tests/lib.sh
 
 . tests/benchdeck.sh
 cell=fuku_mirror_pfet_01v8_lvt_w1_l0p5_r1x25_cc_d1
@@ -25,7 +22,7 @@ tmp=$(mktemp -d)
 trap '[ -n "${KEEP:-}" ] || rm -rf "$tmp"' EXIT
 
 for f in "$net" "$bench"; do
-    [ -f "$f" ] || { bad "missing $f (make prims first)"; echo "$pass passed, $fail failed"; exit 1; }
+    [ -f "$f" ] || { bad "missing $f (make prims first)"; summary; exit 1; }
 done
 
 # err NETLIST: runs the bench on NETLIST; prints ratio_err_pct, or nothing
@@ -67,5 +64,4 @@ case_ "one output finger added" "$tmp/more.spice" 2.0 0.02
 grep -v '^XD0_1 ' "$net" >"$tmp/ref.spice"
 case_ "one reference finger out" "$tmp/ref.spice" 100.0 0.5
 
-echo "$pass passed, $fail failed"
-[ "$fail" -eq 0 ]
+summary

@@ -15,10 +15,7 @@
 set -u
 cd "$(dirname "${BASH_SOURCE[0]}")/.."
 
-pass=0
-fail=0
-ok() { pass=$((pass + 1)); echo "pass: $1"; }
-bad() { fail=$((fail + 1)); echo "FAIL: $1"; }
+. tests/lib.sh
 
 . tests/benchdeck.sh
 C=$KIT_COMBINED
@@ -40,14 +37,14 @@ number "1.5e-3x" && bad "number: 1.5e-3x" || ok "number: 1.5e-3x is not a number
 number "" && bad "number: empty" || ok "number: empty is not a number"
 
 for f in "$net" "$bench" "$C/continuous/models_global.spice"; do
-    [ -f "$f" ] || { bad "missing $f (make prims first)"; echo "$pass passed, $fail failed"; exit 1; }
+    [ -f "$f" ] || { bad "missing $f (make prims first)"; summary; exit 1; }
 done
 
 # hand estimate from the kit's number
 mm=$(sed -n 's/^+ *sw_mm_vth0_sky130_fd_pr__nfet_01v8_lvt *= *\([0-9.eE+-]*\).*/\1/p' "$C/continuous/models_global.spice")
 if ! number "$mm"; then
     bad "sw_mm_vth0 of nfet_01v8_lvt not found in models_global.spice (read '$mm')"
-    echo "$pass passed, $fail failed"
+    summary
     exit 1
 fi
 hand=$(awk -v m="$mm" 'BEGIN { printf "%.4f", sqrt(2) * m * 1000 / sqrt(2 * 0.5 * 16) }')
@@ -113,5 +110,4 @@ else
     bad "sigma: $n of 60 runs printed vos_mv"
 fi
 
-echo "$pass passed, $fail failed"
-[ "$fail" -eq 0 ]
+summary
