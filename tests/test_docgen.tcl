@@ -143,6 +143,27 @@ test nokit-2 {a cell with no kit row is left out of least and greatest} -body {
     line [page -catalog $cases/catalog_nokit.done] "Ours/kit runs from"
 } -result "Ours/kit runs from 0.45 ($A) to 1.20 ($B)."
 
+# --- mirror and mimarray rows: the devices from the name, no gate area, their paragraphs ---
+
+set M fuku_mirror_nfet_01v8_lvt_w1_l1_r1x4x8_cc_gs_d1
+set K fuku_mimarray_u10_n16_r4x12_cc
+test more-1 {a mirror row: ratio, centroid, split gate and dummies from the name; gate "-"} -body {
+    line [page -report $cases/report_more.json -catalog $cases/catalog_more.done] "| mirror | large | $M |"
+} -result "| mirror | large | $M | mirror nfet_01v8_lvt w 1 l 1, ratio 1:4:8, common centroid, split gate, 1 dummy at each row end | - | 151.70 | - | - | - | - |"
+test more-2 {a mimarray row: units and shares from the name; gate "-"} -body {
+    line [page -report $cases/report_more.json -catalog $cases/catalog_more.done] "| mimarray | large | $K |"
+} -result "| mimarray | large | $K | cap_mim_m3_1, 16 units of 10 x 10 um, 4 and 12 units, common centroid | - | 2450.10 | - | - | - | - |"
+test more-3 {the mirror and mimarray paragraphs stand only where the catalog has them} -body {
+    set with [page -report $cases/report_more.json -catalog $cases/catalog_more.done]
+    set without [page]
+    list [string match "*A mirror with -centroid*" $with] [string match "*A mimarray is its units*" $with] \
+         [string match "*A mirror with -centroid*" $without] [string match "*A mimarray is its units*" $without]
+} -result {1 1 0 0}
+test more-4 {a mirror and a mimarray leave the gate share to the mos rows} -body {
+    string match "*is 4 % of $B and 18 % of $A;*" \
+        [line [page -report $cases/report_more.json -catalog $cases/catalog_more.done] "What limits the area"]
+} -result 1
+
 # --- missing inputs ---
 
 test missing-1 {no report} -body {
