@@ -75,6 +75,7 @@ checks: signoff-prims
 	bash tests/test_pairbench.sh
 	bash tests/test_mirrorbench.sh
 	bash tests/test_mimcap.sh
+	bash tests/test_resunit.sh
 
 test: tcltest pytest prims views signoff checks
 

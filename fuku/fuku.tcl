@@ -17,6 +17,8 @@ source [file join $fuku::home mos.tcl]
 source [file join $fuku::home pair.tcl]
 source [file join $fuku::home mimarray.tcl]
 source [file join $fuku::home mirror.tcl]
+source [file join $fuku::home guardring.tcl]
+source [file join $fuku::home resarray.tcl]
 
 # fuku::fail call what: stop with the project's error form.
 proc fuku::fail {call what} {
@@ -78,6 +80,28 @@ proc fuku::count {call opt value min} {
         fuku::fail $call "$opt $value is below $min"
     }
     return [expr {$value}]
+}
+
+# fuku::ratio call text min max: "1:25" -> {1 25}; from min to max parts, each a whole number
+# of at least 1 (decimal, also with a leading zero: 08 is 8).
+proc fuku::ratio {call text min max} {
+    set parts [split $text :]
+    if {[llength $parts] < $min || [llength $parts] > $max} {
+        set want [expr {$min == $max ? $min : "$min to $max"}]
+        fuku::fail $call "-ratio $text has [llength $parts] [expr {[llength $parts] == 1 ? {part} : {parts}}], want $want"
+    }
+    set out {}
+    foreach p $parts {
+        if {![string is digit -strict $p]} {
+            fuku::fail $call "-ratio $text: '$p' is not a whole number"
+        }
+        scan $p %d v
+        if {$v == 0} {
+            fuku::fail $call "-ratio $text has a zero"
+        }
+        lappend out $v
+    }
+    return $out
 }
 
 # fuku::device call name: the device's dict, or a fuku: error.
@@ -227,10 +251,11 @@ proc fuku::make {call cell ports draw spicebody name} {
 
 # fuku::footprint bbox: the box of the cell as written to GDS, in internal units, inside the
 # edit cell. Implants, threshold and well layers are grown from the paint by the output style
-# (nsdm and psdm 0.125 um past diffusion, lvtn past the gate, hvi past diffusion), so the GDS
+# (nsdm and psdm 0.125 um past diffusion, lvtn past the gate, hvi past diffusion, urpm 0.2 um
+# past a poly resistor and its heads), so the GDS
 # box is larger than the paint's. `cif see` paints each grown layer as feedback, clipped to the
 # box; the box is the paint's grown by 1 um, more than any growth in the style.
-namespace eval fuku { variable growlayers {NSDM PSDM LVTN HVTP HVTR HVI NWELL NPC} }
+namespace eval fuku { variable growlayers {NSDM PSDM LVTN HVTP HVTR HVI NWELL NPC URPM} }
 proc fuku::footprint {bb} {
     variable growlayers
     lassign $bb x1 y1 x2 y2
@@ -263,4 +288,62 @@ proc fuku::stamp {file} {
     fconfigure $f -translation lf
     puts -nonewline $f $text
     close $f
+}
+
+# --- centroids, for the generators that place devices common-centroid (mirror, mimarray, resarray)
+
+# fuku::centroids units: units is {key x y ...}; returns {key {xc yc} ...}, the mean position of
+# each key's units, in the order the keys first appear. An empty or ragged list, or a position
+# that is not a number, is an error.
+proc fuku::centroids {units} {
+    if {[llength $units] == 0 || [llength $units] % 3} {
+        error "fuku: centroids: want {key x y ...}, got [llength $units] words"
+    }
+    set sum [dict create]
+    foreach {key x y} $units {
+        if {![string is double -strict $x] || ![string is double -strict $y]} {
+            error "fuku: centroids: unit of $key at '$x' '$y' is not a position"
+        }
+        dict lappend sum $key [list $x $y]
+    }
+    set out [dict create]
+    dict for {key xys} $sum {
+        set sx 0.0
+        set sy 0.0
+        foreach xy $xys {
+            set sx [expr {$sx + [lindex $xy 0]}]
+            set sy [expr {$sy + [lindex $xy 1]}]
+        }
+        set k [llength $xys]
+        dict set out $key [list [expr {$sx / $k}] [expr {$sy / $k}]]
+    }
+    return $out
+}
+
+# fuku::samecentroid cs ?tol?: 1 when every centroid of cs (from fuku::centroids) lies within
+# tol of the first in x and in y (default 1, in the units' own unit), else 0. Fewer than two
+# keys is an error.
+proc fuku::samecentroid {cs {tol 1.0}} {
+    if {[dict size $cs] < 2} {
+        error "fuku: centroids: [dict size $cs] key(s), want two or more"
+    }
+    lassign [lindex [dict values $cs] 0] x0 y0
+    foreach xy [dict values $cs] {
+        lassign $xy x y
+        if {abs($x - $x0) > $tol || abs($y - $y0) > $tol} { return 0 }
+    }
+    return 1
+}
+
+# fuku::spread units: the largest distance between two keys' centroids.
+proc fuku::spread {units} {
+    set cs [dict values [fuku::centroids $units]]
+    set worst 0.0
+    foreach a $cs {
+        foreach b $cs {
+            set d [expr {hypot([lindex $a 0] - [lindex $b 0], [lindex $a 1] - [lindex $b 1])}]
+            if {$d > $worst} { set worst $d }
+        }
+    }
+    return $worst
 }

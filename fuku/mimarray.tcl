@@ -57,22 +57,7 @@ proc fuku::mimarray {args} {
     if {$ratio eq ""} {
         set caps [list t $count]
     } else {
-        set parts [split $ratio :]
-        if {[llength $parts] != 2} {
-            fuku::fail $call "-ratio $ratio is not a:b"
-        }
-        set ab {}
-        foreach p $parts {
-            if {![string is digit -strict $p]} {
-                fuku::fail $call "-ratio $ratio is not a:b with whole numbers"
-            }
-            # decimal, also with a leading zero
-            scan $p %d v
-            if {$v == 0} {
-                fuku::fail $call "-ratio $ratio has a zero"
-            }
-            lappend ab $v
-        }
+        set ab [fuku::ratio $call $ratio 2 2]
         lassign $ab a b
         if {$count % ($a + $b)} {
             fuku::fail $call "-ratio $ratio: [expr {$a + $b}] shares do not divide -count $count"
@@ -85,8 +70,8 @@ proc fuku::mimarray {args} {
 
     set plan [fuku::mim::plan $call $caps $cc]
     if {$cc && [llength $caps] == 4} {
-        set cs [fuku::mim::centroids [fuku::mim::units $plan $u]]
-        if {![fuku::mim::same $cs]} {
+        set cs [fuku::centroids [fuku::mim::units $plan $u]]
+        if {![fuku::samecentroid $cs]} {
             fuku::fail $call "internal: the arrangement [dict get $plan cols] is not common-centroid ($cs)"
         }
     }
@@ -187,46 +172,6 @@ proc fuku::mim::units {plan u} {
         }
     }
     return $out
-}
-
-# fuku::mim::centroids units: units is {net x y ...}; returns {net {xc yc} ...}, in the
-# order the nets first appear. A net with no unit, or a non-numeric position, is an error.
-proc fuku::mim::centroids {units} {
-    if {[llength $units] == 0 || [llength $units] % 3} {
-        error "fuku: mimarray: centroids: want {net x y ...}, got [llength $units] words"
-    }
-    set out [dict create]
-    foreach {net x y} $units {
-        if {![string is double -strict $x] || ![string is double -strict $y]} {
-            error "fuku: mimarray: centroids: unit of $net at '$x' '$y' is not a position"
-        }
-        dict lappend sum $net [list $x $y]
-    }
-    dict for {net xys} $sum {
-        set sx 0.0
-        set sy 0.0
-        foreach xy $xys {
-            set sx [expr {$sx + [lindex $xy 0]}]
-            set sy [expr {$sy + [lindex $xy 1]}]
-        }
-        set k [llength $xys]
-        dict set out $net [list [expr {$sx / $k}] [expr {$sy / $k}]]
-    }
-    return $out
-}
-
-# fuku::mim::same cs ?tol?: 1 when every centroid of cs lies within tol (default 1 nm, in
-# the units of cs) of the first one in x and in y; at least two nets.
-proc fuku::mim::same {cs {tol 1.0}} {
-    if {[dict size $cs] < 2} {
-        error "fuku: mimarray: centroids: [dict size $cs] capacitor(s), want two or more"
-    }
-    lassign [lindex [dict values $cs] 0] x0 y0
-    foreach xy [dict values $cs] {
-        lassign $xy x y
-        if {abs($x - $x0) > $tol || abs($y - $y0) > $tol} { return 0 }
-    }
-    return 1
 }
 
 # fuku::mim::draw spec: draws the array inside the cell being made. spec: u rows cols ports.

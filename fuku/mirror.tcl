@@ -32,7 +32,8 @@ proc fuku::mirror {args} {
     set cc   [dict get $o -centroid]
     set gmode [dict get $o -gate]
     set name [dict get $o -name]
-    set ratio [fuku::mirror::ratio $call [dict get $o -ratio]]
+    # one reference and one or two outputs
+    set ratio [fuku::ratio $call [dict get $o -ratio] 2 3]
     if {$gmode ni {common split}} {
         fuku::fail $call "-gate $gmode is not common or split"
     }
@@ -69,25 +70,6 @@ proc fuku::mirror {args} {
     dict set r rows [llength [dict get $plan rows]]
     dict set r mult [dict get $plan mult]
     return $r
-}
-
-# fuku::mirror::ratio call text: "1:25" -> {1 25}; one reference and one or two outputs.
-proc fuku::mirror::ratio {call text} {
-    set parts [split $text :]
-    if {[llength $parts] < 2} {
-        fuku::fail $call "-ratio $text needs a reference and at least one output, as 1:n"
-    }
-    if {[llength $parts] > 3} {
-        fuku::fail $call "-ratio $text has [expr {[llength $parts] - 1}] outputs; fuku::mirror draws at most 2"
-    }
-    set out {}
-    foreach p $parts {
-        if {![string is integer -strict $p] || $p < 1} {
-            fuku::fail $call "-ratio $text: each part must be a whole number of at least 1, not '$p'"
-        }
-        lappend out [expr {$p}]
-    }
-    return $out
 }
 
 # fuku::mirror::spread counts: device indices in an order that spreads each device evenly
@@ -234,39 +216,6 @@ proc fuku::mirror::units {fingers} {
         lappend out $i $x $y
     }
     return $out
-}
-
-# fuku::mirror::centroids units: {device {x y} ...}, the mean gate centre of each device (nm).
-proc fuku::mirror::centroids {units} {
-    if {![llength $units] || [llength $units] % 3} {
-        error "fuku: mirror: centroids of a list that is not {device x y ...}"
-    }
-    foreach {i x y} $units {
-        if {![string is double -strict $x] || ![string is double -strict $y]} {
-            error "fuku: mirror: centroids: position '$x $y' is not a number"
-        }
-        set sx($i) [expr {[info exists sx($i)] ? $sx($i) + $x : $x}]
-        set sy($i) [expr {[info exists sy($i)] ? $sy($i) + $y : $y}]
-        set n($i) [expr {[info exists n($i)] ? $n($i) + 1 : 1}]
-    }
-    set out {}
-    foreach i [lsort -integer [array names n]] {
-        lappend out $i [list [expr {double($sx($i)) / $n($i)}] [expr {double($sy($i)) / $n($i)}]]
-    }
-    return $out
-}
-
-# fuku::mirror::spreadnm units: the largest distance (nm) between two devices' centroids.
-proc fuku::mirror::spreadnm {units} {
-    set cs [dict values [centroids $units]]
-    set worst 0.0
-    foreach a $cs {
-        foreach b $cs {
-            set d [expr {hypot([lindex $a 0] - [lindex $b 0], [lindex $a 1] - [lindex $b 1])}]
-            if {$d > $worst} { set worst $d }
-        }
-    }
-    return $worst
 }
 
 # fuku::mirror::draw cell dev w l plan nd gmode ports: draws the rows and their straps, and

@@ -107,3 +107,23 @@ fuku::devicedef pfet_01v8_lvt -model sky130_fd_pr__pfet_01v8_lvt -type p -class 
 fuku::devicedef nfet_03v3_nvt -model sky130_fd_pr__nfet_03v3_nvt -type n -class mv \
     -gate nnfet -diff mvndiff -diffc mvndc -tap mvpsubdiff -tapc mvpsc -well "" \
     -wmin 0.42 -wmax 100 -lmin 0.5 -lmax 0.908
+
+# --- poly resistor: res_xhigh_po (fuku::resarray). Magic layers: xpolyres, the body, and xpc, its
+# head: poly with a licon slot up to li (sky130A.tech). Magic extracts each body with its two heads
+# as sky130_fd_pr__res_xhigh_po_<w> with l = body + 0.16 (its device lines, one a width).
+fuku::rule poly.9       0.480 "poly resistor spacing to poly or diffusion/tap"
+fuku::rule licon.1b     0.190 "licon width in a poly resistor head"
+fuku::rule licon.1c     2.000 "licon length in a poly resistor head; the head is licon.1c + 2 li.5 long"
+# the kit's widths (sky130_fd_pr__res_xhigh_po_0p35 ... _5p73, combined/rescap) and least length
+# (its Magic generator, sky130A.tcl: lmin 0.50); the kit states no greatest length (DR-10)
+fuku::rule res_xhigh_po.w    {0.35 0.69 1.41 2.85 5.73} "the widths the kit models, um"
+fuku::rule res_xhigh_po.lmin 0.500 "res_xhigh_po least length l"
+fuku::rule res_xhigh_po.dl   0.160 "l less the drawn body: Magic extracts l = body + 0.16"
+
+# --- guard ring (fuku::guardring): the ring's tap to what it encloses
+fuku::rule poly.5       0.055 "poly on field to tap spacing"
+fuku::rule licon.13     0.090 "diffusion or tap licon to npc spacing"
+fuku::rule psd.2        0.380 "psdm spacing (merge if less)"
+fuku::rule psd.5b       0.125 "psdm enclosure of tap"
+fuku::rule nsd.2        0.380 "nsdm spacing (merge if less)"
+fuku::rule nsd.5b       0.125 "nsdm enclosure of tap"

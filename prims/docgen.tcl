@@ -199,6 +199,9 @@ proc docgen::devices {cell} {
         if {$a ne ""} { append text ", $a and $b units" }
         if {$cc ne ""} { append text ", common centroid" }
         return [dict create text $text gate_um2 ""]
+    } elseif {[regexp {^fuku_guardring_(psub|nwell)_(fuku_\S+)$} $cell -> kind inner]} {
+        set tap [expr {$kind eq "psub" ? "p+ tap in the substrate" : "n+ tap in its own n-well"}]
+        return [dict create text "ring of $tap around $inner" gate_um2 ""]
     } else {
         return {}
     }
@@ -307,6 +310,13 @@ proc docgen::render {report kit catalog commit} {
                      tap, and straps join the rows beyond their ends (gates at the left, drains, source and\
                      body at the right). The kit's cell is one device of all the fingers, with no second\
                      drain, no centroid and no straps: a lower bound, not a mirror."
+        lappend out ""
+    }
+    if {"guardring" in $prims} {
+        lappend out "A guard ring's area is its bounding box, which holds the enclosed cell. The kit's is its\
+                     device generator's cell for the same devices with its default guard ring: both are a\
+                     device with a ring round it. Our ring keeps every layer of the enclosed cell at its rule\
+                     from the ring; an n-well ring keeps nwell.2a (1.27 um) from the enclosed cell's well."
         lappend out ""
     }
     if {"mimarray" in $prims} {

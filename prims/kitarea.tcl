@@ -39,6 +39,23 @@ namespace eval kitarea {
         fuku_mimarray_u10_n4             {unit 10 count 4  nx 2 ny 2}
         fuku_mimarray_u10_n16_r4x12_cc   {unit 10 count 16 nx 4 ny 4}
     }
+    # --- guard ring: each fuku::guardring cell against the kit's gencell of the same enclosed
+    # devices with its default guard ring (the kit draws a ring only inside its device
+    # generators). Ours is the enclosed cell plus the ring: the ring cell's box holds both. Each
+    # row names the enclosed cell, whose row of the table above gives the devices.
+    variable ringtable {
+        fuku_guardring_psub_fuku_pair_nfet_01v8_lvt_w1_l0p35_nf2_abba_d1   {around fuku_pair_nfet_01v8_lvt_w1_l0p35_nf2_abba_d1}
+        fuku_guardring_psub_fuku_mos_nfet_01v8_lvt_w5_l0p35_nf40           {around fuku_mos_nfet_01v8_lvt_w5_l0p35_nf40}
+        fuku_guardring_nwell_fuku_pair_pfet_01v8_lvt_w4_l1_nf32_abab_d2    {around fuku_pair_pfet_01v8_lvt_w4_l1_nf32_abab_d2}
+    }
+    # --- resarray: the kit's res_xhigh_po_<w> generator for the resarray cells: the same width and
+    # unit length l (units x w), one segment a unit of A and B (count), nx segments side by side,
+    # its own guard ring. The kit has no ratio, no dummies and no taps: they are left out.
+    variable restable {
+        fuku_resarray_res_xhigh_po_w0p35_u4_r1x1_d1        {w 0.35 units 4  count 2}
+        fuku_resarray_res_xhigh_po_w0p69_u8_r1x30_d1       {w 0.69 units 8  count 31}
+        fuku_resarray_res_xhigh_po_w1p41_u20_r1x10_d2_t4   {w 1.41 units 20 count 11}
+    }
     variable errtext ""
     variable gdsbox [file normalize prims/gdsbox.py]
 }
@@ -106,6 +123,36 @@ proc kitarea::drawmim {cell row} {
     return [gen $cell cap_mim_m3_1 [list w $unit l $unit nx $nx ny $ny] $how]
 }
 
+# --- guard ring: draws the kit's device of ring cell $cell's enclosed cell, with the kit's
+# default guard ring; returns {w_um h_um how}.
+proc kitarea::drawring {cell row} {
+    variable table
+    if {![dict exists $row around]} {
+        error "$cell: no around in the guard-ring table"
+    }
+    set around [dict get $row around]
+    if {![dict exists $table $around]} {
+        error "$cell: its enclosed cell $around has no row in the table"
+    }
+    lassign [draw $cell [dict get $table $around]] wum hum how
+    return [list $wum $hum "$how; ours: $around plus the ring, in the ring cell's box"]
+}
+
+# --- resarray: draws the kit's res_xhigh_po for resarray cell $cell; returns {w_um h_um how}.
+proc kitarea::drawres {cell row} {
+    foreach key {w units count} {
+        if {![dict exists $row $key]} {
+            error "$cell: no $key in the resarray table"
+        }
+        set $key [dict get $row $key]
+    }
+    set l [format %.3f [expr {$units * $w}]]
+    set l [string trimright [string trimright $l 0] .]
+    set tag [string map {. p} $w]
+    set how "$count res_xhigh_po_$tag segments nx=$count of w=$w l=$l um, kit guard ring"
+    return [gen $cell res_xhigh_po_$tag [list w $w l $l nx $count] $how]
+}
+
 # Draws kit device sky130_fd_pr__$dev with parameters $params into cell kit_$cell, holds the
 # kit cell to what was asked, writes its GDS and measures it; returns {w_um h_um how}.
 proc kitarea::gen {cell dev params how} {
@@ -163,9 +210,13 @@ proc kitarea::main {} {
         set dir $::env(KITAREA_DIR)
     }
     variable mimtable
+    variable ringtable
+    variable restable
     if {[info exists ::env(KITAREA_TABLE)]} {
-        # a test's table: its mim cells only if it sets mimtable
+        # a test's table: its mim, ring and resarray cells only if it sets mimtable, ringtable or restable
         set mimtable {}
+        set ringtable {}
+        set restable {}
         source $::env(KITAREA_TABLE)
     }
     file mkdir $dir
@@ -181,6 +232,8 @@ proc kitarea::main {} {
     set rows {}
     dict for {cell row} $table { lappend rows draw $cell $row }
     dict for {cell row} $mimtable { lappend rows drawmim $cell $row }
+    dict for {cell row} $ringtable { lappend rows drawring $cell $row }
+    dict for {cell row} $restable { lappend rows drawres $cell $row }
     foreach {drawer cell row} $rows {
         lassign [$drawer $cell $row] wum hum how
         set line [format "%s %.3f %.3f %.3f %s" $cell [expr {$wum * $hum}] $wum $hum $how]

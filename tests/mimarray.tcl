@@ -105,19 +105,9 @@ test mim-spice-2 {2:6: ports t0 t1 b, 2 and 6 units, 2 dummies tied to b} -body 
 # at its lower-left corner in the .ext's units, with the net of its top plate; dummies (top
 # plate on b) left out. A cell with no device, or a device line it can't read, is an error.
 proc mimunits {cell} {
-    set dir [file join $::fuku::outdir mimext]
-    file mkdir $dir
-    file delete [file join $dir $cell.ext]
-    set self [cellname list self]
-    set here [pwd]
-    load $cell
-    cd $dir
-    set err [catch {extract all} msg]
-    cd $here
-    load $self
-    if {$err} { error "extract $cell: $msg" }
+    set ext [extractext $cell mimext]
     set out {}
-    foreach line [split [slurp [file join $dir $cell.ext]] \n] {
+    foreach line [split [slurp $ext] \n] {
         if {![string match "device *" $line]} continue
         if {[lindex $line 2] ne "sky130_fd_pr__cap_mim_m3_1"} { error "not a mim: $line" }
         lassign [lrange $line 3 4] x y
@@ -137,42 +127,42 @@ proc mimunits {cell} {
 
 test mim-cc-1 {2:6 -centroid as drawn: t0 and t1 have the same centroid} -body {
     set u [mimunits fuku_mimarray_u8_n8_r2x6_cc]
-    set cs [fuku::mim::centroids $u]
-    list [expr {[llength $u] / 3}] [lsort [dict keys $cs]] [fuku::mim::same $cs 0.01]
+    set cs [fuku::centroids $u]
+    list [expr {[llength $u] / 3}] [lsort [dict keys $cs]] [fuku::samecentroid $cs 0.01]
 } -result {8 {t0 t1} 1}
 test mim-cc-2 {2:2 -centroid as drawn: same centroid; 2:2 without it: not} -body {
     nextbox
     fuku::mimarray -unit_um 4 -count 4 -ratio 2:2 -centroid
     nextbox
     fuku::mimarray -unit_um 4 -count 4 -ratio 2:2
-    set a [fuku::mim::centroids [mimunits fuku_mimarray_u4_n4_r2x2_cc]]
-    set b [fuku::mim::centroids [mimunits fuku_mimarray_u4_n4_r2x2]]
-    list [fuku::mim::same $a 0.01] [fuku::mim::same $b 0.01]
+    set a [fuku::centroids [mimunits fuku_mimarray_u4_n4_r2x2_cc]]
+    set b [fuku::centroids [mimunits fuku_mimarray_u4_n4_r2x2]]
+    list [fuku::samecentroid $a 0.01] [fuku::samecentroid $b 0.01]
 } -result {1 0}
 test mim-cc-3 {2:6 without -centroid, as drawn: not the same centroid} -body {
     nextbox
     fuku::mimarray -unit_um 8 -count 8 -ratio 2:6
-    fuku::mim::same [fuku::mim::centroids [mimunits fuku_mimarray_u8_n8_r2x6]] 0.01
+    fuku::samecentroid [fuku::centroids [mimunits fuku_mimarray_u8_n8_r2x6]] 0.01
 } -result 0
 test mim-cc-4 {a wrong arrangement, A B B B in a row, fails in both orders} -body {
     set u {t0 0 0 t1 10 0 t1 20 0 t1 30 0}
     set v {t1 10 0 t1 20 0 t1 30 0 t0 0 0}
-    list [fuku::mim::same [fuku::mim::centroids $u]] [fuku::mim::same [fuku::mim::centroids $v]]
+    list [fuku::samecentroid [fuku::centroids $u]] [fuku::samecentroid [fuku::centroids $v]]
 } -result {0 0}
 test mim-cc-5 {B A A B passes; moved in y alone, it fails} -body {
     set u {t1 0 0 t0 10 0 t0 20 0 t1 30 0}
     set v {t1 0 0 t0 10 0 t0 20 4 t1 30 0}
-    list [fuku::mim::same [fuku::mim::centroids $u]] [fuku::mim::same [fuku::mim::centroids $v]]
+    list [fuku::samecentroid [fuku::centroids $u]] [fuku::samecentroid [fuku::centroids $v]]
 } -result {1 0}
 test mim-cc-6 {tolerance: 0.9 apart passes at 1, 1.1 apart fails} -body {
-    list [fuku::mim::same {a {0 0} b {0.9 0}} 1.0] [fuku::mim::same {a {0 0} b {1.1 0}} 1.0] \
-         [fuku::mim::same {a {0 0} b {0 -1.1}} 1.0]
+    list [fuku::samecentroid {a {0 0} b {0.9 0}} 1.0] [fuku::samecentroid {a {0 0} b {1.1 0}} 1.0] \
+         [fuku::samecentroid {a {0 0} b {0 -1.1}} 1.0]
 } -result {1 0 0}
 test mim-cc-7 {garbled input fails: odd words, a non-number, nothing, one capacitor} -body {
-    list [catch {fuku::mim::centroids {t0 0 0 t1 1}}] \
-         [catch {fuku::mim::centroids {t0 0 zero}}] \
-         [catch {fuku::mim::centroids {}}] \
-         [catch {fuku::mim::same [fuku::mim::centroids {t 0 0 t 1 1}]}]
+    list [catch {fuku::centroids {t0 0 0 t1 1}}] \
+         [catch {fuku::centroids {t0 0 zero}}] \
+         [catch {fuku::centroids {}}] \
+         [catch {fuku::samecentroid [fuku::centroids {t 0 0 t 1 1}]}]
 } -result {1 1 1 1}
 test mim-cc-8 {the plan of every two-capacitor -centroid call is common-centroid, or stops} -body {
     set bad {}
@@ -182,7 +172,7 @@ test mim-cc-8 {the plan of every two-capacitor -centroid call is common-centroid
             incr stopped
             continue
         }
-        if {![fuku::mim::same [fuku::mim::centroids [fuku::mim::units $plan 4000]]]} {
+        if {![fuku::samecentroid [fuku::centroids [fuku::mim::units $plan 4000]]]} {
             lappend bad $a:$b
         }
     }

@@ -27,6 +27,25 @@ set ::spot 0
 proc nextbox {} { incr ::spot 4000; box values $::spot 0 $::spot 0 }
 proc slurp {f} { set h [open $f rb]; set t [read $h]; close $h; return $t }
 
+# extractext cell sub: Magic's extraction of cell as drawn, into the scratch folder sub;
+# returns the .ext file. The edit cell is kept.
+proc extractext {cell sub} {
+    set dir [file join $::fuku::outdir $sub]
+    file mkdir $dir
+    file delete [file join $dir $cell.ext]
+    # with a selection, `cellname list self` names the selected cell: clear it first
+    select clear
+    set self [cellname list self]
+    set here [pwd]
+    load $cell
+    cd $dir
+    set err [catch {extract all} msg]
+    cd $here
+    load $self
+    if {$err} { error "extract $cell: $msg" }
+    return [file join $dir $cell.ext]
+}
+
 # bad: the call must stop with a `fuku: <call>: ` error and write no file
 proc bad {call args} {
     nextbox
@@ -144,9 +163,13 @@ test spice-1 {user's pair: 16 instances a device, no m=} -body {
 } -result {16 16 0 1}
 
 # --- the other primitives, a file each (a file that does not load fails the run)
-foreach f {tests/mirror.tcl tests/mimarray.tcl} {
+foreach f {tests/mirror.tcl tests/mimarray.tcl tests/resarray.tcl tests/guardring.tcl} {
+    load fuku_test_top -silent
     set err [catch {source $f} msg]
-    test load-[file rootname [file tail $f]] "$f loads" -body { list $err $msg } -result {0 {}}
+    select clear
+    set cur [cellname list self]
+    test load-[file rootname [file tail $f]] "$f loads and leaves the edit cell as it was" \
+        -body { list $err $msg $cur } -result {0 {} fuku_test_top}
 }
 
 set passed $::tcltest::numTests(Passed)

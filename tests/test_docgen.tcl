@@ -153,12 +153,19 @@ test more-1 {a mirror row: ratio, centroid, split gate and dummies from the name
 test more-2 {a mimarray row: units and shares from the name; gate "-"} -body {
     line [page -report $cases/report_more.json -catalog $cases/catalog_more.done] "| mimarray | large | $K |"
 } -result "| mimarray | large | $K | cap_mim_m3_1, 16 units of 10 x 10 um, 4 and 12 units, common centroid | - | 2450.10 | - | - | - | - |"
-test more-3 {the mirror and mimarray paragraphs stand only where the catalog has them} -body {
+test more-3 {the mirror, mimarray and ring paragraphs stand only where the catalog has them} -body {
     set with [page -report $cases/report_more.json -catalog $cases/catalog_more.done]
     set without [page]
-    list [string match "*A mirror with -centroid*" $with] [string match "*A mimarray is its units*" $with] \
-         [string match "*A mirror with -centroid*" $without] [string match "*A mimarray is its units*" $without]
-} -result {1 1 0 0}
+    set out {}
+    foreach p {"*A mirror with -centroid*" "*A mimarray is its units*" "*A guard ring's area*"} {
+        lappend out [string match $p $with] [string match $p $without]
+    }
+    set out
+} -result {1 0 1 0 1 0}
+test more-5 {a ring row: kind and enclosed cell from the name} -body {
+    set G fuku_guardring_psub_fuku_mos_nfet_01v8_lvt_w5_l0p35_nf40
+    line [page -report $cases/report_more.json -catalog $cases/catalog_more.done] "| guardring | user | $G |"
+} -result "| guardring | user | fuku_guardring_psub_fuku_mos_nfet_01v8_lvt_w5_l0p35_nf40 | ring of p+ tap in the substrate around fuku_mos_nfet_01v8_lvt_w5_l0p35_nf40 | - | 201.70 | - | - | - | - |"
 test more-4 {a mirror and a mimarray leave the gate share to the mos rows} -body {
     string match "*is 4 % of $B and 18 % of $A;*" \
         [line [page -report $cases/report_more.json -catalog $cases/catalog_more.done] "What limits the area"]

@@ -15,7 +15,6 @@ set -u
 cd "$(dirname "${BASH_SOURCE[0]}")/.."
 
 . tests/lib.sh
-close() { summary; exit $?; }
 
 . tests/benchdeck.sh
 C=$KIT_COMBINED
@@ -50,7 +49,7 @@ printf '+ camimc=  2.00e-15  ; Units\n+ cpmimc = 0.19e-15 ; Units\n' >"$tmp/p.sp
 number "$(param "$tmp/p.spice" camimcx)" && bad "param: a missing name gave a number" || ok "param: a missing name gives none"
 
 for f in "$net" "$bench" "$lin" "$C/continuous/models_capacitors.spice"; do
-    [ -f "$f" ] || { bad "missing $f (draw the user's mimarray cell into build/mag first)"; close; }
+    [ -f "$f" ] || { bad "missing $f (draw the user's mimarray cell into build/mag first)"; finish; }
 done
 
 # --- hand figure from the kit's numbers
@@ -58,7 +57,7 @@ ca=$(param "$lin" camimc)
 cp=$(param "$lin" cpmimc)
 if ! number "$ca" || ! number "$cp"; then
     bad "camimc or cpmimc not found in $lin (read '$ca' '$cp')"
-    close
+    finish
 fi
 hand=$(awk -v n=$count -v w=$w -v l=$l -v a="$ca" -v p="$cp" \
     'BEGIN { printf "%.2f", n * (a * w * l + p * 2 * (w + l)) * 1e15 }')
@@ -82,7 +81,7 @@ grep -q "^Xdut t b $cell\$" "$bench" || bad "$bench: no line 'Xdut t b $cell'"
 c=$( (cd "$tmp" && ngspice -b run.sp 2>&1) | sed -n 's/^c_ff *= *\([^ ]*\).*/\1/p' | head -n 1)
 if ! number "$c"; then
     bad "bench: no c_ff printed (got '$c')"
-    close
+    finish
 fi
 q=$(ratio "$c" "$hand")
 if inside "$q" $lo $hi; then
@@ -90,4 +89,4 @@ if inside "$q" $lo $hi; then
 else
     bad "bench c_ff $c fF, hand $hand fF, ratio $q (window $lo to $hi)"
 fi
-close
+finish

@@ -39,8 +39,8 @@ Inside `magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130
     fuku::mimarray -unit_um 10 -count 4 -centroid
     fuku::guardring -around csa_in -kind psub
 
-Today `fuku::mos`, `fuku::pair`, `fuku::mirror` and `fuku::mimarray` exist. `fuku::resarray`
-and `fuku::guardring` are on the open list, signoff/pending.
+All six exist. Each call draws its cell into build/mag, places an instance at the box and names
+it with -name; `fuku::guardring` places its ring around the instance it names with -around.
 A bad parameter stops with `fuku: <call>: <what is wrong>` and writes nothing.
 
 ## Makefile targets

@@ -10,8 +10,7 @@ States:
 - not built yet: the part does not exist yet. Its rule is in the plan, or in "fuku-tiles: rules
   for the channel parts not built yet", and its row is in signoff/pending.
 
-Today fuku::mos, fuku::pair, fuku::mirror and fuku::mimarray are drawn; fuku::resarray and
-fuku::guardring are not.
+All six primitives are drawn.
 
 ## Design review of the architecture
 
@@ -20,7 +19,7 @@ fuku::guardring are not.
 | DR-1 | sizing faults never reach the measured netlist | faults built with `make views` from the committed sizes.json; the floorplan reads every size from it | not built yet |
 | DR-2 | extraction gives one device per finger; `m=` shares one mismatch draw | fuku/mos.tcl, pair.tcl, mirror.tcl and mimarray.tcl write one instance per finger or unit, never `m=`; tcltest spice-1, mirror-spice-1, mim-spice-1 | covered |
 | DR-3 | enc_check could not compute its figure | enc_check command bench, with a split device and none | not built yet |
-| DR-4 | `-around csa_in` found no instance | tcltest: every generator places an instance under `-name` and restores the edit cell (session-1 to 3, mirror-session-1, the mimarray session test) | covered; the ring's cell name: not built yet |
+| DR-4 | `-around csa_in` found no instance | tcltest: every generator places an instance under `-name` and restores the edit cell (session-1 to 3, mirror-session-1, mim-session-1, guardring-session-1); `-around` a missing instance stops (guardring-bad-1, -8, -9); the ring's cell name holds the enclosed cell's (guardring-names-1); the catalog's `fuku::guardring -around csa_in -kind psub` | covered |
 | DR-5 | an opened feedback MiM crashed the deck | probed nets labelled in the top cell; may_fail in the pulse bench | not built yet |
 | DR-6 | no passive tau holds 40 to 60 ns at ss and ff | 2-bit peaking trim; shared trim search in the benches | not built yet |
 | DR-7 | an on-chip res_xhigh_po reference breaks idd at ff, ENC at ss | external R_P; sizing prints each branch current at each corner | not built yet |
