@@ -199,6 +199,12 @@ proc docgen::devices {cell} {
         if {$a ne ""} { append text ", $a and $b units" }
         if {$cc ne ""} { append text ", common centroid" }
         return [dict create text $text gate_um2 ""]
+    } elseif {[regexp {^fuku_resarray_(res_[a-z]+_po)_w([0-9]+(?:p[0-9]+)?)_u([0-9]+)_r([0-9]+)x([0-9]+)_d([0-9]+)(?:_t([0-9]+))?$} \
+                  $cell -> d w u a b nd taps]} {
+        set w [string map {p .} $w]
+        set text "$d w $w, segments of $u squares, $a and $b segments, $nd [expr {$nd == 1 ? {dummy} : {dummies}}] at each end"
+        if {$taps ne ""} { append text ", $taps taps" }
+        return [dict create text $text gate_um2 ""]
     } elseif {[regexp {^fuku_guardring_(psub|nwell)_(fuku_\S+)$} $cell -> kind inner]} {
         set tap [expr {$kind eq "psub" ? "p+ tap in the substrate" : "n+ tap in its own n-well"}]
         return [dict create text "ring of $tap around $inner" gate_um2 ""]
@@ -312,11 +318,19 @@ proc docgen::render {report kit catalog commit} {
                      drain, no centroid and no straps: a lower bound, not a mirror."
         lappend out ""
     }
+    if {"resarray" in $prims} {
+        lappend out "A resarray is its segments at poly.9 (0.48 um), a contact head of 2.16 um at each end of\
+                     each (licon.1c), the metal1 and metal2 links over the heads, its dummy segments and a\
+                     p+ tap. The kit's cell has the active segments only, with its guard ring."
+        lappend out ""
+    }
     if {"guardring" in $prims} {
         lappend out "A guard ring's area is its bounding box, which holds the enclosed cell. The kit's is its\
                      device generator's cell for the same devices with its default guard ring: both are a\
                      device with a ring round it. Our ring keeps every layer of the enclosed cell at its rule\
-                     from the ring; an n-well ring keeps nwell.2a (1.27 um) from the enclosed cell's well."
+                     from the ring; an n-well ring keeps nwell.2a (1.27 um) from the enclosed cell's well.\
+                     Its lvs reads fail: signoff's lvs refuses a cell with no device, and the ring has none\
+                     (signoff/pending, under a 'tool:' row, names the checks that stand in)."
         lappend out ""
     }
     if {"mimarray" in $prims} {

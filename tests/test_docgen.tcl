@@ -153,15 +153,19 @@ test more-1 {a mirror row: ratio, centroid, split gate and dummies from the name
 test more-2 {a mimarray row: units and shares from the name; gate "-"} -body {
     line [page -report $cases/report_more.json -catalog $cases/catalog_more.done] "| mimarray | large | $K |"
 } -result "| mimarray | large | $K | cap_mim_m3_1, 16 units of 10 x 10 um, 4 and 12 units, common centroid | - | 2450.10 | - | - | - | - |"
-test more-3 {the mirror, mimarray and ring paragraphs stand only where the catalog has them} -body {
+test more-3 {the mirror, mimarray, ring and resarray paragraphs stand only where the catalog has them} -body {
     set with [page -report $cases/report_more.json -catalog $cases/catalog_more.done]
     set without [page]
     set out {}
-    foreach p {"*A mirror with -centroid*" "*A mimarray is its units*" "*A guard ring's area*"} {
+    foreach p {"*A mirror with -centroid*" "*A mimarray is its units*" "*A guard ring's area*" "*A resarray is its segments*"} {
         lappend out [string match $p $with] [string match $p $without]
     }
     set out
-} -result {1 0 1 0 1 0}
+} -result {1 0 1 0 1 0 1 0}
+test more-6 {a resarray row: width, squares, segments, dummies and taps from the name} -body {
+    set Q fuku_resarray_res_xhigh_po_w1p41_u20_r1x10_d2_t4
+    line [page -report $cases/report_more.json -catalog $cases/catalog_more.done] "| resarray | user | $Q |"
+} -result "| resarray | user | fuku_resarray_res_xhigh_po_w1p41_u20_r1x10_d2_t4 | res_xhigh_po w 1.41, segments of 20 squares, 1 and 10 segments, 2 dummies at each end, 4 taps | - | 948.90 | - | - | - | - |"
 test more-5 {a ring row: kind and enclosed cell from the name} -body {
     set G fuku_guardring_psub_fuku_mos_nfet_01v8_lvt_w5_l0p35_nf40
     line [page -report $cases/report_more.json -catalog $cases/catalog_more.done] "| guardring | user | $G |"
