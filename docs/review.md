@@ -21,11 +21,11 @@ All six primitives are drawn.
 | DR-3 | enc_check could not compute its figure | enc_check command bench, with a split device and none | not built yet |
 | DR-4 | `-around csa_in` found no instance | tcltest: every generator places an instance under `-name` and restores the edit cell (session-1 to 3, mirror-session-1, mim-session-1, guardring-session-1); `-around` a missing instance stops (guardring-bad-1, -8, -9); the ring's cell name holds the enclosed cell's (guardring-names-1); the catalog's `fuku::guardring -around csa_in -kind psub` | covered |
 | DR-5 | an opened feedback MiM crashed the deck | probed nets labelled in the top cell; may_fail in the pulse bench | not built yet |
-| DR-6 | no passive tau holds 40 to 60 ns at ss and ff | 2-bit peaking trim; shared trim search in the benches | not built yet |
+| DR-6 | no passive tau holds 40 to 60 ns at ss and ff | 2-bit peaking trim: `fuku::resarray -taps` brings out taps of the larger resistor (tcltest res-taps-1, res-spice-2; the large catalog cell through `make signoff-prims`); shared trim search in the benches | taps covered; the trim and its search: not built yet |
 | DR-7 | an on-chip res_xhigh_po reference breaks idd at ff, ENC at ss | external R_P; sizing prints each branch current at each corner | not built yet |
 | DR-8 | a 1:25 load mirror adds about 1350 e | `fuku::mirror -gate split`: the reference on its own gate g0 (tcltest mirror-spice-1; the large catalog cell through `make signoff-prims`); the gate filter and the N^2 term in the model | -gate split covered; the filter and the model: not built yet |
 | DR-9 | discrete-bin models fail over 100 um | decks use the model set signoff supplies: no model lines in the decks; `make signoff-prims` | covered |
-| DR-10 | generators accepted sizes the kit cannot simulate | fuku/rules.tcl model ranges; tcltest cases just past each edge (mos, pair, mirror; mimarray's unit of 2 to 30 um) | covered |
+| DR-10 | generators accepted sizes the kit cannot simulate | fuku/rules.tcl model ranges; tcltest cases just past each edge (mos, pair, mirror; mimarray's unit of 2 to 30 um; resarray's five widths and least length) | covered |
 | DR-11 | the output follower's noise is not shaped | 1 pF output load in the benches; follower term in the model | not built yet |
 | DR-12 | the tenth-width device may not fail ENC | step-1 model prints the faulted ENC beside the design's, at each corner | not built yet |
 | DR-13 | CI ran the benches seven times | `make test` runs `make views`, never `make channel` | covered |
