@@ -252,28 +252,47 @@ proc fuku::make {call cell ports draw spicebody name} {
 # fuku::footprint bbox: the box of the cell as written to GDS, in internal units, inside the
 # edit cell. Implants, threshold and well layers are grown from the paint by the output style
 # (nsdm and psdm 0.125 um past diffusion, lvtn past the gate, hvi past diffusion, urpm 0.2 um
-# past a poly resistor and its heads), so the GDS
-# box is larger than the paint's. `cif see` paints each grown layer as feedback, clipped to the
-# box; the box is the paint's grown by 1 um, more than any growth in the style.
+# past a poly resistor and its heads), so the GDS box is larger than the paint's.
 namespace eval fuku { variable growlayers {NSDM PSDM LVTN HVTP HVTR HVI NWELL NPC URPM} }
 proc fuku::footprint {bb} {
     variable growlayers
     lassign $bb x1 y1 x2 y2
-    foreach layer $growlayers {
+    dict for {layer lb} [fuku::cifboxes $bb $growlayers] {
+        lassign $lb a b c d
+        if {$a < $x1} { set x1 $a }
+        if {$b < $y1} { set y1 $b }
+        if {$c > $x2} { set x2 $c }
+        if {$d > $y2} { set y2 $d }
+    }
+    return [list $x1 $y1 $x2 $y2]
+}
+
+# fuku::cifboxes bbox layers: inside the edit cell, the box (internal units) of each GDS layer
+# that the output style makes of the cell: a dict layer -> box, without the empty layers.
+# `cif see` paints each layer as feedback, clipped to the box; the box is bbox grown by 1 um,
+# more than any growth in the style.
+proc fuku::cifboxes {bb layers} {
+    lassign $bb x1 y1 x2 y2
+    set out [dict create]
+    foreach layer $layers {
         box values [expr {$x1 - 200}] [expr {$y1 - 200}] [expr {$x2 + 200}] [expr {$y2 + 200}]
         feedback clear
         cif see $layer
+        set lb ""
         for {set i 1} {$i <= [feedback count]} {incr i} {
             feedback find $i
             lassign [box values] a b c d
-            if {$a < $x1} { set x1 $a }
-            if {$b < $y1} { set y1 $b }
-            if {$c > $x2} { set x2 $c }
-            if {$d > $y2} { set y2 $d }
+            if {$lb eq ""} {
+                set lb [list $a $b $c $d]
+            } else {
+                lassign $lb p q r t
+                set lb [list [expr {min($a, $p)}] [expr {min($b, $q)}] [expr {max($c, $r)}] [expr {max($d, $t)}]]
+            }
         }
+        if {$lb ne ""} { dict set out $layer $lb }
     }
     feedback clear
-    return [list $x1 $y1 $x2 $y2]
+    return $out
 }
 
 # fuku::stamp file: a fixed timestamp, so the same call gives the same bytes.
@@ -290,7 +309,24 @@ proc fuku::stamp {file} {
     close $f
 }
 
-# --- centroids, for the generators that place devices common-centroid (mirror, mimarray, resarray)
+# --- order and centroids, for the generators that place devices common-centroid (mirror,
+# mimarray, resarray)
+
+# fuku::interleave counts: device indices in an order that spreads each device evenly
+# (each device's k-th item at (k + 0.5) / count along the sequence; ties by index).
+proc fuku::interleave {counts} {
+    set items {}
+    for {set i 0} {$i < [llength $counts]} {incr i} {
+        set c [lindex $counts $i]
+        for {set k 0} {$k < $c} {incr k} {
+            lappend items [list [expr {($k + 0.5) / $c}] $i]
+        }
+    }
+    set out {}
+    foreach it [lsort -real -index 0 [lsort -integer -index 1 $items]] { lappend out [lindex $it 1] }
+    return $out
+}
+
 
 # fuku::centroids units: units is {key x y ...}; returns {key {xc yc} ...}, the mean position of
 # each key's units, in the order the keys first appear. An empty or ragged list, or a position
@@ -335,8 +371,8 @@ proc fuku::samecentroid {cs {tol 1.0}} {
     return 1
 }
 
-# fuku::spread units: the largest distance between two keys' centroids.
-proc fuku::spread {units} {
+# fuku::centroidspread units: the largest distance between two keys' centroids.
+proc fuku::centroidspread {units} {
     set cs [dict values [fuku::centroids $units]]
     set worst 0.0
     foreach a $cs {

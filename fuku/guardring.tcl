@@ -73,35 +73,6 @@ proc fuku::guardring::spacing {kind} {
     return $s
 }
 
-# fuku::guardring::layerboxes bb layers: inside the cell being edited, the bounding box of each
-# GDS layer (internal units) that the output style makes from the cell: a dict layer -> box,
-# without the layers that are empty. bb is the cell's box; cif see looks 1 um beyond it.
-proc fuku::guardring::layerboxes {bb layers} {
-    lassign $bb x1 y1 x2 y2
-    set out [dict create]
-    foreach layer $layers {
-        box values [expr {$x1 - 200}] [expr {$y1 - 200}] [expr {$x2 + 200}] [expr {$y2 + 200}]
-        feedback clear
-        cif see $layer
-        set n [feedback count]
-        if {!$n} continue
-        set lb ""
-        for {set i 1} {$i <= $n} {incr i} {
-            feedback find $i
-            lassign [box values] a b c d
-            if {$lb eq ""} {
-                set lb [list $a $b $c $d]
-            } else {
-                lassign $lb p q r s
-                set lb [list [expr {min($a, $p)}] [expr {min($b, $q)}] [expr {max($c, $r)}] [expr {max($d, $s)}]]
-            }
-        }
-        dict set out $layer $lb
-    }
-    feedback clear
-    return $out
-}
-
 # fuku::guardring::inner kind fp boxes: the ring's inner tap edge {x0 y0 x1 y1} in nm, from the
 # enclosed cell's footprint fp and its layer boxes (internal units, 5 nm).
 proc fuku::guardring::inner {kind fp boxes} {
@@ -186,7 +157,7 @@ proc fuku::guardring::build {call top around kind name} {
         set C [box values]
         select clear
         set fp [fuku::footprint $C]
-        set boxes [fuku::guardring::layerboxes $C [concat $known $unknown]]
+        set boxes [fuku::cifboxes $C [concat $known $unknown]]
     } mmsg mopts]
     popstack
     if {$merr} { return -options $mopts $mmsg }
@@ -222,8 +193,7 @@ proc fuku::guardring::build {call top around kind name} {
     set r [fuku::make $call $cell {b} $draw $body ""]
     set inst [dict get $r instance]
 
-    # the file as written must hold a closed ring
-    # (the file's units are internal units, as fp's)
+    # the file as written must hold a closed ring (taprects gives internal units, as fp's)
     set rects [fuku::guardring::taprects [dict get $r file] $kind]
     if {![fuku::guardring::closed $rects $fp]} {
         fuku::guardring::unplace $inst
@@ -344,7 +314,7 @@ proc fuku::guardring::draw {kind x0 y0 x1 y1 inner} {
 }
 
 # fuku::guardring::taprects file kind: the tap rectangles of a ring's .mag (tap and tap contact
-# of the kind), as {x1 y1 x2 y2} in the file's units. A file with none, or a rect line that does
+# of the kind), as {x1 y1 x2 y2} in internal units. A file with none, or a rect line that does
 # not read as four whole numbers, fails.
 proc fuku::guardring::taprects {file kind} {
     if {$kind eq "psub"} {

@@ -72,21 +72,6 @@ proc fuku::mirror {args} {
     return $r
 }
 
-# fuku::mirror::spread counts: device indices in an order that spreads each device evenly
-# (each device's k-th item at (k + 0.5) / count along the sequence; ties by index).
-proc fuku::mirror::spread {counts} {
-    set items {}
-    for {set i 0} {$i < [llength $counts]} {incr i} {
-        set c [lindex $counts $i]
-        for {set k 0} {$k < $c} {incr k} {
-            lappend items [list [expr {($k + 0.5) / $c}] $i]
-        }
-    }
-    set out {}
-    foreach it [lsort -real -index 0 [lsort -integer -index 1 $items]] { lappend out [lindex $it 1] }
-    return $out
-}
-
 # fuku::mirror::plan ratio centroid w l: the rows, bottom to top. A row is a list of units,
 # left to right: {pair i} (two fingers of device i sharing a drain) or {single i} (one finger
 # at a row end with its own drain). Returns {mult m rows {...}}.
@@ -105,7 +90,7 @@ proc fuku::mirror::plan {ratio centroid w l} {
             }
             set row {}
             if {[llength $odd] >= 1} { lappend row [list single [lindex $odd 0]] }
-            foreach i [spread $q] { lappend row [list pair $i] }
+            foreach i [fuku::interleave $q] { lappend row [list pair $i] }
             if {[llength $odd] == 2} { lappend row [list single [lindex $odd 1]] }
             return [dict create mult $mult rows [list $row]]
         }
@@ -129,7 +114,7 @@ proc fuku::mirror::plan {ratio centroid w l} {
         set best [fuku::mirror::rowcount $P $t $w $l]
         lassign $best R C h
         # slots: the middle row's left half, centre outwards; then rows 1 .. (R-1)/2 above it
-        set order [spread $groups]
+        set order [fuku::interleave $groups]
         set k 0
         set half {}
         for {set j 0} {$j < $h} {incr j} { lappend half [lindex $order $k]; incr k }

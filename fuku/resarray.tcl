@@ -106,16 +106,16 @@ proc fuku::resarray {args} {
 
 # fuku::resarray::arrange na nb: the units of A and B left to right, a list of A and B.
 # A palindrome when na or nb is even: the odd count's middle unit at the centre, each half
-# spread evenly (fuku::mirror::spread). Both odd: the whole row spread evenly.
+# spread evenly (fuku::interleave). Both odd: the whole row spread evenly.
 proc fuku::resarray::arrange {na nb} {
     set names {A B}
     if {$na % 2 && $nb % 2} {
         set out {}
-        foreach i [fuku::mirror::spread [list $na $nb]] { lappend out [lindex $names $i] }
+        foreach i [fuku::interleave [list $na $nb]] { lappend out [lindex $names $i] }
         return $out
     }
     set half {}
-    foreach i [fuku::mirror::spread [list [expr {$na / 2}] [expr {$nb / 2}]]] {
+    foreach i [fuku::interleave [list [expr {$na / 2}] [expr {$nb / 2}]]] {
         lappend half [lindex $names $i]
     }
     set mid [expr {$na % 2 ? "A" : ($nb % 2 ? "B" : "")}]

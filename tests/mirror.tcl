@@ -45,36 +45,36 @@ test mirror-names-1 {centroid, split and dummies give their own cell names} -bod
 test mirror-centroid-1 {the user's call: every device's centroid at one point; 3 rows of 2 and 50 fingers} -body {
     nextbox
     set r [fuku::mirror -dev pfet_01v8_lvt -l 0.5 -ratio 1:25 -centroid]
-    list [dict get $r rows] [dict get $r fingers] [fuku::spread [dict get $r units]]
+    list [dict get $r rows] [dict get $r fingers] [fuku::centroidspread [dict get $r units]]
 } -result {3 {d0 2 d1 50} 0.0}
 test mirror-centroid-2 {the large call 1:4:8 split: three devices, one centroid} -body {
     nextbox
     set r [fuku::mirror -dev nfet_01v8_lvt -l 1 -ratio 1:4:8 -centroid -gate split]
-    list [dict get $r fingers] [fuku::spread [dict get $r units]]
+    list [dict get $r fingers] [fuku::centroidspread [dict get $r units]]
 } -result {{d0 2 d1 8 d2 16} 0.0}
 test mirror-centroid-3 {without -centroid, 1:1 is one row whose centroids differ by one finger pitch} -body {
     nextbox
     set r [fuku::mirror -dev nfet_01v8_lvt -l 0.35 -ratio 1:1]
-    list [dict get $r rows] [fuku::spread [dict get $r units]]
+    list [dict get $r rows] [fuku::centroidspread [dict get $r units]]
 } -result {1 630.0}
 test mirror-centroid-4 {an odd count of pairs for all three devices doubles the fingers, centroid kept} -body {
     nextbox
     set r [fuku::mirror -dev nfet_01v8_lvt -l 0.35 -ratio 1:3:5 -centroid]
-    list [dict get $r mult] [dict get $r fingers] [fuku::spread [dict get $r units]]
+    list [dict get $r mult] [dict get $r fingers] [fuku::centroidspread [dict get $r units]]
 } -result {4 {d0 4 d1 12 d2 20} 0.0}
 
-# the centroid computation itself (fuku::centroids, fuku::spread in fuku/fuku.tcl): a known
+# the centroid computation itself (fuku::centroids, fuku::centroidspread in fuku/fuku.tcl): a known
 # list, one moved unit, both orders, garbage
 test mirror-centroids-1 {a known list} -body {
     fuku::centroids {0 -100 0 0 100 0 1 0 10 1 0 -10}
 } -result {0 {0.0 0.0} 1 {0.0 0.0}}
 test mirror-centroids-2 {one unit moved 5 nm: the spread is 2.5 nm} -body {
-    fuku::spread {0 -100 0 0 105 0 1 0 10 1 0 -10}
+    fuku::centroidspread {0 -100 0 0 105 0 1 0 10 1 0 -10}
 } -result 2.5
 test mirror-centroids-3 {the worst pair of three devices, in both orders} -body {
     set u1 {0 0 0 1 30 40 2 3 4}
     set u2 {2 3 4 1 30 40 0 0 0}
-    list [fuku::spread $u1] [fuku::spread $u2]
+    list [fuku::centroidspread $u1] [fuku::centroidspread $u2]
 } -result {50.0 50.0}
 test mirror-centroids-4 {a list not in threes fails} -body {
     catch {fuku::centroids {0 1 2 3}} msg
@@ -88,6 +88,14 @@ test mirror-centroids-6 {an empty list fails} -body {
     catch {fuku::centroids {}} msg
     string match "fuku: centroids: *" $msg
 } -result 1
+
+# the interleave (fuku::interleave in fuku/fuku.tcl): each device's k-th item at (k + 0.5) / count
+test mirror-interleave-1 {1 and 3, in both orders: 1/6 0.5 5/6 against 0.5, a tie to the lower index} -body {
+    list [fuku::interleave {1 3}] [fuku::interleave {3 1}]
+} -result {{1 0 1 1} {0 0 1 0}}
+test mirror-interleave-2 {a zero count gives that device nothing; equal counts alternate} -body {
+    list [fuku::interleave {0 2}] [fuku::interleave {2 2}]
+} -result {{1 1} {0 1 0 1}}
 
 # --- the user's session (architecture, section 2; DR-4)
 test mirror-session-1 {the user's call returns its dict and leaves an instance, edit cell kept} -body {
