@@ -19,6 +19,7 @@ source [file join $fuku::home mimarray.tcl]
 source [file join $fuku::home mirror.tcl]
 source [file join $fuku::home guardring.tcl]
 source [file join $fuku::home resarray.tcl]
+source [file join $fuku::home ringed.tcl]
 
 # fuku::fail call what: stop with the project's error form.
 proc fuku::fail {call what} {
@@ -162,10 +163,11 @@ proc fuku::instances {} {
     return $names
 }
 
-# fuku::make call cell ports draw spicebody name: the shared tail of every generator.
+# fuku::make call cell ports draw spicebody name ?prelude?: the shared tail of every generator.
 # Draws the cell with the script draw (run inside the cell), writes <cell>.mag and
-# <cell>.spice, places an instance at the box and restores the edit cell.
-proc fuku::make {call cell ports draw spicebody name} {
+# <cell>.spice, places an instance at the box and restores the edit cell. prelude, when given,
+# goes into <cell>.spice before the cell's .subckt (the subcircuits that it uses).
+proc fuku::make {call cell ports draw spicebody name {prelude ""}} {
     variable outdir
     file mkdir $outdir
     set magfile [file join $outdir $cell.mag]
@@ -215,6 +217,7 @@ proc fuku::make {call cell ports draw spicebody name} {
     set f [open $spfile w]
     fconfigure $f -translation lf
     puts $f "* $cell: written by fuku::$call from its parameters (not extracted)"
+    puts -nonewline $f $prelude
     puts $f ".subckt $cell [join $ports { }]"
     puts -nonewline $f $spicebody
     puts $f ".ends"
@@ -295,12 +298,77 @@ proc fuku::cifboxes {bb layers} {
     return $out
 }
 
+# fuku::magread file: a .mag as Magic writes it, read as a dict:
+#   rects   paint layer -> list of {x1 y1 x2 y2}, internal units
+#   labels  list of {text layer x1 y1 x2 y2 port}, internal units; port is the index of the
+#           label's `port` line, or "" where it has none
+# A .mag holds its coordinates in lambda, or with `magscale n d` in lambda * n / d. This
+# session's internal unit is half a lambda (the kit's magicrc: scalegrid 1 2), so one file unit
+# is 2 n / d internal units. Magic leaves the line out when every coordinate falls on whole
+# lambdas. Subcell uses and properties are passed over. A missing file, a rect or label line
+# that does not read, a line of another kind in a paint or label section, or a magscale that is
+# not a whole step fails.
+proc fuku::magread {file} {
+    if {[catch {open $file r} f]} {
+        error "fuku: magread: cannot read $file"
+    }
+    set text [read $f]
+    close $f
+    set rects [dict create]
+    set labels {}
+    set scale 2
+    set section ""
+    set n 0
+    set num {(-?[0-9]+)}
+    foreach line [split $text \n] {
+        incr n
+        if {[regexp {^magscale ([0-9]+) ([0-9]+)$} $line -> mn md]} {
+            if {$md == 0 || (2 * $mn) % $md} {
+                error "fuku: magread: $file line $n: magscale $mn $md is not a whole step"
+            }
+            set scale [expr {2 * $mn / $md}]
+            continue
+        }
+        if {[regexp {^<< (\S+) >>$} $line -> section]} continue
+        if {[regexp {^use } $line]} {
+            set section use
+            continue
+        }
+        switch -- $section {
+            "" - use - properties - end { continue }
+            labels {
+                if {[regexp "^rlabel (\\S+) (?:s )?$num $num $num $num -?\[0-9\]+ (.+)\$" $line -> layer a b c d t]
+                    || [regexp "^flabel (\\S+) (?:s )?$num $num $num $num (?:\\S+ ){6}(.+)\$" $line -> layer a b c d t]} {
+                    lappend labels [list $t $layer [expr {$a * $scale}] [expr {$b * $scale}] \
+                        [expr {$c * $scale}] [expr {$d * $scale}] ""]
+                } elseif {[regexp {^port ([0-9]+)( |$)} $line -> idx] && [llength $labels]} {
+                    lset labels end 6 $idx
+                } else {
+                    error "fuku: magread: $file line $n is not a label or port line: $line"
+                }
+            }
+            default {
+                if {![regexp "^rect $num $num $num $num\$" $line -> a b c d]} {
+                    error "fuku: magread: $file line $n is not a rect: $line"
+                }
+                dict lappend rects $section [list [expr {$a * $scale}] [expr {$b * $scale}] \
+                    [expr {$c * $scale}] [expr {$d * $scale}]]
+            }
+        }
+    }
+    if {$section ne "end"} {
+        error "fuku: magread: $file does not end with << end >>"
+    }
+    return [dict create rects $rects labels $labels]
+}
+
 # fuku::stamp file: a fixed timestamp, so the same call gives the same bytes.
 proc fuku::stamp {file} {
     set f [open $file r]
     set text [read $f]
     close $f
-    regsub -line {^timestamp [0-9]+$} $text {timestamp 0} text
+    # the cell's own timestamp, and each subcell use's
+    regsub -all -line {^timestamp [0-9]+$} $text {timestamp 0} text
     # areas pending a DRC check depend on the session, not on the cell
     regsub {<< checkpaint >>\n(rect [^\n]*\n)*} $text {} text
     set f [open $file w]

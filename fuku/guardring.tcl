@@ -17,6 +17,8 @@
 # fuku::mos bring out as a port of its own (b), and a user may tie it elsewhere (to a source).
 # A cell that holds a layer the ring has no rule for (thick oxide, deep n-well, resistor
 # implants) stops with a fuku: error.
+# The ring holds no device, so lvs cannot judge it alone: fuku::ringed (fuku/ringed.tcl) draws it
+# in its context, the enclosed cell and the ring, whose lvs can.
 
 namespace eval fuku::guardring {
     # GDS layers whose spacing to the ring is ruled (spacing below)
@@ -227,6 +229,8 @@ proc fuku::guardring::build {call top around kind name} {
     dict set r around $around
     # the enclosed cell's GDS box in the ring cell's coordinates (internal units, as in the .mag)
     dict set r inner $fp
+    # the tap's inner edge in the ring cell's coordinates (internal units)
+    dict set r hole [list [expr {$x0 / 5}] [expr {$y0 / 5}] [expr {$x1 / 5}] [expr {$y1 / 5}]]
     return $r
 }
 
@@ -314,8 +318,8 @@ proc fuku::guardring::draw {kind x0 y0 x1 y1 inner} {
 }
 
 # fuku::guardring::taprects file kind: the tap rectangles of a ring's .mag (tap and tap contact
-# of the kind), as {x1 y1 x2 y2} in internal units. A file with none, or a rect line that does
-# not read as four whole numbers, fails.
+# of the kind), as {x1 y1 x2 y2} in internal units (fuku::magread). A file with none, or one
+# that fuku::magread refuses, fails.
 proc fuku::guardring::taprects {file kind} {
     if {$kind eq "psub"} {
         set layers {psubdiff psubdiffcont}
@@ -324,37 +328,13 @@ proc fuku::guardring::taprects {file kind} {
     } else {
         error "fuku: guardring: taprects: no kind $kind"
     }
-    if {[catch {open $file r} f]} {
-        error "fuku: guardring: taprects: cannot read $file"
+    if {[catch {fuku::magread $file} m]} {
+        regsub {^fuku: magread: } $m {} m
+        error "fuku: guardring: taprects: $m"
     }
-    set text [read $f]
-    close $f
     set out {}
-    set in 0
-    set n 0
-    # A .mag holds its coordinates in lambda, or with `magscale n d` in lambda * n / d. This
-    # session's internal unit is half a lambda (the kit's magicrc: scalegrid 1 2), so one file
-    # unit is 2 n / d internal units. Magic leaves the line out when every coordinate falls on
-    # whole lambdas.
-    set scale 2
-    foreach line [split $text \n] {
-        incr n
-        if {[regexp {^magscale ([0-9]+) ([0-9]+)$} $line -> mn md]} {
-            if {$md == 0 || (2 * $mn) % $md} {
-                error "fuku: guardring: taprects: $file line $n: magscale $mn $md is not a whole step"
-            }
-            set scale [expr {2 * $mn / $md}]
-            continue
-        }
-        if {[regexp {^<< (\S+) >>$} $line -> layer]} {
-            set in [expr {$layer in $layers}]
-            continue
-        }
-        if {!$in} continue
-        if {![regexp {^rect (-?[0-9]+) (-?[0-9]+) (-?[0-9]+) (-?[0-9]+)$} $line -> a b c d]} {
-            error "fuku: guardring: taprects: $file line $n is not a rect: $line"
-        }
-        lappend out [list [expr {$a * $scale}] [expr {$b * $scale}] [expr {$c * $scale}] [expr {$d * $scale}]]
+    foreach layer $layers {
+        if {[dict exists $m rects $layer]} { lappend out {*}[dict get $m rects $layer] }
     }
     if {![llength $out]} {
         error "fuku: guardring: taprects: $file holds no [join $layers { or }]"

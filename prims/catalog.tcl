@@ -1,5 +1,6 @@
 # prims/catalog.tcl: the three sizes of each primitive as fuku:: calls
-# (fuku-tiles: architecture, section 2). The user's call is the middle one.
+# (fuku-tiles: architecture, section 2). The user's call is the middle one. Each catalog ring is
+# drawn again in its context (fuku::ringed): the enclosed cell and its ring, for lvs.
 # Each entry: primitive, size, call.
 set fuku::catalog {
     mos  small {fuku::mos -dev nfet_01v8_lvt -w 1 -l 0.35 -nf 2}
@@ -20,4 +21,7 @@ set fuku::catalog {
     guardring small {fuku::guardring -around pair_small -kind psub}
     guardring user  {fuku::guardring -around csa_in -kind psub}
     guardring large {fuku::guardring -around pair_large -kind nwell}
+    ringed small {fuku::ringed -around pair_small -kind psub}
+    ringed user  {fuku::ringed -around csa_in -kind psub}
+    ringed large {fuku::ringed -around pair_large -kind nwell}
 }

@@ -207,7 +207,10 @@ proc docgen::devices {cell} {
         return [dict create text $text gate_um2 ""]
     } elseif {[regexp {^fuku_guardring_(psub|nwell)_(fuku_\S+)$} $cell -> kind inner]} {
         set tap [expr {$kind eq "psub" ? "p+ tap in the substrate" : "n+ tap in its own n-well"}]
-        return [dict create text "ring of $tap around $inner" gate_um2 ""]
+        return [dict create text "ring of $tap alone; its box holds the hole for $inner" gate_um2 ""]
+    } elseif {[regexp {^fuku_ringed_(psub|nwell)_(fuku_\S+)$} $cell -> kind inner]} {
+        set tap [expr {$kind eq "psub" ? "p+ tap in the substrate" : "n+ tap in its own n-well, strapped to the body"}]
+        return [dict create text "$inner in its ring of $tap" gate_um2 ""]
     } else {
         return {}
     }
@@ -325,12 +328,21 @@ proc docgen::render {report kit catalog commit} {
         lappend out ""
     }
     if {"guardring" in $prims} {
-        lappend out "A guard ring's area is its bounding box, which holds the enclosed cell. The kit's is its\
-                     device generator's cell for the same devices with its default guard ring: both are a\
-                     device with a ring round it. Our ring keeps every layer of the enclosed cell at its rule\
-                     from the ring; an n-well ring keeps nwell.2a (1.27 um) from the enclosed cell's well.\
-                     Its lvs reads fail: signoff's lvs refuses a cell with no device, and the ring has none\
-                     (signoff/pending, under a 'tool:' row, names the checks that stand in)."
+        lappend out "A bare guard ring's area is its bounding box: the ring and the hole it leaves for the\
+                     enclosed cell. No kit cell is a bare ring, so its row has no kit figure. Our ring keeps\
+                     every layer of the enclosed cell at its rule from the ring; an n-well ring keeps\
+                     nwell.2a (1.27 um) from the enclosed cell's well. Its lvs reads fail: signoff's lvs\
+                     refuses a cell with no device, and the ring has none (signoff/pending, under a 'tool:'\
+                     row, names the checks that stand in)."
+        lappend out ""
+    }
+    if {"ringed" in $prims} {
+        lappend out "A context cell (fuku::ringed) is the enclosed cell and its ring, placed as\
+                     `fuku::guardring -around` places them; an n-well one adds a metal1 strap from the\
+                     enclosed body to the ring. Its box is the ring's. Beside it stands the kit's device\
+                     generator for the same devices with its own guard ring: a device and its ring on both\
+                     sides, the fair comparison for a ring. The kit's n-well ring shares the device's well;\
+                     ours keeps a well of its own."
         lappend out ""
     }
     if {"mimarray" in $prims} {

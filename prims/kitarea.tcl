@@ -39,14 +39,15 @@ namespace eval kitarea {
         fuku_mimarray_u10_n4             {unit 10 count 4  nx 2 ny 2}
         fuku_mimarray_u10_n16_r4x12_cc   {unit 10 count 16 nx 4 ny 4}
     }
-    # --- guard ring: each fuku::guardring cell against the kit's gencell of the same enclosed
-    # devices with its default guard ring (the kit draws a ring only inside its device
-    # generators). Ours is the enclosed cell plus the ring: the ring cell's box holds both. Each
-    # row names the enclosed cell, whose row of the table above gives the devices.
+    # --- guard ring in context: each fuku::ringed cell (the enclosed cell and its ring) against
+    # the kit's gencell of the same enclosed devices with its default guard ring (the kit draws a
+    # ring only inside its device generators): a device and its ring on both sides. A bare
+    # fuku::guardring cell has no kit counterpart. Each row names the enclosed cell, whose row of
+    # the table above gives the devices.
     variable ringtable {
-        fuku_guardring_psub_fuku_pair_nfet_01v8_lvt_w1_l0p35_nf2_abba_d1   {around fuku_pair_nfet_01v8_lvt_w1_l0p35_nf2_abba_d1}
-        fuku_guardring_psub_fuku_mos_nfet_01v8_lvt_w5_l0p35_nf40           {around fuku_mos_nfet_01v8_lvt_w5_l0p35_nf40}
-        fuku_guardring_nwell_fuku_pair_pfet_01v8_lvt_w4_l1_nf32_abab_d2    {around fuku_pair_pfet_01v8_lvt_w4_l1_nf32_abab_d2}
+        fuku_ringed_psub_fuku_pair_nfet_01v8_lvt_w1_l0p35_nf2_abba_d1   {around fuku_pair_nfet_01v8_lvt_w1_l0p35_nf2_abba_d1}
+        fuku_ringed_psub_fuku_mos_nfet_01v8_lvt_w5_l0p35_nf40           {around fuku_mos_nfet_01v8_lvt_w5_l0p35_nf40}
+        fuku_ringed_nwell_fuku_pair_pfet_01v8_lvt_w4_l1_nf32_abab_d2    {around fuku_pair_pfet_01v8_lvt_w4_l1_nf32_abab_d2}
     }
     # --- resarray: the kit's res_xhigh_po_<w> generator for the resarray cells: the same width and
     # unit length l (units x w), one segment a unit of A and B (count), nx segments side by side,
@@ -135,7 +136,7 @@ proc kitarea::drawring {cell row} {
         error "$cell: its enclosed cell $around has no row in the table"
     }
     lassign [draw $cell [dict get $table $around]] wum hum how
-    return [list $wum $hum "$how; ours: $around plus the ring, in the ring cell's box"]
+    return [list $wum $hum "$how; ours: $around and its ring, in the context cell"]
 }
 
 # --- resarray: draws the kit's res_xhigh_po for resarray cell $cell; returns {w_um h_um how}.

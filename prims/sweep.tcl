@@ -28,4 +28,6 @@ set fuku::sweep {
     guardring {psub around a pfet mos}      {fuku::guardring -around sw_pmos -kind psub}
     guardring {nwell around an nfet mos}    {fuku::guardring -around sw_nmos -kind nwell}
     guardring {psub around a mirror}        {fuku::guardring -around sw_mirror -kind psub}
+    ringed {psub around a mirror, in context}   {fuku::ringed -around sw_mirror -kind psub}
+    ringed {nwell around a pfet mos, in context} {fuku::ringed -around sw_pmos -kind nwell}
 }

@@ -41,7 +41,7 @@ test guardring-session-1 {-name places the ring around the instance; the edit ce
         [lsearch -inline [cellname list instances [dict get $r cell]] gr_ring] \
         [expr {$p < $a && $q < $b && $s > $c && $t > $d}] [expr {[dict get $r area_um2] > 0}] \
         [lsort [dict keys $r]]
-} -result {fuku_guardring_psub_fuku_mos_nfet_01v8_lvt_w1_l0p35_nf2 gr_ring fuku_test_top gr_ring 1 1 {area_um2 around cell file height_um inner instance spice width_um}}
+} -result {fuku_guardring_psub_fuku_mos_nfet_01v8_lvt_w1_l0p35_nf2 gr_ring fuku_test_top gr_ring 1 1 {area_um2 around cell file height_um hole inner instance spice width_um}}
 test guardring-spice-1 {the subcircuit: port b, no device} -body {
     set t [slurp [dict get $r spice]]
     list [regexp -line {^\.subckt fuku_guardring_psub_fuku_mos_nfet_01v8_lvt_w1_l0p35_nf2 b$} $t] \
@@ -91,6 +91,15 @@ test guardring-closed-1 {the written ring is closed around the enclosed cell's G
     set inner [dict get $r inner]
     list [fuku::guardring::closed $rects $inner] [fuku::guardring::closed [lreverse $rects] $inner] \
         [expr {[llength $rects] > 4}]
+} -result {1 1 1}
+test guardring-hole-1 {the tap's inner edge (hole) holds the enclosed cell's GDS box, and the tap starts on it} -body {
+    lassign [dict get $r hole] hx0 hy0 hx1 hy1
+    lassign $inner ix0 iy0 ix1 iy1
+    set xs {}
+    set ys {}
+    foreach rc $rects { lappend xs [lindex $rc 2]; lappend ys [lindex $rc 3] }
+    list [expr {$hx0 <= $ix0 && $hy0 <= $iy0 && $hx1 >= $ix1 && $hy1 >= $iy1}] \
+        [expr {$hx0 in $xs}] [expr {$hy0 in $ys}]
 } -result {1 1 1}
 test guardring-closed-2 {the written ring cut on each side is open} -body {
     set out {}

@@ -153,15 +153,16 @@ test more-1 {a mirror row: ratio, centroid, split gate and dummies from the name
 test more-2 {a mimarray row: units and shares from the name; gate "-"} -body {
     line [page -report $cases/report_more.json -catalog $cases/catalog_more.done] "| mimarray | large | $K |"
 } -result "| mimarray | large | $K | cap_mim_m3_1, 16 units of 10 x 10 um, 4 and 12 units, common centroid | - | 2450.10 | - | - | - | - |"
-test more-3 {the mirror, mimarray, ring and resarray paragraphs stand only where the catalog has them} -body {
+test more-3 {the mirror, mimarray, ring, resarray and context paragraphs stand only where the catalog has them} -body {
     set with [page -report $cases/report_more.json -catalog $cases/catalog_more.done]
     set without [page]
     set out {}
-    foreach p {"*A mirror with -centroid*" "*A mimarray is its units*" "*A guard ring's area*" "*A resarray is its segments*"} {
+    foreach p {"*A mirror with -centroid*" "*A mimarray is its units*" "*A bare guard ring's area*" "*A resarray is its segments*"
+               "*A context cell (fuku::ringed)*"} {
         lappend out [string match $p $with] [string match $p $without]
     }
     set out
-} -result {1 0 1 0 1 0 1 0}
+} -result {1 0 1 0 1 0 1 0 1 0}
 test more-6 {a resarray row: width, squares, segments, dummies and taps from the name} -body {
     set Q fuku_resarray_res_xhigh_po_w1p41_u20_r1x10_d2_t4
     line [page -report $cases/report_more.json -catalog $cases/catalog_more.done] "| resarray | user | $Q |"
@@ -169,7 +170,15 @@ test more-6 {a resarray row: width, squares, segments, dummies and taps from the
 test more-5 {a ring row: kind and enclosed cell from the name} -body {
     set G fuku_guardring_psub_fuku_mos_nfet_01v8_lvt_w5_l0p35_nf40
     line [page -report $cases/report_more.json -catalog $cases/catalog_more.done] "| guardring | user | $G |"
-} -result "| guardring | user | fuku_guardring_psub_fuku_mos_nfet_01v8_lvt_w5_l0p35_nf40 | ring of p+ tap in the substrate around fuku_mos_nfet_01v8_lvt_w5_l0p35_nf40 | - | 201.70 | - | - | - | - |"
+} -result "| guardring | user | fuku_guardring_psub_fuku_mos_nfet_01v8_lvt_w5_l0p35_nf40 | ring of p+ tap in the substrate alone; its box holds the hole for fuku_mos_nfet_01v8_lvt_w5_l0p35_nf40 | - | 201.70 | - | - | - | - |"
+test more-7 {a ring in context: the enclosed cell in its ring, beside the kit's device with its ring (201.7 / 189.85 = 1.06)} -body {
+    set R fuku_ringed_psub_fuku_mos_nfet_01v8_lvt_w5_l0p35_nf40
+    line [page -report $cases/report_more.json -catalog $cases/catalog_more.done -kit $cases/kit_ringed.txt] "| ringed | user | $R |"
+} -result "| ringed | user | fuku_ringed_psub_fuku_mos_nfet_01v8_lvt_w5_l0p35_nf40 | fuku_mos_nfet_01v8_lvt_w5_l0p35_nf40 in its ring of p+ tap in the substrate | - | 201.70 | - | 189.85 | 1.06 | 27.16 x 6.99 |"
+test more-8 {an nwell ring in context: strapped to the body; no kit row, no kit figure} -body {
+    set R fuku_ringed_nwell_fuku_pair_pfet_01v8_lvt_w4_l1_nf32_abab_d2
+    line [page -report $cases/report_more.json -catalog $cases/catalog_more.done] "| ringed | large | $R |"
+} -result "| ringed | large | fuku_ringed_nwell_fuku_pair_pfet_01v8_lvt_w4_l1_nf32_abab_d2 | fuku_pair_pfet_01v8_lvt_w4_l1_nf32_abab_d2 in its ring of n+ tap in its own n-well, strapped to the body | - | 873.70 | - | - | - | - |"
 test more-4 {a mirror and a mimarray leave the gate share to the mos rows} -body {
     string match "*is 4 % of $B and 18 % of $A;*" \
         [line [page -report $cases/report_more.json -catalog $cases/catalog_more.done] "What limits the area"]

@@ -43,12 +43,23 @@ All six exist. Each call draws its cell into build/mag, places an instance at th
 it with -name; `fuku::guardring` places its ring around the instance it names with -around.
 A bad parameter stops with `fuku: <call>: <what is wrong>` and writes nothing.
 
+A bare ring holds no device, so lvs cannot judge it. `fuku::ringed` draws a ring in its context:
+
+    fuku::ringed -around csa_in -kind psub
+
+It writes `fuku_ringed_<kind>_<enclosed cell>`: the enclosed cell, and its ring placed as
+`fuku::guardring -around` places it. Its subcircuit is the enclosed one with its body on the
+ring's b. A psub ring takes nfets only: ring and body meet in the substrate. An nwell ring takes
+pfets only: its n-well is its own, and the cell draws a metal1 strap from the enclosed body pin
+to the ring. lvs then judges that ring and body are one net. Whether the ring is closed is the
+closure check's to say (fuku::guardring), not lvs's: a ring cut on one side is still one net.
+
 ## Makefile targets
 
 | target | does |
 |---|---|
 | `all`, `channel` | `prims` and `views`; prints signoff/pending (fuku_channel not built yet) |
-| `prims` | the cells of prims/catalog.tcl into build/mag |
+| `prims` | the cells of prims/catalog.tcl and prims/sweep.tcl into build/mag |
 | `views` | netlist and layout of fuku_channel from design/sizes.json; today the primitives only |
 | `venv` | build/venv from requirements.txt |
 | `tcltest` | the Tcl tests, in Magic |
@@ -56,7 +67,7 @@ A bad parameter stops with `fuku: <call>: <what is wrong>` and writes nothing.
 | `test` | `tcltest`, `pytest`, `prims`, `views`, `signoff`, `checks`: CI's command |
 | `checks` | the own checks of tests/: docs generator, GDS box, pair, mirror and MIM benches |
 | `signoff` | `signoff-prims`, then `signoff-channel` |
-| `signoff-prims` | `signoff run signoff/primitives.toml` |
+| `signoff-prims` | `signoff run signoff/primitives.toml`, with its two faults (tests/faults/) |
 | `signoff-channel` | `signoff run signoff/channel.toml` |
 | `kitarea` | the kit's own device generators for the same devices, into build/kit |
 | `docs` | docs/primitives.md from `kitarea` |
@@ -72,7 +83,7 @@ build/ and are never committed.
 
 | folder | part | language | today |
 |---|---|---|---|
-| fuku/ | the generators, one file each, plus shared drawing code and rules.tcl | Magic Tcl | used |
+| fuku/ | the generators, one file each, plus shared drawing code and rules.tcl; ringed.tcl draws a ring in its context | Magic Tcl | used |
 | prims/ | catalog.tcl: three sizes of each primitive as fuku:: calls; their benches | Tcl, ngspice | used |
 | design/model/ | ENC and optimum-split model (step 1) | Python, numpy | not used yet |
 | design/sizing/ | sizing code (step 2); writes design/sizes.json | Python | not used yet |

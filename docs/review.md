@@ -10,7 +10,8 @@ States:
 - not built yet: the part does not exist yet. Its rule is in the plan, or in "fuku-tiles: rules
   for the channel parts not built yet", and its row is in signoff/pending.
 
-All six primitives are drawn.
+All six primitives are drawn. Each catalog guard ring is also drawn in its context
+(`fuku::ringed`), so that lvs judges whether the ring is the body net of what it encloses.
 
 ## Design review of the architecture
 
@@ -19,7 +20,7 @@ All six primitives are drawn.
 | DR-1 | sizing faults never reach the measured netlist | faults built with `make views` from the committed sizes.json; the floorplan reads every size from it | not built yet |
 | DR-2 | extraction gives one device per finger; `m=` shares one mismatch draw | fuku/mos.tcl, pair.tcl, mirror.tcl and mimarray.tcl write one instance per finger or unit, never `m=`; tcltest spice-1, mirror-spice-1, mim-spice-1 | covered |
 | DR-3 | enc_check could not compute its figure | enc_check command bench, with a split device and none | not built yet |
-| DR-4 | `-around csa_in` found no instance | tcltest: every generator places an instance under `-name` and restores the edit cell (session-1 to 3, mirror-session-1, mim-session-1, guardring-session-1); `-around` a missing instance stops (guardring-bad-1, -8, -9); the ring's cell name holds the enclosed cell's (guardring-names-1); the catalog's `fuku::guardring -around csa_in -kind psub` | covered |
+| DR-4 | `-around csa_in` found no instance | tcltest: every generator places an instance under `-name` and restores the edit cell (session-1 to 3, mirror-session-1, mim-session-1, guardring-session-1); `-around` a missing instance stops (guardring-bad-1, -8, -9); the ring's cell name holds the enclosed cell's (guardring-names-1); the catalog's `fuku::guardring -around csa_in -kind psub`; the ring in its context: `fuku::ringed -around csa_in -kind psub` in the catalog, its name holds the kind and the enclosed cell (ringed-session-1, ringed-same-1), and lvs of the three catalog context cells in `make signoff-prims` | covered |
 | DR-5 | an opened feedback MiM crashed the deck | probed nets labelled in the top cell; may_fail in the pulse bench | not built yet |
 | DR-6 | no passive tau holds 40 to 60 ns at ss and ff | 2-bit peaking trim: `fuku::resarray -taps` brings out taps of the larger resistor (tcltest res-taps-1, res-spice-2; the large catalog cell through `make signoff-prims`); shared trim search in the benches | taps covered; the trim and its search: not built yet |
 | DR-7 | an on-chip res_xhigh_po reference breaks idd at ff, ENC at ss | external R_P; sizing prints each branch current at each corner | not built yet |
@@ -30,6 +31,11 @@ All six primitives are drawn.
 | DR-12 | the tenth-width device may not fail ENC | step-1 model prints the faulted ENC beside the design's, at each corner | not built yet |
 | DR-13 | CI ran the benches seven times | `make test` runs `make views`, never `make channel` | covered |
 | DR-14 | the leakage bench needs the sequencer | sequencer before the netlist ("fuku-tiles: architecture", section 9, step 6) | not built yet |
+| DR-15 | the shaper's kT/C noise alone breaks spec:enc | the step-1 model prints the term in electrons at each corner; shaper capacitors sized from the ENC | not built yet |
+| DR-16 | the stuck-sample fault never reached the simulated circuit | planted in rtl/ with `build = "make views rtl"`; decks name the compiled model by a path relative to the project's root | not built yet |
+| DR-17 | veto's time came from the wrong node | veto held about 6 Rf Cf of the CSA output; veto_tail run | not built yet |
+| DR-18 | the scaled window tests a different loop | crossover x Rf Cf at most 0.5; hold_droop with 4 real windows of 10 us and 4 of 50 us | not built yet |
+| DR-19 | a clocked 40 ms transient overruns the run | no clock during a hold; hold_droop bounded by a count of points; droop against I_leak x t / C_hold | not built yet |
 
 ## Second review of the plan
 
