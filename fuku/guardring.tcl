@@ -107,9 +107,10 @@ proc fuku::guardring::strips {x0 y0 x1 y1 w} {
     return [list [list $X0 $Y0 $X1 $y0] [list $X0 $y1 $X1 $Y1] [list $X0 $y0 $x0 $y1] [list $x1 $y0 $X1 $y1]]
 }
 
-proc fuku::guardring {args} {
-    set call guardring
-    set o [fuku::options $call {-around *required -kind psub -name ""} $args]
+# fuku::guardring::args call argv: the options of a ring call (fuku::guardring, fuku::ringed),
+# checked: {around kind name top}, top the edit cell.
+proc fuku::guardring::args {call argv} {
+    set o [fuku::options $call {-around *required -kind psub -name ""} $argv]
     set around [dict get $o -around]
     set kind [dict get $o -kind]
     set name [dict get $o -name]
@@ -121,6 +122,12 @@ proc fuku::guardring {args} {
         fuku::fail $call "-around $around names no instance of the edit cell $top"
     }
     fuku::instcheck $call $name
+    return [list $around $kind $name $top]
+}
+
+proc fuku::guardring {args} {
+    set call guardring
+    lassign [fuku::guardring::args $call $args] around kind name top
 
     set units [units]
     units internal

@@ -24,18 +24,7 @@ namespace eval fuku::ringed {}
 
 proc fuku::ringed {args} {
     set call ringed
-    set o [fuku::options $call {-around *required -kind psub -name ""} $args]
-    set around [dict get $o -around]
-    set kind [dict get $o -kind]
-    set name [dict get $o -name]
-    if {$kind ni {psub nwell}} {
-        fuku::fail $call "-kind $kind is not psub or nwell"
-    }
-    set top [cellname list self]
-    if {![regexp {^[A-Za-z_][A-Za-z0-9_]*$} $around] || $around ni [fuku::instances]} {
-        fuku::fail $call "-around $around names no instance of the edit cell $top"
-    }
-    fuku::instcheck $call $name
+    lassign [fuku::guardring::args $call $args] around kind name
     select clear
     set enc [instance list celldef $around]
     if {$enc eq ""} {
@@ -53,7 +42,7 @@ proc fuku::ringed {args} {
         fuku::fail $call "$enc holds [join [lmap t $types {set t ${t}fet}] { and }] devices; a $kind ring is the body net of $what only"
     }
     if {[catch {fuku::magread [file join $fuku::outdir $enc.mag]} mag]} {
-        fuku::fail $call $mag
+        fuku::fail $call [regsub {^fuku: } $mag {}]
     }
     set strap ""
     if {$kind eq "nwell"} {
