@@ -8,7 +8,7 @@ PYTHON   := $(VENV)/bin/python
 SIGNOFF  ?= signoff
 
 .PHONY: all channel views prims test tcltest pytest venv signoff signoff-prims signoff-sweep signoff-channel \
-        kitarea docs checks pending clean
+        kitarea docs checks pending clean devices model model-check
 
 all: channel
 
@@ -28,6 +28,18 @@ prims:
 	test -f build/mag/sweep.done
 	@diff <(sed -n 's/^ *"\(fuku_[a-z0-9_]*\)",$$/\1/p' signoff/sweep.toml) build/mag/sweep.done \
 	  || { echo "prims: signoff/sweep.toml does not list the cells of prims/sweep.tcl"; exit 1; }
+
+# Step 1: the kit's MOS figures at each corner, design/model/devices.json (committed, generated).
+devices: venv
+	$(PYTHON) design/model/devices.py
+
+# Step 1: the ENC and optimum-split model; prints it and writes docs/model.md and its PNG.
+model: venv
+	$(PYTHON) design/model/model.py
+
+# Step 1's second simulation: .noise ENC of one nfet_01v8_lvt against the model, within 10 %.
+model-check: venv
+	$(PYTHON) design/model/enc_point.py
 
 # Netlist and layout of fuku_channel from the committed sizes.json (DR-1). Not built yet.
 views: prims

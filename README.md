@@ -54,6 +54,19 @@ pfets only: its n-well is its own, and the cell draws a metal1 strap from the en
 to the ring. lvs then judges that ring and body are one net. Whether the ring is closed is the
 closure check's to say (fuku::guardring), not lvs's: a ring cut on one side is still one net.
 
+## Step 1: the ENC model
+
+    make model
+
+It prints "fuku_channel: the step-1 ENC model" and writes it to docs/model.md: Gola et al.'s
+eq. (2) and (3) on the paper's own example, the MOS form term by term at tt, ss and ff, the
+input device's optimum width and current, N_opt, and the input device at a tenth of its width
+(DR-12). Device figures come from design/model/devices.json, which `make devices` writes from
+ngspice on the kit's models (the combined continuous set, as signoff loads it), one run folder
+and one thread a run under build/model/. The point is the first split of fuku-tiles:
+architecture, section 3; each value the plan does not give is printed as an assumption. Sizing
+(step 2) owns the final values.
+
 ## Makefile targets
 
 | target | does |
@@ -63,7 +76,7 @@ closure check's to say (fuku::guardring), not lvs's: a ring cut on one side is s
 | `views` | netlist and layout of fuku_channel from design/sizes.json; today the primitives only |
 | `venv` | build/venv from requirements.txt |
 | `tcltest` | the Tcl tests, in Magic |
-| `pytest` | the Python tests, in build/venv |
+| `pytest` | the Python tests, in build/venv; they run `make model` into a temporary folder (and fail on a stale docs/model.md), the model's second simulation, and one corner and device of `make devices` against the committed devices.json |
 | `test` | `tcltest`, `pytest`, `prims`, `views`, `signoff`, `checks`: CI's command |
 | `checks` | the own checks of tests/: docs generator, GDS box, pair, mirror and MIM benches |
 | `signoff` | `signoff-prims`, then `signoff-channel` |
@@ -71,6 +84,9 @@ closure check's to say (fuku::guardring), not lvs's: a ring cut on one side is s
 | `signoff-channel` | `signoff run signoff/channel.toml` |
 | `kitarea` | the kit's own device generators for the same devices, into build/kit |
 | `docs` | docs/primitives.md from `kitarea` |
+| `devices` | design/model/devices.json: gm/ID, gate capacitance, gamma and 1/f of seven devices at tt, ss and ff, from ngspice on the kit's models |
+| `model` | the step-1 ENC model: prints it and writes docs/model.md and docs/model-enc-width.png |
+| `model-check` | the model's second simulation: .noise ENC of one nfet_01v8_lvt against the model, within 10 % |
 | `pending` | prints signoff/pending |
 | `clean` | removes build/mag, build/kit, build/signoff |
 
@@ -85,7 +101,7 @@ build/ and are never committed.
 |---|---|---|---|
 | fuku/ | the generators, one file each, plus shared drawing code and rules.tcl; ringed.tcl draws a ring in its context | Magic Tcl | used |
 | prims/ | catalog.tcl: three sizes of each primitive as fuku:: calls; their benches | Tcl, ngspice | used |
-| design/model/ | ENC and optimum-split model (step 1) | Python, numpy | not used yet |
+| design/model/ | ENC and optimum-split model (step 1); devices.json, the kit's MOS figures (generated) | Python, numpy, scipy; ngspice | used |
 | design/sizing/ | sizing code (step 2); writes design/sizes.json | Python | not used yet |
 | design/netlist/ | fuku_channel and its subcircuits (step 3), from sizes.json | SPICE | not used yet |
 | design/layout/ | the channel floorplan and wires (step 5) | Magic Tcl | not used yet |
@@ -95,7 +111,7 @@ build/ and are never committed.
 | rtl/ | the rebalance sequencer and its Icarus bench | Verilog | not used yet |
 | signoff/ | primitives.toml, channel.toml, the locked limits, pending | TOML, text | used |
 | tests/ | pytest and tcltest; tests/cases, tests/fixtures, tests/faults | | used |
-| docs/ | datasheet, primitives table, the review table | Markdown, PNG | used (primitives table) |
+| docs/ | datasheet, primitives table, the step-1 model, the review table | Markdown, PNG | used (primitives table, model) |
 
 ## Sign-off
 

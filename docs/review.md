@@ -24,14 +24,14 @@ All six primitives are drawn. Each catalog guard ring is also drawn in its conte
 | DR-5 | an opened feedback MiM crashed the deck | probed nets labelled in the top cell; may_fail in the pulse bench | not built yet |
 | DR-6 | no passive tau holds 40 to 60 ns at ss and ff | 2-bit peaking trim: `fuku::resarray -taps` brings out taps of the larger resistor (tcltest res-taps-1, res-spice-2; the large catalog cell through `make signoff-prims`); shared trim search in the benches | taps covered; the trim and its search: not built yet |
 | DR-7 | an on-chip res_xhigh_po reference breaks idd at ff, ENC at ss | external R_P; sizing prints each branch current at each corner | not built yet |
-| DR-8 | a 1:25 load mirror adds about 1350 e | `fuku::mirror -gate split`: the reference on its own gate g0 (tcltest mirror-spice-1; the large catalog cell through `make signoff-prims`); the gate filter and the N^2 term in the model | -gate split covered; the filter and the model: not built yet |
+| DR-8 | a 1:25 load mirror adds about 1350 e | `fuku::mirror -gate split`: the reference on its own gate g0 (tcltest mirror-spice-1; the large catalog cell through `make signoff-prims`); the N^2 term with and without the gate filter in `make model` ("fuku_channel: the step-1 ENC model", section 4; tests/test_channel.py: N^2 S_ref = N S_load, the filter takes out over 95 %) | -gate split and the model's term covered; the filter in the netlist: not built yet |
 | DR-9 | discrete-bin models fail over 100 um | decks use the model set signoff supplies: no model lines in the decks; `make signoff-prims` | covered |
 | DR-10 | generators accepted sizes the kit cannot simulate | fuku/rules.tcl model ranges; tcltest cases just past each edge (mos, pair, mirror; mimarray's unit of 2 to 30 um; resarray's five widths and least length) | covered |
-| DR-11 | the output follower's noise is not shaped | 1 pF output load in the benches; follower term in the model | not built yet |
-| DR-12 | the tenth-width device may not fail ENC | step-1 model prints the faulted ENC beside the design's, at each corner | not built yet |
+| DR-11 | the output follower's noise is not shaped | follower term, unshaped, against the 1 pF load and a MIM at the output node, in `make model` ("fuku_channel: the step-1 ENC model", section 4; hand check in tests/test_channel.py); 1 pF output load in the benches | the model's term covered; benches not built yet |
+| DR-12 | the tenth-width device may not fail ENC | `make model` prints the faulted ENC beside the design's at each corner, with the term that grows ("fuku_channel: the step-1 ENC model", section 6); at the model's point it is past 1200 e at ss only | the model covered; the fault entry (step 4): not built yet |
 | DR-13 | CI ran the benches seven times | `make test` runs `make views`, never `make channel` | covered |
 | DR-14 | the leakage bench needs the sequencer | sequencer before the netlist ("fuku-tiles: architecture", section 9, step 6) | not built yet |
-| DR-15 | the shaper's kT/C noise alone breaks spec:enc | the step-1 model prints the term in electrons at each corner; shaper capacitors sized from the ENC | not built yet |
+| DR-15 | the shaper's kT/C noise alone breaks spec:enc | `make model` prints the CR's and the RC's kT/C in electrons at each corner ("fuku_channel: the step-1 ENC model", section 4; hand check in tests/test_channel.py); shaper capacitors sized from the ENC in step 2 | the model covered; sizing and the shaper: not built yet |
 | DR-16 | the stuck-sample fault never reached the simulated circuit | planted in rtl/ with `build = "make views rtl"`; decks name the compiled model by a path relative to the project's root | not built yet |
 | DR-17 | veto's time came from the wrong node | veto held about 6 Rf Cf of the CSA output; veto_tail run | not built yet |
 | DR-18 | the scaled window tests a different loop | crossover x Rf Cf at most 0.5; hold_droop with 4 real windows of 10 us and 4 of 50 us | not built yet |
