@@ -104,6 +104,10 @@ def main(argv=None):
                      f"{100 * (value - theirs) / theirs:+.1f} %"))
     say(table(["case", "eq. (2)/(3) here", "the paper", "deviation"], rows))
     say("")
+    say("Eq. (3) as printed lacks the 1/(2 tau) of eq. (2) on its denominator's series terms: they come out in "
+        "F^2 V^2/Hz beside the parallel term's C^2/s. With it put back (paper.eq3_exact), N_opt is the minimum of "
+        "eq. (2); tests/test_enc.py finds that minimum numerically.")
+    say("")
     say("Values the paper does not state, taken here:")
     for _, (_, why) in paper.ASSUMED.items():
         say(f"- assumption: {why}")

@@ -53,8 +53,8 @@ ASSUMED = {
     "temp_k": (300.0, "temperature 300 K: the paper states none"),
     "c_b_realised": (19e-12 / 50, "C_B of the realised preamplifier 0.38 pF: the new version's 19 pF over the "
                                   "50 times larger input device (section 5); the paper states none"),
-    "i_b_realised": (30e-6, "I_B of the realised preamplifier 30 uA: 3 mA standing current over h_FE about 100 "
-                            "(section 3), equal to the new version's stated 30 uA"),
+    "i_b_realised": (30e-6, "I_B of the realised preamplifier 30 uA: 3 mA standing current (section 5) over h_FE "
+                            "about 100 (section 3), equal to the new version's stated 30 uA"),
     "r_f_realised": (100e3, "R_f of the realised preamplifier 100 kOhm: the new version's; the paper states none"),
     "i_d": (0.0, "detector leakage 0: the measurements of fig. 7 use capacitors; the paper states none"),
     "gm_future": (0.115, "g_m of the new version 115 mA/V, the realised one's at 3 mA: the paper states none"),
