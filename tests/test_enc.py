@@ -85,8 +85,8 @@ FUTURE = paper.densities(0.115, 7.0, 30e-6, 100e3)
 
 
 def test_eq3_is_the_minimum_of_eq2():
-    """Second calculation: the N that minimises eq. (2) numerically is eq3_exact's. Eq. (3) as
-    printed lacks 1/(2 tau) on its denominator's series terms, and lands 0.9 % higher here."""
+    """Second calculation: the N that minimises eq. (2) numerically is eq3_exact's. Eq. (3) as it
+    stands in the project's copy of the paper lacks 1/(2 tau) on its denominator's series terms, and lands 0.9 % higher here."""
     args = dict(c_dt=600e-12, c_f=10e-12, c_b=19e-12, tau=20e-9)
     found = optimize.minimize_scalar(lambda n: paper.eq2(n, **args, **FUTURE), bounds=(0.5, 50), method="bounded",
                                      options={"xatol": 1e-6})
@@ -95,7 +95,7 @@ def test_eq3_is_the_minimum_of_eq2():
 
 
 def test_eq3_as_written_misses_with_large_series_terms():
-    """With a large C_f the printed eq. (3) leaves the minimum by far; eq3_exact does not."""
+    """With a large C_f eq. (3) as it stands leaves the minimum by far; eq3_exact does not."""
     args = dict(c_dt=600e-12, c_f=100e-12, c_b=19e-12, tau=20e-9)
     found = optimize.minimize_scalar(lambda n: paper.eq2(n, **args, **FUTURE), bounds=(0.1, 50), method="bounded",
                                      options={"xatol": 1e-7})

@@ -104,7 +104,8 @@ def main(argv=None):
                      f"{100 * (value - theirs) / theirs:+.1f} %"))
     say(table(["case", "eq. (2)/(3) here", "the paper", "deviation"], rows))
     say("")
-    say("Eq. (3) as printed lacks the 1/(2 tau) of eq. (2) on its denominator's series terms: they come out in "
+    say("Eq. (3), as it stands in the project's copy of the paper, lacks the 1/(2 tau) of eq. (2) on its "
+        "denominator's series terms: they come out in "
         "F^2 V^2/Hz beside the parallel term's C^2/s. With it put back (paper.eq3_exact), N_opt is the minimum of "
         "eq. (2); tests/test_enc.py finds that minimum numerically.")
     say("")

@@ -30,7 +30,7 @@ def eq2(n, c_dt, c_f, c_b, tau, e_t2, e_bb2, i_d2, i_b2, i_f2):
 def eq3(c_dt, c_f, c_b, tau, e_t2, e_bb2, i_b2, i_f2, i_d2=0.0):
     """N_opt, eq. (3) as written (independent of I_D).
 
-    As printed, the denominator's series terms lack the 1/(2 tau) of eq. (2): they are in F^2 V^2/Hz
+    As it stands in the project's copy of the paper, the denominator's series terms lack the 1/(2 tau) of eq. (2): they are in F^2 V^2/Hz
     where the parallel term is in C^2/s. eq3_exact puts it back; that one is the minimum of eq. (2)."""
     top = (e_t2 + e_bb2) * c_dt ** 2 / (2.0 * tau)
     bottom = (c_f + c_b) ** 2 * e_t2 + c_f ** 2 * e_bb2 + tau / 2.0 * (i_b2 + i_f2)
