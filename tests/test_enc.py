@@ -9,7 +9,7 @@ import sys
 from pathlib import Path
 
 import pytest
-from scipy import integrate, optimize
+from scipy import optimize
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "design" / "model"))
@@ -22,30 +22,19 @@ import paper  # noqa: E402
 TAU = 50e-9
 
 
-def h2(f, tau=TAU):
-    x = 2 * math.pi * f * tau
-    return x * x / (1 + x * x) ** 2
-
-
-def quad_log(fn, lo=1e-2, hi=1e14):
-    """Integral of fn(f) df from lo to hi, on u = ln f."""
-    value, _ = integrate.quad(lambda u: fn(math.exp(u)) * math.exp(u), math.log(lo), math.log(hi), limit=400)
-    return value
-
-
 def test_white_weight_against_quad():
-    numeric = quad_log(lambda f: h2(f))
+    numeric = enc.by_quad(lambda f: 1.0, TAU)
     assert numeric == pytest.approx(enc.w_white(TAU), rel=0.01)
 
 
 def test_parallel_weight_against_quad():
-    numeric = quad_log(lambda f: h2(f) / (2 * math.pi * f) ** 2)
+    numeric = enc.by_quad(lambda f: (2 * math.pi * f) ** -2, TAU)
     assert numeric == pytest.approx(enc.w_parallel(TAU), rel=0.01, abs=0)
 
 
 @pytest.mark.parametrize("af", [1.0, 0.85, 1.15])
 def test_flicker_weight_against_quad(af):
-    numeric = quad_log(lambda f: h2(f) / f ** af)
+    numeric = enc.by_quad(lambda f: f ** -af, TAU)
     assert numeric == pytest.approx(enc.w_flicker(af, TAU), rel=0.01)
 
 
@@ -207,3 +196,9 @@ def test_n_opt_is_the_minimum():
         found = optimize.minimize_scalar(lambda n: optimum.enc_split(n, c_dt, a, b, d, c0), bounds=(0.05, 100),
                                          method="bounded", options={"xatol": 1e-7})
         assert optimum.n_opt(c_dt, a, b, c0) == pytest.approx(found.x, rel=1e-3)
+
+
+def test_quad_against_a_hand_integral():
+    """by_quad itself: the integral of |H|^2 / (2 pi f)^2 is tau/8 by hand (the integral of 1/(1+x^2)^2 is pi/4);
+    at tau 1 s that is 0.125, and an |H|^2 off by a factor 2 would give 0.25."""
+    assert enc.by_quad(lambda f: (2 * math.pi * f) ** -2, 1.0, lo=1e-8, hi=1e8) == pytest.approx(0.125, rel=1e-4)

@@ -17,7 +17,7 @@ from dataclasses import dataclass, replace
 import numpy as np
 
 import devices
-from enc import E, K, Q, parallel_white, series_flicker, series_white
+from enc import E, K, Q, kelvin, parallel_white, series_flicker, series_white
 
 F_LO, F_HI = 1e3, 1e10
 FREQ = np.logspace(math.log10(F_LO), math.log10(F_HI), 7001)
@@ -106,7 +106,7 @@ class Corner:
         self.name = name
         entry = data["corners"][name]
         self.temp = entry["temp"]
-        self.kt = K * (self.temp + 273.15)
+        self.kt = K * kelvin(self.temp)
         res, cap = RES[entry["res"]], CAP[entry["cap"]]
         self.c_f = point.c_f * cap
         self.c_sh1, self.c_sh2, self.filt_c = point.c_sh1 * cap, point.c_sh2 * cap, point.filt_c * cap

@@ -63,3 +63,19 @@ def parallel_white(s_i, tau):
 
 def electrons(enc2):
     return math.sqrt(enc2)
+
+
+# --- the second calculation of the weights: scipy's quad, independent of the closed forms -------
+
+def h2(f, tau):
+    """|H(j 2 pi f)|^2 of the CR-RC."""
+    x = 2.0 * math.pi * f * tau
+    return x * x / (1.0 + x * x) ** 2
+
+
+def by_quad(density, tau, lo=1e-2, hi=1e14):
+    """Integral over f of density(f) |H|^2 from lo to hi, by scipy's quad on u = ln f."""
+    from scipy import integrate
+    value, _ = integrate.quad(lambda u: density(math.exp(u)) * h2(math.exp(u), tau) * math.exp(u),
+                              math.log(lo), math.log(hi), limit=400)
+    return value

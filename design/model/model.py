@@ -261,7 +261,6 @@ def main(argv=None):
 
 def checks(say):
     """Section 7: the weighting factors by numerical integration, and the second simulation."""
-    from scipy import integrate
     import enc_point
     say("## 7. Checks of the model")
     say("")
@@ -269,19 +268,10 @@ def checks(say):
     say("")
     tau = 50e-9
 
-    def quad(fn):
-        value, _ = integrate.quad(lambda u: fn(math.exp(u)) * math.exp(u), math.log(1e-2), math.log(1e14),
-                                  limit=400)
-        return value
-
-    def h2(f):
-        x = 2 * math.pi * f * tau
-        return x * x / (1 + x * x) ** 2
-
-    rows = [("white series, 1/(8 tau)", enc.w_white(tau), quad(h2)),
-            ("1/f series, af 1: 1/2", enc.w_flicker(1.0, tau), quad(lambda f: h2(f) / f)),
-            ("1/f series, af 1.2", enc.w_flicker(1.2, tau), quad(lambda f: h2(f) / f ** 1.2)),
-            ("white parallel, tau/8", enc.w_parallel(tau), quad(lambda f: h2(f) / (2 * math.pi * f) ** 2))]
+    rows = [("white series, 1/(8 tau)", enc.w_white(tau), enc.by_quad(lambda f: 1.0, tau)),
+            ("1/f series, af 1: 1/2", enc.w_flicker(1.0, tau), enc.by_quad(lambda f: 1.0 / f, tau)),
+            ("1/f series, af 1.2", enc.w_flicker(1.2, tau), enc.by_quad(lambda f: f ** -1.2, tau)),
+            ("white parallel, tau/8", enc.w_parallel(tau), enc.by_quad(lambda f: (2 * math.pi * f) ** -2, tau))]
     say(table(["factor", "closed form", "quad", "deviation"],
               [(name, f"{a:.6g}", f"{b:.6g}", f"{100 * (a - b) / b:+.4f} %") for name, a, b in rows]))
     say("")
