@@ -64,6 +64,7 @@ DEVICES = {
     "pfet_01v8_lvt_l0p35": ("pfet_01v8_lvt", 0.35),
     "pfet_01v8_lvt_l0p5": ("pfet_01v8_lvt", 0.5),
     "pfet_01v8_lvt_l1": ("pfet_01v8_lvt", 1.0),
+    "pfet_01v8_lvt_l2": ("pfet_01v8_lvt", 2.0),
     "nfet_03v3_nvt_l0p5": ("nfet_03v3_nvt", 0.5),
 }
 VDS = {"nfet_01v8_lvt": 0.4, "pfet_01v8_lvt": 0.4, "nfet_03v3_nvt": 0.6}  # |V_DS|, V

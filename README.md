@@ -67,6 +67,27 @@ and one thread a run under build/model/. The point is the first split of fuku-ti
 architecture, section 3; each value the plan does not give is printed as an assumption. Sizing
 (step 2) owns the final values.
 
+## Step 2: sizing
+
+    make sizes
+
+It writes design/sizes.json, the single source of the netlist (step 3) and the layout (step 5)
+(DR-1): every part of every block of fuku_channel, with the options of the fuku:: call that draws
+it. Its first field names the command; a second run gives the same bytes. It prints "fuku_channel:
+step-2 sizing and its predictions" and writes it to docs/sizing.md: each row it can predict (ENC,
+idd, gain, peaking, rise, area) at tt, ss and ff with its limit and margin, every branch current,
+the ENC term by term (the step-1 model's terms on these sizes, and the terms it lacks for this
+circuit), the peaking time of each trim code and the code nearest 50 ns at each corner, the
+CSA's headroom, the hold over a real 40 ms period, and each primitive's area from its generator.
+These are hand predictions; the benches of step 4 decide. The circuit and where it departs from
+fuku-tiles: architecture, section 3, are in design/sizing/sizing.py's description.
+
+    make sizes-check
+
+It draws every part's call in Magic from the committed design/sizes.json, through the loader
+that steps 3 and 5 use (design/sizing/sizes.tcl: `fuku::sizes::load`, `fuku::sizes::parts`,
+`fuku::sizes::command`). A call that fuku refuses, or an area that differs from the file's, fails.
+
 ## Makefile targets
 
 | target | does |
@@ -77,16 +98,19 @@ architecture, section 3; each value the plan does not give is printed as an assu
 | `venv` | build/venv from requirements.txt |
 | `tcltest` | the Tcl tests, in Magic |
 | `pytest` | the Python tests, in build/venv; they run `make model` into a temporary folder (and fail on a stale docs/model.md), the model's second simulation, and one corner and device of `make devices` against the committed devices.json |
-| `test` | `tcltest`, `pytest`, `prims`, `views`, `signoff`, `checks`: CI's command |
+| `test` | `tcltest`, `pytest`, `prims`, `views`, `signoff`, `checks`, `sizes-diff`, `sizes-check`: CI's command |
 | `checks` | the own checks of tests/: docs generator, GDS box, pair, mirror and MIM benches |
 | `signoff` | `signoff-prims`, then `signoff-channel` |
 | `signoff-prims` | `signoff run signoff/primitives.toml`, with its two faults (tests/faults/) |
 | `signoff-channel` | `signoff run signoff/channel.toml` |
 | `kitarea` | the kit's own device generators for the same devices, into build/kit |
 | `docs` | docs/primitives.md from `kitarea` |
-| `devices` | design/model/devices.json: gm/ID, gate capacitance, gamma and 1/f of seven devices at tt, ss and ff, from ngspice on the kit's models |
+| `devices` | design/model/devices.json: gm/ID, gate capacitance, gamma and 1/f of eight devices (device and L) at tt, ss and ff, from ngspice on the kit's models |
 | `model` | the step-1 ENC model: prints it and writes docs/model.md and docs/model-enc-width.png |
 | `model-check` | the model's second simulation: .noise ENC of one nfet_01v8_lvt against the model, within 10 % |
+| `sizes` | step 2: design/sizes.json and docs/sizing.md, from design/model/devices.json, one ngspice run a corner and every call drawn in Magic |
+| `sizes-check` | every part's call drawn in Magic from the committed design/sizes.json; a refused call or a changed area fails |
+| `sizes-diff` | `make sizes` into build/sizing/fresh; fails unless it equals the committed design/sizes.json, and docs/sizing.md but for its commit line |
 | `pending` | prints signoff/pending |
 | `clean` | removes build/mag, build/kit, build/signoff |
 
@@ -102,7 +126,7 @@ build/ and are never committed.
 | fuku/ | the generators, one file each, plus shared drawing code and rules.tcl; ringed.tcl draws a ring in its context | Magic Tcl | used |
 | prims/ | catalog.tcl: three sizes of each primitive as fuku:: calls; their benches | Tcl, ngspice | used |
 | design/model/ | ENC and optimum-split model (step 1); devices.json, the kit's MOS figures (generated) | Python, numpy, scipy; ngspice | used |
-| design/sizing/ | sizing code (step 2); writes design/sizes.json | Python | not used yet |
+| design/sizing/ | sizing code (step 2); writes design/sizes.json (generated, committed); sizes.tcl, its loader for the Tcl steps | Python; Tcl | used |
 | design/netlist/ | fuku_channel and its subcircuits (step 3), from sizes.json | SPICE | not used yet |
 | design/layout/ | the channel floorplan and wires (step 5) | Magic Tcl | not used yet |
 | benches/ | one ngspice deck a bench; shared .control includes; post scripts | ngspice, Python | not used yet |
@@ -111,7 +135,7 @@ build/ and are never committed.
 | rtl/ | the rebalance sequencer and its Icarus bench | Verilog | not used yet |
 | signoff/ | primitives.toml, channel.toml, the locked limits, pending | TOML, text | used |
 | tests/ | pytest and tcltest; tests/cases, tests/fixtures, tests/faults | | used |
-| docs/ | datasheet, primitives table, the step-1 model, the review table | Markdown, PNG | used (primitives table, model) |
+| docs/ | datasheet, primitives table, the step-1 model, the step-2 sizing, the review table | Markdown, PNG | used (primitives table, model, sizing) |
 
 ## Sign-off
 
