@@ -44,15 +44,17 @@ def within(value, limit):
     return "within" if value <= limit else "past"
 
 
-def commit():
+def commit(paths=("design", "signoff")):
+    """The short hash of HEAD, and whether `paths` hold uncommitted changes."""
     try:
         head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
                               text=True, check=True).stdout.strip()
-        dirty = subprocess.run(["git", "status", "--porcelain", "--", "design", "signoff"], cwd=ROOT,
+        dirty = subprocess.run(["git", "status", "--porcelain", "--", *paths], cwd=ROOT,
                                capture_output=True, text=True, check=True).stdout.strip()
     except (OSError, subprocess.CalledProcessError):
         return "no git"
-    return head + (" with uncommitted changes in design/ or signoff/" if dirty else "")
+    where = " or ".join(p + "/" for p in paths)
+    return head + (f" with uncommitted changes in {where}" if dirty else "")
 
 
 def table(head, rows):
