@@ -138,6 +138,24 @@ def test_rise_of_a_single_pole_is_ln9_tau():
     assert predict.damping(1.0, 2.0) == pytest.approx(1 / math.sqrt(2))
 
 
+def test_charge_kept_hand():
+    # 12 pF on the input, 0.8 pF Cf, open-loop gain 60: 1 / (1 + 12 / 48) = 0.8
+    assert predict.charge_kept(12e-12, 0.8e-12, 60.0) == pytest.approx(0.8)
+    assert predict.charge_kept(12e-12, 0.8e-12, 1e12) == pytest.approx(1.0)
+    with pytest.raises(predict.PredictError):
+        predict.charge_kept(12e-12, 0.8e-12, 0.0)
+
+
+def test_follower_gain_hand():
+    assert sizing.follower_gain({"gm": 1e-3, "gmb": 0.1e-3, "gds": 0.05e-3}, 0.05e-3) == pytest.approx(1 / 1.2)
+
+
+def test_enbw_of_one_pole_is_w_over_4():
+    # 1 / (1 + s/w) with the second pole far off: the integral of |H|^2 over f is w / 4
+    w = 2 * math.pi * 1e6
+    assert sizing.enbw(w, 1e15) == pytest.approx(w / 4, rel=1e-2)
+
+
 def test_slew_just_enough_and_just_short():
     # 100 fC on 0.8 pF: 0.125 V; over 4 ns 80 % of the charge is 20 uA; 0.125 V on 12.5 kOhm 10 uA
     need, _, t = predict.slew_time(100e-15, 0.8e-12, 12.5e3, 30.01e-6, 4e-9)

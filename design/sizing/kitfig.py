@@ -44,7 +44,7 @@ def deck(entry, followers, switches, rons=None):
     """The deck of one corner. followers: {key: (w_um, l_um, nf, i_a, v_source)};
     switches: {key: (w_um, l_um, v_hold)}; rons: {key: (w_um, l_um, v_source)}."""
     rons = rons or {}
-    lines = ["sizing kit figures", kit.header(entry).rstrip(), ".param vdd_c={vdd}".format(vdd=entry["vdd"])]
+    lines = ["sizing kit figures", kit.header(entry).rstrip()]
     prints = []
     for w in RES_WIDTHS:
         wf = float(w.replace("p", "."))

@@ -192,6 +192,15 @@ def rise_10_90(w_u, w_f, points=20001):
     return t90 - t10
 
 
+def charge_kept(c_in, c_f, a0):
+    """The share of a charge that a CSA of open-loop gain a0 puts on Cf: the rest stays on the
+    input capacitance c_in, 1 / (1 + c_in / (a0 c_f))."""
+    _finite(c_in, c_f, a0)
+    if c_f <= 0 or a0 <= 0:
+        raise PredictError("Cf and the gain must be positive")
+    return 1.0 / (1.0 + c_in / (a0 * c_f))
+
+
 def damping(w_u, w_f):
     """Damping of the CSA's closed loop: zeta = sqrt(w_f / w_u) / 2."""
     _finite(w_u, w_f)

@@ -435,7 +435,7 @@ def analyse(data, blocks, corner, fig, ip, choose_code=None):
     # output conductance at the cascode's drain (the cascode makes the input side's negligible).
     # The charge left on the input capacitance: the step is Q / (Cf (1 + C_in / (A0 Cf))).
     a0 = gm_in * a_f / (load["gds_s_per_um"] * w_load)
-    deficit = 1.0 / (1.0 + c_in / (a0 * c_f))
+    deficit = predict.charge_kept(c_in, c_f, a0)
     out.update(csa_a0=a0, csa_deficit=deficit)
     out["csa_c_hi_need_pf"] = gm_in * a_f * (c_f / c_in) * 4 * ZETA ** 2 / w_f * 1e12
     out["csa_c_hi_par_pf"] = (c_hi - c_cc) * 1e12
@@ -463,10 +463,9 @@ def analyse(data, blocks, corner, fig, ip, choose_code=None):
     # the feedback factor near crossover: C2 against the input node, R1 (to the CSA's low output)
     # in parallel with the input device's gate; taken at the crossover that ZETA_AMP asks for
     c_g = amp["cgg_f_per_um"] * w_amp
-    r1_code2 = trimmed(fig, P, "r1", 2, (1e-3, 1e-3))
 
     def beta(w):
-        z_g = 1.0 / (1.0 / r1_code2 + 1j * w * c_g)
+        z_g = 1.0 / (1.0 / r1_nom + 1j * w * c_g)
         return abs(z_g / (z_g + 1.0 / (1j * w * c2)))
 
     b_x = beta(w_fs / (4 * ZETA_AMP ** 2))
