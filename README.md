@@ -18,7 +18,7 @@ fuku-tiles is two things on sky130A (fuku-tiles: architecture, introduction):
     make test
 
 Kit: `PDK_ROOT` (default `/opt/pdk`) must hold `sky130A`. Tools on PATH: magic, netgen,
-ngspice, klayout, iverilog, signoff.
+ngspice (with its vlnggen script), klayout, iverilog, verilator, a C++ compiler, signoff.
 
 Today `make channel` builds the primitives, says that fuku_channel is not built yet, and prints
 signoff/pending. `make test` runs the unit tests, the primitives and both sign-off runs.
@@ -88,6 +88,29 @@ It draws every part's call in Magic from the committed design/sizes.json, throug
 that steps 3 and 5 use (design/sizing/sizes.tcl: `fuku::sizes::load`, `fuku::sizes::parts`,
 `fuku::sizes::command`). A call that fuku refuses, or an area that differs from the file's, fails.
 
+## The rebalance sequencer
+
+    make rtl
+    make cosim
+
+rtl/rebalance_seq.v gives the rebalance its windows: sample high for W cycles every P cycles,
+with veto, en and rst_n as fuku-tiles: architecture, section 3 (Sequencer), rules. Its clock is
+10 MHz; W = 20 and P = 200 give 2 us every 20 us, Britton et al.'s 10 to 50 us every 40 ms,
+time-scaled. Why that clock, and how en acts, is in the file's description.
+
+`make rtl` compiles it for ngspice's d_cosim with Verilator (`ngspice vlnggen`, into
+build/rtl/rebalance_seq.so), then runs its self-checking Icarus bench, rtl/tb_rebalance_seq.v:
+nine cases and a monitor of sample and veto at every time step. It prints each case's result
+and the count of checks; a failure exits 1. Three planted bugs of tests/faults/ (veto tested
+only at a window's start, a window of W - 1 cycles, a cut window that resumes its remainder) are
+[[fault]] entries of signoff/channel.toml: signoff applies each to a copy and runs
+`make rtl-bench`, which must fail.
+
+`make cosim` runs benches/seq_cosim.sp, the same RTL inside ngspice through d_cosim with adc and
+dac bridges at 1.2 V, and rtl/tb_seq_replay.v in Icarus, on one stimulus file,
+benches/seq_cosim.stim. analysis/edges.py compares sample's edges: the same count and
+direction, each within a tenth of the clock period (10 ns), or it fails.
+
 ## Makefile targets
 
 | target | does |
@@ -98,11 +121,11 @@ that steps 3 and 5 use (design/sizing/sizes.tcl: `fuku::sizes::load`, `fuku::siz
 | `venv` | build/venv from requirements.txt |
 | `tcltest` | the Tcl tests, in Magic |
 | `pytest` | the Python tests, in build/venv; they run `make model` into a temporary folder (and fail on a stale docs/model.md), the model's second simulation, and one corner and device of `make devices` against the committed devices.json |
-| `test` | `tcltest`, `pytest`, `prims`, `views`, `signoff`, `checks`, `sizes-diff`, `sizes-check`: CI's command |
+| `test` | `tcltest`, `pytest`, `rtl`, `cosim`, `prims`, `views`, `signoff`, `checks`, `sizes-diff`, `sizes-check`: CI's command |
 | `checks` | the own checks of tests/: docs generator, GDS box, pair, mirror and MIM benches |
 | `signoff` | `signoff-prims`, then `signoff-channel` |
 | `signoff-prims` | `signoff run signoff/primitives.toml`, with its two faults (tests/faults/) |
-| `signoff-channel` | `signoff run signoff/channel.toml` |
+| `signoff-channel` | `signoff run signoff/channel.toml`, with the sequencer's three faults (tests/faults/) |
 | `kitarea` | the kit's own device generators for the same devices, into build/kit |
 | `docs` | docs/primitives.md from `kitarea` |
 | `devices` | design/model/devices.json: gm/ID, gate capacitance, gamma and 1/f of eight devices (device and L) at tt, ss and ff, from ngspice on the kit's models |
@@ -111,6 +134,9 @@ that steps 3 and 5 use (design/sizing/sizes.tcl: `fuku::sizes::load`, `fuku::siz
 | `sizes` | step 2: design/sizes.json and docs/sizing.md, from design/model/devices.json, one ngspice run a corner and every call drawn in Magic |
 | `sizes-check` | every part's call drawn in Magic from the committed design/sizes.json; a refused call or a changed area fails |
 | `sizes-diff` | `make sizes` into build/sizing/fresh; fails unless it equals the committed design/sizes.json, and docs/sizing.md but for its commit line |
+| `rtl` | the sequencer compiled for d_cosim (build/rtl/rebalance_seq.so), then `rtl-bench` |
+| `rtl-bench` | the self-checking Icarus bench of the sequencer; a failed check exits 1 |
+| `cosim` | the d_cosim check: sample's edges in ngspice against Icarus on one stimulus, each within 10 ns |
 | `pending` | prints signoff/pending |
 | `clean` | removes build/mag, build/kit, build/signoff |
 
@@ -129,10 +155,10 @@ build/ and are never committed.
 | design/sizing/ | sizing code (step 2); writes design/sizes.json (generated, committed); sizes.tcl, its loader for the Tcl steps | Python; Tcl | used |
 | design/netlist/ | fuku_channel and its subcircuits (step 3), from sizes.json | SPICE | not used yet |
 | design/layout/ | the channel floorplan and wires (step 5) | Magic Tcl | not used yet |
-| benches/ | one ngspice deck a bench; shared .control includes; post scripts | ngspice, Python | not used yet |
-| analysis/ | the project's own measurements: INL fit, ENC from noise, hand model, plots | Python | not used yet |
+| benches/ | one ngspice deck a bench; shared .control includes; post scripts | ngspice, Python | used (seq_cosim.sp) |
+| analysis/ | the project's own measurements: INL fit, ENC from noise, hand model, plots | Python | used (inl.py, edges.py) |
 | checks/ | the project's own layout rule scripts (the input guard ring) | KLayout Python | not used yet |
-| rtl/ | the rebalance sequencer and its Icarus bench | Verilog | not used yet |
+| rtl/ | the rebalance sequencer and its Icarus bench | Verilog | used |
 | signoff/ | primitives.toml, channel.toml, the locked limits, pending | TOML, text | used |
 | tests/ | pytest and tcltest; tests/cases, tests/fixtures, tests/faults | | used |
 | docs/ | datasheet, primitives table, the step-1 model, the step-2 sizing, the review table | Markdown, PNG | used (primitives table, model, sizing) |

@@ -1,9 +1,10 @@
 # fuku-tiles: rules for the channel parts not built yet
 
-The channel, its benches, the sequencer and its faults are not built yet. This page holds the
+The channel, its benches and their faults are not built yet. This page holds the
 rules they must keep, from the four cases of "Cases from a second review of the plan".
-Each part's description takes its rule when the part is written. Cases 1 to 3 stand in
-signoff/pending until then. Case 4 is fixed in the INL fit.
+Each part's description takes its rule when the part is written. Cases 1 and 2 stand in
+signoff/pending until then. Case 4 is fixed in the INL fit. Case 3 is built: the sequencer,
+rtl/rebalance_seq.v, keeps section 1, and its Icarus bench checks it (`make rtl`).
 
 Nothing here was simulated. The numbers in the last section were recomputed with python3 and
 numpy from the figures of the issue and of "fuku-tiles: architecture".

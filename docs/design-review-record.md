@@ -3,8 +3,9 @@
 The cases of "Cases from a second review of the plan" that held for the plan as written.
 Each was checked against the plan by its arithmetic, redone here
 ("fuku-tiles: rules for the channel parts not built yet", section 5).
-Only case 4 could be run today; its run is the fit's test (`make pytest`).
-The other parts are not built yet: their rules are in the rules document,
+Cases 4 and 3 run today: case 4 in the fit's test (`make pytest`), case 3 in the sequencer's
+Icarus bench (`make rtl`) and its faults (`make signoff-channel`).
+Cases 1 and 2 are not built yet: their rules are in the rules document,
 and their rows are on signoff/pending.
 
 ## Second review of the plan
@@ -38,10 +39,16 @@ sample stays open through a 300 fC hit, and the loop takes in about 61 mV us: a 
 error over a 2 us window, part of it held for the next period. Whether a skipped window is
 retried is not said.
 
-- State: not built yet.
-- Rule: rules document, section 1 (veto high forces sample low at once, also inside a window;
-  a cut or skipped window restarts in full when veto falls).
-- Pending: `fuku:rtl:veto_in_window`.
+- State: fixed. rtl/rebalance_seq.v gates the window state by not-veto, and by a flop that veto
+  sets at once, so sample falls in the time step veto rises. A cut or skipped window is pending,
+  and starts in full, W cycles, at the first clock edge with veto low.
+- Test: rtl/tb_rebalance_seq.v (`make rtl`): veto 0.5 us into an open window, a 40 ns veto
+  between two clock edges, veto across a window's start shorter and longer than P, and a monitor
+  of sample and veto at every time step. Each edge is checked to the time step.
+- Faults: tests/faults/seq_veto_at_start.patch (veto tested only at a window's start) and
+  seq_resume_remainder.patch (a cut window resumes its remainder), [[fault]] entries of
+  signoff/channel.toml; each must make `make rtl-bench` fail.
+- Rule: rules document, section 1.
 
 ### 4. INL divided by the output with its baseline
 
