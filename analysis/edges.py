@@ -32,6 +32,17 @@ class EdgeError(Exception):
     """A log that cannot be read, or edges that do not match."""
 
 
+def _number(text, where):
+    """A finite number, or EdgeError naming where it stood."""
+    try:
+        value = float(text)
+    except ValueError:
+        raise EdgeError(f"{where}: not a number") from None
+    if not math.isfinite(value):
+        raise EdgeError(f"{where}: not finite")
+    return value
+
+
 def parse(text, name):
     """The edges of one log: a list of (direction, ns), K = 1 .. N in order."""
     edges = {}
@@ -46,22 +57,14 @@ def parse(text, name):
         c = _COUNT.match(line)
         if m:
             k = int(m.group(2))
-            try:
-                t = float(m.group(3))
-            except ValueError:
-                raise EdgeError(f"{name}, line {number}: not a number: {line}") from None
-            if not math.isfinite(t):
-                raise EdgeError(f"{name}, line {number}: not finite: {line}")
+            t = _number(m.group(3), f"{name}, line {number}: {line}")
             if k in edges:
                 raise EdgeError(f"{name}, line {number}: edge {k} again")
             edges[k] = (m.group(1), t)
         elif c:
             if count is not None:
                 raise EdgeError(f"{name}, line {number}: a second count")
-            try:
-                value = float(c.group(1))
-            except ValueError:
-                raise EdgeError(f"{name}, line {number}: not a number: {line}") from None
+            value = _number(c.group(1), f"{name}, line {number}: {line}")
             if value != int(value) or value < 0:
                 raise EdgeError(f"{name}, line {number}: not a count: {line}")
             count = int(value)

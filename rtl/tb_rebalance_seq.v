@@ -140,6 +140,18 @@ module tb_rebalance_seq;
         end
     endtask
 
+    // veto high from t_rise to t_fall
+    task veto_pulse;
+        input [63:0] t_rise;
+        input [63:0] t_fall;
+        begin
+            wait_until(t_rise);
+            veto = 1'b1;
+            wait_until(t_fall);
+            veto = 1'b0;
+        end
+    endtask
+
     task end_case;
         input [63:0] t_end;
         integer i, n;
@@ -193,10 +205,7 @@ module tb_rebalance_seq;
         expect_edge(edge_t(s + 5) + 20, 1'b0);
         expect_window(s + 36);
         expect_window(s + 36 + P);
-        wait_until(edge_t(s + 5) + 20);
-        veto = 1'b1;
-        wait_until(edge_t(s + 35) + 20);
-        veto = 1'b0;
+        veto_pulse(edge_t(s + 5) + 20, edge_t(s + 35) + 20);
         end_case(edge_t(s + 36 + 2 * P) - 30);
 
         // 3. A veto of 40 ns between two clock edges inside a window: sample falls with it,
@@ -207,10 +216,7 @@ module tb_rebalance_seq;
         expect_edge(edge_t(s), 1'b1);
         expect_edge(edge_t(s + 5) + 20, 1'b0);
         expect_window(s + 6);
-        wait_until(edge_t(s + 5) + 20);
-        veto = 1'b1;
-        wait_until(edge_t(s + 5) + 60);
-        veto = 1'b0;
+        veto_pulse(edge_t(s + 5) + 20, edge_t(s + 5) + 60);
         end_case(edge_t(s + 6 + P) - 30);
 
         // 4. Veto high across a window's start, shorter than P: from 10 cycles before the
@@ -222,10 +228,7 @@ module tb_rebalance_seq;
         expect_window(s);
         expect_window(s + P + 16);
         expect_window(s + 2 * P + 16);
-        wait_until(edge_t(s + P - 10) + 20);
-        veto = 1'b1;
-        wait_until(edge_t(s + P + 15) + 20);
-        veto = 1'b0;
+        veto_pulse(edge_t(s + P - 10) + 20, edge_t(s + P + 15) + 20);
         end_case(edge_t(s + 3 * P + 16) - 30);
 
         // 5. Veto high across three windows' starts, 2.6 P long: one full window at its fall,
@@ -236,10 +239,7 @@ module tb_rebalance_seq;
         expect_window(s);
         expect_window(s + 3 * P + 51);
         expect_window(s + 4 * P + 51);
-        wait_until(edge_t(s + P - 10) + 20);
-        veto = 1'b1;
-        wait_until(edge_t(s + 3 * P + 50) + 20);
-        veto = 1'b0;
+        veto_pulse(edge_t(s + P - 10) + 20, edge_t(s + 3 * P + 50) + 20);
         end_case(edge_t(s + 5 * P + 51) - 30);
 
         // 6. en low 20 ns past edge s + 5 inside a window: sample falls at edge s + 6 (en is

@@ -93,6 +93,7 @@ def test_parse_reads_a_log():
     (log(ICARUS, extra=" meas tran tk when v(sample)=0.6 cross=5 failed!\n"), "the run says"),
     (log(ICARUS, extra="FATAL: rtl/tb_seq_replay.v:60: no +stim=FILE\n"), "the run says"),
     (log(ICARUS, extra="rise_5 = nan\n"), "not finite"),
+    (log(ICARUS, count="inf"), "not finite"),
 ])
 def test_a_garbled_log_fails(text, says):
     with pytest.raises(EdgeError) as e:
