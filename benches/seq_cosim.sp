@@ -11,7 +11,7 @@ seq_cosim: rtl/rebalance_seq.v inside ngspice through d_cosim (Verilator)
 * The port order of a Verilated model is Verilator's, not the Verilog's: inputs.h of the build
 * lists clk rst_n veto en. `make rtl` fails if that order changes.
 *
-* Measured here (make cosim, 1.2 V): each edge of sample comes 3.2 ns after Icarus's where a
+* Measured here (make cosim at 4010b55, 1.2 V, 20 edges): each edge of sample comes 3.2 ns after Icarus's where a
 * clock edge moves it, and 2.7 ns after where veto or rst_n does; the tolerance is 10 ns, a tenth
 * of the clock. Scratch probes (not in the project), each with one delay set to 1 ps or to 100 ns,
 * gave 1.0 ns for the adc bridge, 1.0 ns for d_cosim's delay and 0.5 ns for the dac bridge's

@@ -30,7 +30,7 @@ All six primitives are drawn. Each catalog guard ring is also drawn in its conte
 | DR-11 | the output follower's noise is not shaped | follower term, unshaped, against the 1 pF load and a MIM at the output node, in `make model` ("fuku_channel: the step-1 ENC model", section 4; hand check in tests/test_channel.py); 1 pF output load in the benches | the model's term covered; benches not built yet |
 | DR-12 | the tenth-width device may not fail ENC | `make model` prints the faulted ENC beside the design's at each corner, with the term that grows ("fuku_channel: the step-1 ENC model", section 6); at the model's point it is past 1200 e at ss only; at the step-2 sizes 1071 / 1331 / 842 e at tt / ss / ff, again past at ss only (`make sizes`) | the model covered; the fault entry (step 4): not built yet |
 | DR-13 | CI ran the benches seven times | `make test` runs `make views`, never `make channel` | covered |
-| DR-14 | the leakage bench needs the sequencer | sequencer before the netlist ("fuku-tiles: architecture", section 9, step 6): rtl/rebalance_seq.v with its self-checking Icarus bench (`make rtl`: nine cases and a monitor, 56 checks); its three planted bugs are [[fault]] entries of signoff/channel.toml, each failing `make rtl-bench`; the same RTL inside ngspice through d_cosim, compiled by Verilator (`ngspice vlnggen`), its edges within 10 ns of Icarus's on one stimulus (`make cosim`, analysis/edges.py, tests/test_edges.py) | the sequencer covered; the leakage bench that uses it: not built yet |
+| DR-14 | the leakage bench needs the sequencer | sequencer before the netlist ("fuku-tiles: architecture", section 9, step 6): rtl/rebalance_seq.v with its self-checking Icarus bench (`make rtl`: nine cases and a monitor, 56 checks, all passed at 4010b55); its three planted bugs are [[fault]] entries of signoff/channel.toml, each failing `make rtl-bench`; the same RTL inside ngspice through d_cosim, compiled by Verilator (`ngspice vlnggen`), its edges within 10 ns of Icarus's on one stimulus (`make cosim`, analysis/edges.py, tests/test_edges.py; at 4010b55, 20 edges, each 2.7 to 3.2 ns after Icarus's) | the sequencer covered; the leakage bench that uses it: not built yet |
 | DR-15 | the shaper's kT/C noise alone breaks spec:enc | `make model` prints the CR's and the RC's kT/C in electrons at each corner ("fuku_channel: the step-1 ENC model", section 4; hand check in tests/test_channel.py); sizing sizes the shaper's capacitors from the ENC: C1 15 and C2 4 units of 12 um MIM (4.4 and 1.2 pF at tt), the CR's term 339 / 399 / 276 e and the RC's 247 / 291 / 201 e at tt / ss / ff, total ENC 901 / 1121 / 712 e ("fuku_channel: step-2 sizing and its predictions", section 3) | the model and the sizes covered; the shaper in the netlist and the noise bench: not built yet |
 | DR-16 | the stuck-sample fault never reached the simulated circuit | planted in rtl/ with `build = "make views rtl"`; decks name the compiled model by a path relative to the project's root: `make rtl` builds build/rtl/rebalance_seq.so, and benches/seq_cosim.sp names it as $ROOT/build/rtl/rebalance_seq.so | the path covered in benches/seq_cosim.sp; the fault entry: not built yet |
 | DR-17 | veto's time came from the wrong node | veto held about 6 Rf Cf of the CSA output; veto_tail run | not built yet |
