@@ -15,13 +15,16 @@
 // - en is synchronous. en low at a clock edge ends an open window, clears the pending window,
 //   and skips the windows due while it is low. The period count runs on, so windows come back
 //   on the same schedule when en rises.
-// - rst_n low (asynchronous) clears all.
+// - rst_n low (asynchronous) clears the window, the pending window and both counts. veto_seen
+//   has no reset; it cannot raise sample (see below).
 //
-// Clock: 10 MHz (100 ns), the channel's clock. Britton et al., section III, rebalance for
-// 10 to 50 us every 40 ms; time-scaled, W = 20 and P = 200 give 2.0 us every 20.0 us, so a
-// bench of 100 us holds five windows. At 100 ns a cycle, veto's 0.5 us is 5 cycles, and a real
-// window (10 to 50 us, 100 to 500 cycles) and a real period (40 ms, 400000 cycles) fit in
-// counters of 9 and 19 bits. A slower clock (1 MHz) would leave a 2-cycle window.
+// Clock: 10 MHz (100 ns), chosen here for the channel. Britton et al., section III, rebalance
+// for 10 to 50 us every 40 ms; time-scaled, W = 20 and P = 200 give 2.0 us every 20.0 us, so a
+// bench of 100 us holds five windows. At 100 ns a cycle the window is set in 5 % steps, veto's
+// 0.5 us is 5 cycles, and a real window (10 to 50 us, 100 to 500 cycles) and a real period
+// (40 ms, 400000 cycles) fit in counters of 9 and 19 bits. A slower clock (1 MHz) would leave a
+// 2-cycle window. A faster one adds clock events to every deck that runs the sequencer, for
+// nothing: veto acts at once, not at the clock.
 `timescale 1ns / 1ps
 
 module rebalance_seq #(
