@@ -107,6 +107,7 @@ module tb_rebalance_seq;
 
     // ---- a case: reset, then the stimulus; its edges are compared at its end
     reg [8*32-1:0] case_name;
+    integer s;   // the clock edge of the case's first window
 
     task begin_case;
         input [8*32-1:0] name;
@@ -121,6 +122,9 @@ module tb_rebalance_seq;
             veto = 1'b0;
             #(2 * T);
             recording = 1'b1;
+            // the case's first window opens at edge s, the first edge after rst_n rises
+            s = ($time - 50) / T + 2;
+            release_reset(s);
         end
     endtask
 
@@ -180,15 +184,11 @@ module tb_rebalance_seq;
         end
     endtask
 
-    integer s;   // the clock edge of the case's first window
-
     initial begin
         $display("tb_rebalance_seq: W = %0d cycles, P = %0d cycles, clock %0d ns", W, P, T);
 
         // 1. Windows of exactly W cycles every P, after reset; the first at the first edge.
         begin_case("windows_after_reset");
-        s = ($time - 50) / T + 2;
-        release_reset(s);
         expect_window(s);
         expect_window(s + P);
         expect_window(s + 2 * P);
@@ -199,8 +199,6 @@ module tb_rebalance_seq;
         //    Veto falls 20 ns past edge s + 35: a full window from edge s + 36, the first
         //    edge with veto low; the next P cycles after that.
         begin_case("veto_in_window");
-        s = ($time - 50) / T + 2;
-        release_reset(s);
         expect_edge(edge_t(s), 1'b1);
         expect_edge(edge_t(s + 5) + 20, 1'b0);
         expect_window(s + 36);
@@ -211,8 +209,6 @@ module tb_rebalance_seq;
         // 3. A veto of 40 ns between two clock edges inside a window: sample falls with it,
         //    and stays low until the next edge, where a full window starts.
         begin_case("veto_between_edges");
-        s = ($time - 50) / T + 2;
-        release_reset(s);
         expect_edge(edge_t(s), 1'b1);
         expect_edge(edge_t(s + 5) + 20, 1'b0);
         expect_window(s + 6);
@@ -223,8 +219,6 @@ module tb_rebalance_seq;
         //    window is due to 15 cycles after. One full window at edge s + P + 16, the
         //    next P cycles later.
         begin_case("veto_across_start_short");
-        s = ($time - 50) / T + 2;
-        release_reset(s);
         expect_window(s);
         expect_window(s + P + 16);
         expect_window(s + 2 * P + 16);
@@ -234,8 +228,6 @@ module tb_rebalance_seq;
         // 5. Veto high across three windows' starts, 2.6 P long: one full window at its fall,
         //    and only one; the next P cycles later.
         begin_case("veto_across_start_long");
-        s = ($time - 50) / T + 2;
-        release_reset(s);
         expect_window(s);
         expect_window(s + 3 * P + 51);
         expect_window(s + 4 * P + 51);
@@ -246,8 +238,6 @@ module tb_rebalance_seq;
         //    synchronous). en high again after edge s + 50: the period count ran on, so the
         //    next window is at edge s + P.
         begin_case("en_low_in_window");
-        s = ($time - 50) / T + 2;
-        release_reset(s);
         expect_edge(edge_t(s), 1'b1);
         expect_edge(edge_t(s + 6), 1'b0);
         expect_window(s + P);
@@ -260,8 +250,6 @@ module tb_rebalance_seq;
         // 7. en low across a window's start: that window is skipped, not pending; the next
         //    is at edge s + 2 P.
         begin_case("en_low_across_start");
-        s = ($time - 50) / T + 2;
-        release_reset(s);
         expect_window(s);
         expect_window(s + 2 * P);
         wait_until(edge_t(s + P - 10) + 20);
@@ -273,8 +261,6 @@ module tb_rebalance_seq;
         // 8. en low clears the pending window: veto cuts a window; en goes low and high
         //    while veto is high; at veto's fall no window starts. The next is at edge s + P.
         begin_case("en_low_clears_pending");
-        s = ($time - 50) / T + 2;
-        release_reset(s);
         expect_edge(edge_t(s), 1'b1);
         expect_edge(edge_t(s + 5) + 20, 1'b0);
         expect_window(s + P);
@@ -291,8 +277,6 @@ module tb_rebalance_seq;
         // 9. rst_n low 20 ns past edge s + 5 inside a window: sample falls at once. rst_n
         //    high after edge s + 10: a full window at edge s + 11, the next P cycles later.
         begin_case("rst_low_in_window");
-        s = ($time - 50) / T + 2;
-        release_reset(s);
         expect_edge(edge_t(s), 1'b1);
         expect_edge(edge_t(s + 5) + 20, 1'b0);
         expect_window(s + 11);
