@@ -9,7 +9,7 @@ SIGNOFF  ?= signoff
 
 .PHONY: all channel views prims test tcltest pytest venv signoff signoff-prims signoff-sweep signoff-channel \
         kitarea docs checks pending clean devices model model-check sizes sizes-check sizes-diff \
-        rtl rtl-bench cosim
+        rtl rtl-bench cosim netlist second
 
 all: channel
 
@@ -110,13 +110,28 @@ cosim: venv $(RTL_SO)
 	$(PYTHON) -m analysis.edges --spice build/cosim/ngspice.out --icarus build/cosim/icarus.out \
 	  --period-ns 100
 
-# Netlist and layout of fuku_channel from the committed sizes.json (DR-1). Not built yet.
-views: prims
-	@echo "fuku_channel: not built yet (views are the primitives only)"
+# Step 3: the netlist of fuku_channel from the committed design/sizes.json and the wiring table
+# (DR-1), build/netlist/fuku_channel.spice; signoff simulates it, and holds the committed
+# design/netlist/fuku_channel.spice to it ([[rebuilt]]). The layout comes in step 5.
+NETLIST := build/netlist/fuku_channel.spice
+views:
+	rm -f $(NETLIST)
+	mkdir -p build/netlist build/mag
+	SIZES=design/sizes.json OUT=$(NETLIST) MAGDIR=build/mag $(MAGIC) design/netlist/views.tcl </dev/null
+	test -f $(NETLIST)
+
+# After a change to the sizes or the wiring: the fresh netlist becomes the committed one.
+netlist: views
+	cp $(NETLIST) design/netlist/fuku_channel.spice
 
 channel: prims views
-	@echo "fuku_channel: not built yet; the open list:"
+	@echo "fuku_channel: the netlist is built (build/netlist/fuku_channel.spice); the layout is not yet. The open list:"
 	@cat signoff/pending
+
+# The pulse bench's gain, rise and trim code at tt against sizing's hand figures (analysis/second.py),
+# from the last `make signoff-channel`.
+second: venv
+	$(PYTHON) -m analysis.second
 
 # Magic exits 0 on an uncaught error: the tests write build/tcltest.done only when all pass.
 tcltest:
@@ -158,7 +173,7 @@ checks: signoff-prims
 	bash tests/test_mimcap.sh
 	bash tests/test_resunit.sh
 
-test: tcltest pytest rtl cosim prims views signoff checks sizes-diff sizes-check
+test: tcltest pytest rtl cosim prims views signoff second checks sizes-diff sizes-check
 
 pending:
 	@cat signoff/pending

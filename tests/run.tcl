@@ -163,7 +163,7 @@ test spice-1 {user's pair: 16 instances a device, no m=} -body {
 } -result {16 16 0 1}
 
 # --- the other primitives, a file each (a file that does not load fails the run)
-foreach f {tests/mirror.tcl tests/mimarray.tcl tests/resarray.tcl tests/guardring.tcl tests/ringed.tcl tests/sizes.tcl} {
+foreach f {tests/mirror.tcl tests/mimarray.tcl tests/resarray.tcl tests/guardring.tcl tests/ringed.tcl tests/sizes.tcl tests/netlist.tcl} {
     load fuku_test_top -silent
     set err [catch {source $f} msg]
     select clear

@@ -72,8 +72,13 @@ LOAD_W, LOAD_L, LOAD_KEY = 20, 2, "pfet_01v8_lvt_l2"   # CSA load fingers: 0.5 u
                         # the load's Early voltage over L 1 um (design/model/devices.json), so the CSA's
                         # open-loop gain and the charge it keeps on Cf
 K_CSA_FOL = 5           # the CSA follower's sink, in I_P: it carries the band-pass's input current
+CSA_FOL_NF = 8          # the CSA follower's fingers: at 1.25 uA/um its V_GS is -0.07 V at tt, so the
+                        # cascode's drain sits that far under the CSA output and the load keeps
+                        # V_SD; with 4 fingers the CSA's open-loop gain fell to about 60 at ss and
+                        # grew as the output fell (the linearity bench; issue: the netlist of
+                        # step 3, its pulse and linearity)
 K_AMP = 6               # the shaper amplifier's load, in I_P
-K_OUT_FOL = 4           # the output follower's sink, in I_P
+K_OUT_FOL = 3           # the output follower's sink, in I_P
 C_DET, C_PAR, C_LOAD = 10e-12, 0.3e-12, 1e-12   # F: detector and output load (specification); input wiring (assumed)
 I_LEAK = 50e-9          # A, detector leakage (specification, row baseline)
 Q_RISE, Q_MAX = 100e-15, 300e-15   # C: the rise row's charge, the top of the INL range
@@ -82,8 +87,11 @@ T_HOLD = 40e-3          # s, the real rebalance period (Britton et al., section 
 PEAK_AGREE_PCT = 2.0    # the hand peak against scipy.signal's, at each corner's code (issue: within 2 %)
 ROUTING = 0.40          # routing allowance over the sum of the primitives' areas
 ZETA = 0.707            # damping chosen for the CSA's loop at tt
-ZETA_AMP = 0.55         # and for the shaper amplifier's: its closed-loop band delays the peak, and
-                        # that delay doubles from ff to ss; its 12 % overshoot sits near 50 MHz
+ZETA_AMP = 0.38         # and for the shaper amplifier's, by the hand model. Its compensation sets the
+                        # slew rate: with 0.55 (C_cc twice as large) the amplifier slewed on the 300 fC
+                        # pulse's edge, INL 1.06 % at ss; with 0.38, 0.49 %, and the shaped pulse at
+                        # 30 fC undershoots by under 1 % at tt, ss and ff (the linearity bench and a
+                        # scratch run; issue: the netlist of step 3, its pulse and linearity)
 LOOP_TARGET = 0.3       # crossover x r_t Cf of the rebalance loop at tt (DR-18: at most 0.5)
 MARGIN_V = 0.05         # V kept above the cascode's and the load's saturation in headroom checks
 
@@ -169,7 +177,7 @@ def parts(cc_csa, cc_amp, rpz_units, hold, r1=(1.41, 2, 2, 6, 3), r2=(1.41, 8, 2
                     "cf": mim(10, 4, "feedback capacitor Cf"),
                     "rt": res(0.35, 20, f"{T_RA}:{T_RC}", "T-network: A = r_a (output to m), B = r_c (m to ground)"),
                     "rb": res(0.35, 20, f"{T_RB // 2}:{T_RB - T_RB // 2}", "T-network r_b (m to the input), A and B in series"),
-                    "fol": mos(nvt, 5, 0.5, 4, "native follower inside the CSA loop; its source is the CSA output"),
+                    "fol": mos(nvt, 5, 0.5, CSA_FOL_NF, "native follower inside the CSA loop; its source is the CSA output"),
                     "cc": mim(cc_csa[0], cc_csa[1], "compensation at the cascode's drain (the loop's dominant pole)"),
                 }},
         "bias": {"about": "resistor-ratio bias of Gola et al., section 4: the external R_P sets I_P; "
@@ -193,8 +201,9 @@ def parts(cc_csa, cc_amp, rpz_units, hold, r1=(1.41, 2, 2, 6, 3), r2=(1.41, 8, 2
         "shaper": {"about": "inverting band-pass: C1 + R1 in, R2 || C2 back, R_pz across C1; 2-bit trim of R1 and R2; "
                             "amplifier of the CSA's form",
                    "parts": {
-                       "c12": mim(12, 19, "C1 (t0, 15 units) and C2 (t1, 4 units): the gain C1/C2 = 15/4",
-                                  ratio="15:4", centroid=True),
+                       "c1": mim(12, 15, "C1, the band-pass's input capacitor: from the CSA output (b) to R1's "
+                                 "far end (t); the gain C1/C2 = 15/4"),
+                       "c2": mim(12, 4, "C2, across R2: from the output (b) to the amplifier's input (t)"),
                        "rpz": res(0.35, 20, f"{rpz_units[0]}:{rpz_units[1]}", "R_pz across C1, A and B in series"),
                        "r1": res(r1[0], r1[1], f"{r1[2]}:{r1[4]}", "R1: A the fixed branch R0, B trim[1]'s branch "
                                  "(its switch sw1b to the amplifier's input)"),
@@ -268,6 +277,14 @@ def mim_value(fig, part):
         per = o["-count"] // (a + b)
         return a * per * unit, b * per * unit
     return o["-count"] * unit, None
+
+
+def shaper_caps(fig, blocks):
+    """C1 and C2 of the band-pass, F: two arrays of the same unit, so that their ratio tracks. C1's
+    ends are the CSA output and R1's far end, C2's the output and the amplifier's input: they
+    share no node, so they are two calls, not one array with -ratio."""
+    p = blocks["shaper"]["parts"]
+    return mim_value(fig, p["c1"])[0], mim_value(fig, p["c2"])[0]
 
 
 def dev(data, corner, key, density):
@@ -391,7 +408,7 @@ def analyse(data, blocks, corner, fig, ip, choose_code=None):
     out = {"corner": corner, "i_p_ua": ip * 1e6}
     # passives at this corner
     c_f = mim_value(fig, P["csa"]["parts"]["cf"])[0]
-    c1, c2 = mim_value(fig, P["shaper"]["parts"]["c12"])
+    c1, c2 = shaper_caps(fig, P)
     g = c1 / c2
     r_a, r_c, _ = res_value(fig, P["csa"]["parts"]["rt"])
     rb_a, rb_b, _ = res_value(fig, P["csa"]["parts"]["rb"])
@@ -497,11 +514,16 @@ def analyse(data, blocks, corner, fig, ip, choose_code=None):
     out.update(peaks_ns={str(k): v for k, v in peaks.items()}, code=code, peak_ns=peaks[code],
                peak_numeric_ns=(t_num + 0.5e-9) * 1e9, tau1_ns=tau1 * 1e9, tau2_ns=tau2 * 1e9)
     gain = g * values[code] * deficit / c_f            # V/C at the output
+    out["shaper_peak"] = values[code]                  # the band-pass's peak over C1/C2, pole-zero included
     out["gain_mv_fc"] = gain * 1e-12
     # rise at 100 fC: bandwidth, and the follower's sink against what the step needs
     t_bw = predict.rise_10_90(w_u, w_f)
     need, avail, t_slew = predict.slew_time(Q_RISE / deficit, c_f, r1, K_CSA_FOL * ip, t_bw)
-    out.update(rise_bw_ns=t_bw * 1e9, rise_slew_ns=t_slew * 1e9, rise_ns=max(t_bw, t_slew) * 1e9,
+    # the slew and the closed loop's settling come one after the other: their 10-90 % times add as
+    # a root sum of squares, as the rise times of cascaded stages do. The larger of the two alone
+    # was 26 to 37 % under the pulse bench's rise at tt, ss and ff (issue: the netlist of step 3,
+    # its pulse and linearity); the sum is within 5 %.
+    out.update(rise_bw_ns=t_bw * 1e9, rise_slew_ns=t_slew * 1e9, rise_ns=math.hypot(t_bw, t_slew) * 1e9,
                rise_sink_need_ua=need * 1e6, rise_sink_ua=avail * 1e6)
 
     # headroom of the CSA output (down-going) and of the output (up-going)
@@ -646,7 +668,7 @@ def choose(data, figs, ips, blocks):
     ctx = {}
     for c in CORNERS:
         x = analyse(data, trial, c, figs[c], ips[c], choose_code=2)
-        c1, c2 = mim_value(figs[c], trial["shaper"]["parts"]["c12"])
+        c1, c2 = shaper_caps(figs[c], trial)
         r_pz = sum(res_value(figs[c], trial["shaper"]["parts"]["rpz"])[:2])
         ron = figs[c]["ron"]["trim"]
         ctx[c] = dict(w=(1e9 / x["csa_wu_ns"], 1e9 / x["csa_wf_ns"], 1e9 / x["amp_band_ns"]), c1=c1, c2=c2,
@@ -859,7 +881,8 @@ def main(argv=None):
     }
     keep = ("i_p_ua", "idd_ua", "enc_e", "enc_fault_e", "gain_mv_fc", "code", "peak_ns", "peak_numeric_ns", "rise_ns",
             "csa_base_v", "csa_room_mv", "out_base_v", "out_room_mv", "droop_mv", "d_csa_mv", "loop_wc_rftf",
-            "hold_leak_pa", "peaks_ns")
+            "hold_leak_pa", "peaks_ns", "c_f_pf", "csa_deficit", "gain_c1_c2", "shaper_peak", "tau1_ns",
+            "tau2_ns", "rise_bw_ns", "rise_slew_ns")
     sizes = {"generated_by": GENERATED_BY, "kit": "sky130A", "blocks": blocks, "values": values,
              "predicted": {c: {k: pred[c][k] for k in keep} for c in CORNERS}}
     text = json.dumps(tidy(sizes), indent=1) + "\n"
@@ -955,7 +978,9 @@ def report(pred, lim, blocks, values, areas, area_sum, area_total):
     L += ["## 5. The CSA's rise and the two loops", "",
           "Rise: the 10-90 % of the CSA's closed loop (its cascode-drain integrator and the follower's pole), "
           "and whether the follower's sink carries what a 100 fC step needs (Cf's charge over the rise and "
-          "R1's current at the full step). A0: the CSA's open-loop gain, g_m of the input device through the "
+          "R1's current at the full step); where it does not, the slew-limited time. The rise is the root sum "
+          "of squares of the two, which came within 5 % of the pulse bench at tt, ss and ff (issue: the netlist of step 3, its pulse and linearity; the "
+          "larger of the two alone was 26 to 37 % under). A0: the CSA's open-loop gain, g_m of the input device through the "
           "follower over the load's output conductance; the charge kept on Cf is 1 / (1 + C_in / (A0 Cf)), "
           "and the gain, the step and the shaper's noise terms carry it. The amplifier's loop: its crossover "
           "with the feedback factor of C2 against R1 and the input device's gate there.", ""]

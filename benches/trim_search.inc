@@ -1,0 +1,33 @@
+* benches/trim_search.inc: the shared trim search ("fuku-tiles: architecture", section 4, bench
+* definitions). Runs the charge of the deck at each code of trim[1:0] and keeps the code whose
+* output peak, from the pulse's start, is nearest 50 ns; the deck's own .control then runs at it.
+* The deck that includes it, before its own .control, defines:
+*   .param trim_code=0 q_fc=100             the code, and the charge in fC
+*   sources on trim0 and trim1 that follow trim_code, a charge source that follows q_fc and
+*   starts at 10 ns, and the output net out.
+* It prints trim_peak_ns_0 to trim_peak_ns_3 (each code's peak, ns from the pulse's start) and
+* trim_code. A code whose peak is not found voids
+* the run (ngspice's meas fails), so a faulted run still picks from what it measures only where
+* the bench lists the measure in may_fail.
+.control
+let trim_gap = 1e9
+let trim_best = -1
+let trim_t0 = 10e-9
+foreach trim_c 0 1 2 3
+  alterparam trim_code = $trim_c
+  reset
+  tran 0.1n 150n
+  meas tran trim_tpk max_at v(out) from=10n to=150n
+  let trim_pk_ns = (trim_tpk - trim_t0) * 1e9
+  echo "trim_peak_ns_$trim_c = $&trim_pk_ns"
+  let trim_d = abs(trim_pk_ns - 50)
+  if trim_d < trim_gap
+    let trim_gap = trim_d
+    let trim_best = $trim_c
+  end
+  destroy all
+end
+echo "trim_code = $&trim_best"
+alterparam trim_code = $&trim_best
+reset
+.endc
