@@ -6,9 +6,9 @@
 *   sources on trim0 and trim1 that follow trim_code, a charge source that follows q_fc and
 *   starts at 10 ns, and the output net out.
 * It prints trim_peak_ns_0 to trim_peak_ns_3 (each code's peak, ns from the pulse's start) and
-* trim_code. A code whose peak is not found voids
-* the run (ngspice's meas fails), so a faulted run still picks from what it measures only where
-* the bench lists the measure in may_fail.
+* trim_code. max_at finds the greatest output in the window for any waveform, so no measure of
+* the search fails in a faulted run: an output still rising at 150 ns counts as a peak 140 ns
+* after the pulse's start, and the search goes on. On a tie the lower code is kept.
 .control
 let trim_gap = 1e9
 let trim_best = -1

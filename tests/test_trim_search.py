@@ -1,0 +1,67 @@
+"""Tests of benches/trim_search.inc, the shared trim search, in ngspice: a stand-in circuit whose
+output is a double RC pulse, t exp(-t / tau), peaking about tau after the pulse, with tau set by
+trim_code. The search must keep the code whose peak is nearest 50 ns, in either order of the
+codes, and just past a tie."""
+
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+INC = ROOT / "benches" / "trim_search.inc"
+
+DECK = """* stand-in for fuku_channel: the trim search's test
+.param trim_code=0 q_fc=100
+.param tau_ns={{trim_code==0 ? {t0} : trim_code==1 ? {t1} : trim_code==2 ? {t2} : {t3}}}
+iq 0 a pulse(0 {{q_fc*1e-6}} 10n 10p 10p 990p 1)
+ca a 0 1p
+ra a 0 {{tau_ns*1e3}}
+eb b 0 a 0 1
+rb b out {{tau_ns*1e3}}
+cb out 0 1p
+.include {inc}
+.end
+"""
+
+
+def search(tmp_path, taus):
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is not on PATH: the search cannot be tested")
+    t0, t1, t2, t3 = taus
+    (tmp_path / "deck.sp").write_text(DECK.format(t0=t0, t1=t1, t2=t2, t3=t3, inc=INC))
+    (tmp_path / ".spiceinit").write_text("set num_threads=1\n")
+    done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=tmp_path, capture_output=True, text=True,
+                          stdin=subprocess.DEVNULL, env={"PATH": "/usr/bin:/bin:/usr/local/bin",
+                                                          "SPICE_USERINIT_DIR": str(tmp_path)})
+    out = done.stdout + done.stderr
+    assert done.returncode == 0, out[-2000:]
+    codes = re.findall(r"^trim_code = (\S+)$", out, re.M)
+    peaks = [float(x) for x in re.findall(r"^trim_peak_ns_\d = (\S+)$", out, re.M)]
+    assert len(codes) == 1 and len(peaks) == 4, out[-2000:]
+    return int(float(codes[0])), peaks
+
+
+def test_peaks_follow_tau(tmp_path):
+    """The stand-in peaks near tau after the pulse (t exp(-t/tau) of a 1 ns pulse: tau + 0.5 ns)."""
+    _, peaks = search(tmp_path, (70, 52, 45, 38))
+    assert peaks == pytest.approx([70.5, 52.5, 45.5, 38.5], abs=0.3)
+
+
+@pytest.mark.parametrize("taus, code", [
+    ((70, 52, 45, 38), 1),        # falling with the code, as the trim does: 52 is nearest
+    ((38, 45, 52, 70), 2),        # the same values in the other order
+    ((30, 35, 38, 55), 3),        # the last code
+    ((48, 90, 90, 90), 0),        # the first code
+])
+def test_nearest_code(tmp_path, taus, code):
+    assert search(tmp_path, taus)[0] == code
+
+
+def test_just_past_a_tie(tmp_path):
+    """Peaks 0.5 ns after tau: 45.3 and 54.5 ns are 4.7 and 4.5 ns from 50 ns, so code 1 wins;
+    45.7 and 54.5 (4.3 and 4.5 ns): code 0."""
+    assert search(tmp_path, (44.8, 54.0, 90, 90))[0] == 1
+    assert search(tmp_path, (45.2, 54.0, 90, 90))[0] == 0

@@ -88,6 +88,58 @@ It draws every part's call in Magic from the committed design/sizes.json, throug
 that steps 3 and 5 use (design/sizing/sizes.tcl: `fuku::sizes::load`, `fuku::sizes::parts`,
 `fuku::sizes::command`). A call that fuku refuses, or an area that differs from the file's, fails.
 
+## Step 3: the netlist
+
+    make views
+    make netlist
+
+`make views` writes build/netlist/fuku_channel.spice from the committed design/sizes.json, in
+Magic (design/netlist/views.tcl, `fuku::netlist -sizes F -out F`). Each part is drawn by its
+fuku:: call, through the loader that the layout will use, and its subcircuit is the .spice that
+the call writes. design/netlist/wiring.tcl joins the parts' ports into nets: one line a part.
+A part with no line, a port left unwired, a name that is no port, or a net on one port only is
+refused, and no netlist is written. signoff simulates that file. `make netlist` copies it to
+design/netlist/fuku_channel.spice, the committed view; signoff's `rebuilt` check holds the two
+equal.
+
+fuku_channel's ports: in out rp trim0 trim1 buf_tail ea_tail vdd vss. R_P (64.3 kOhm from vdd
+to rp, Gola et al., section 4) is a bench element. The rebalance loop is not in the netlist yet:
+its two bias currents leave on buf_tail and ea_tail, which the benches tie to vdd. The nets that
+benches probe have names: csa_out (the CSA output) and out (the shaper output, the output
+follower's source).
+
+## Step 4: pulse and linearity
+
+Both benches first run the shared trim search (benches/trim_search.inc): the 100 fC pulse at each
+code of trim[1:0], and the code whose output peak, from the pulse's start, is nearest 50 ns. The
+deck prints each code's peak and trim_code, then runs at that code.
+
+- benches/pulse.sp: 100 fC in 1 ns into the input, 10 pF detector, 1 pF at the output. Its post,
+  analysis/pulse.py, reads the waveform and prints rise_ns (10-90 % of the CSA output's step),
+  peak_ns (from the pulse's start to the output's peak) and gain_mv_fc ((peak - baseline) /
+  charge). Each figure is measured on its own; `--may-fail` names those a faulted run may miss,
+  so that gain is still printed (DR-5).
+- benches/linearity.sp: 8 charges from 0 to 300 fC at the chosen code. Its post,
+  analysis/linearity.py, fits them with analysis/inl.py and prints inl_pct.
+Figures on the schematic (`make signoff-channel` at ffba273, in CI on a clean clone; each row
+also holds on the extracted netlist, which step 5 brings):
+
+| row | limit | tt | ss | ff | least margin |
+|---|---|---|---|---|---|
+| trim code | nearest 50 ns | 1 | 3 | 0 | |
+| rise_ns | at most 15 ns | 3.18 | 4.12 | 2.85 | 10.9 ns (ss) |
+| peak_ns | 40 to 60 ns | 53.80 | 50.83 | 50.80 | 6.2 ns (tt) |
+| gain_mv_fc | 1.0 to 2.0 mV/fC | 1.499 | 1.292 | 1.719 | 0.28 mV/fC (ff) |
+| inl_pct | at most 1.0 % | 0.38 | 0.49 | 0.38 | 0.51 % (ss) |
+
+The fault shaper_third_squares (R2's fixed branch at 1 of its 3 units, tests/faults/) moves the
+peak to 30.3 ns at ff after the trim search: spec:peaking fails, as it must.
+
+- `make second` (analysis/second.py) compares, at tt, the gain with Q/Cf x the charge kept x
+  C1/C2 x the band-pass's peak, the rise with the root sum of squares of the CSA's
+  bandwidth-limited and slew-limited rise, and the trim code with sizing's. Each must agree
+  within 30 %; the code exactly.
+
 ## The rebalance sequencer
 
     make rtl
@@ -115,17 +167,19 @@ direction, each within a tenth of the clock period (10 ns), or it fails.
 
 | target | does |
 |---|---|
-| `all`, `channel` | `prims` and `views`; prints signoff/pending (fuku_channel not built yet) |
+| `all`, `channel` | `prims` and `views`; prints signoff/pending (fuku_channel has no layout yet) |
 | `prims` | the cells of prims/catalog.tcl and prims/sweep.tcl into build/mag |
-| `views` | netlist and layout of fuku_channel from design/sizes.json; today the primitives only |
+| `views` | the netlist of fuku_channel from design/sizes.json, build/netlist/fuku_channel.spice (the layout comes in step 5) |
+| `netlist` | `views`, then the fresh netlist becomes the committed design/netlist/fuku_channel.spice |
 | `venv` | build/venv from requirements.txt |
 | `tcltest` | the Tcl tests, in Magic |
 | `pytest` | the Python tests, in build/venv; they run `make model` into a temporary folder (and fail on a stale docs/model.md), the model's second simulation, and one corner and device of `make devices` against the committed devices.json |
-| `test` | `tcltest`, `pytest`, `rtl`, `cosim`, `prims`, `views`, `signoff`, `checks`, `sizes-diff`, `sizes-check`: CI's command |
+| `test` | `tcltest`, `pytest`, `rtl`, `cosim`, `prims`, `views`, `signoff`, `second`, `checks`, `sizes-diff`, `sizes-check`: CI's command |
+| `second` | the pulse bench's gain, rise and trim code at tt against sizing's hand figures, from the last `signoff-channel` |
 | `checks` | the own checks of tests/: docs generator, GDS box, pair, mirror and MIM benches |
 | `signoff` | `signoff-prims`, then `signoff-channel` |
 | `signoff-prims` | `signoff run signoff/primitives.toml`, with its two faults (tests/faults/) |
-| `signoff-channel` | `signoff run signoff/channel.toml`, with the sequencer's three faults (tests/faults/) |
+| `signoff-channel` | `signoff run signoff/channel.toml`: the pulse and linearity benches on the schematic at tt, ss and ff, the netlist's rebuilt check, the fault shaper_third_squares and the sequencer's three faults (tests/faults/) |
 | `kitarea` | the kit's own device generators for the same devices, into build/kit |
 | `docs` | docs/primitives.md from `kitarea` |
 | `devices` | design/model/devices.json: gm/ID, gate capacitance, gamma and 1/f of eight devices (device and L) at tt, ss and ff, from ngspice on the kit's models |
@@ -153,10 +207,10 @@ build/ and are never committed.
 | prims/ | catalog.tcl: three sizes of each primitive as fuku:: calls; their benches | Tcl, ngspice | used |
 | design/model/ | ENC and optimum-split model (step 1); devices.json, the kit's MOS figures (generated) | Python, numpy, scipy; ngspice | used |
 | design/sizing/ | sizing code (step 2); writes design/sizes.json (generated, committed); sizes.tcl, its loader for the Tcl steps | Python; Tcl | used |
-| design/netlist/ | fuku_channel and its subcircuits (step 3), from sizes.json | SPICE | not used yet |
+| design/netlist/ | fuku_channel and its subcircuits (step 3), from sizes.json: netlist.tcl, wiring.tcl, the committed netlist | Magic Tcl, SPICE | used |
 | design/layout/ | the channel floorplan and wires (step 5) | Magic Tcl | not used yet |
-| benches/ | one ngspice deck a bench; shared .control includes; post scripts | ngspice, Python | used (seq_cosim.sp) |
-| analysis/ | the project's own measurements: INL fit, ENC from noise, hand model, plots | Python | used (inl.py, edges.py) |
+| benches/ | one ngspice deck a bench; shared .control includes; post scripts | ngspice, Python | used (pulse.sp, linearity.sp, trim_search.inc, seq_cosim.sp) |
+| analysis/ | the project's own measurements: INL fit, ENC from noise, hand model, plots | Python | used (inl.py, edges.py, pulse.py, linearity.py, second.py) |
 | checks/ | the project's own layout rule scripts (the input guard ring) | KLayout Python | not used yet |
 | rtl/ | the rebalance sequencer and its Icarus bench | Verilog | used |
 | signoff/ | primitives.toml, channel.toml, the locked limits, pending | TOML, text | used |
