@@ -104,3 +104,7 @@ test netlist-bad-9 {a size fuku refuses (L under 0.35 um), as the loader passes 
     close $fh
     refused_netlist [file join $root design netlist wiring.tcl] "fuku: mos:" $path
 } -result 1
+test netlist-bad-10 {a block both listed as not joined and wired} -body {
+    refused_netlist [wiring_with "        follower fol" "        rebalance corr \{d in g vss s vss b vss\}\n        follower fol"] \
+        "block rebalance is both unwired and wired"
+} -result 1

@@ -43,7 +43,6 @@ proc fuku::netlist::subckt {path cell} {
     return [list $ports [string trimright $text \n]]
 }
 
-
 # fuku::netlist -sizes FILE -out FILE ?-wiring FILE?: writes the netlist; returns the count of parts
 proc fuku::netlist {args} {
     set o [fuku::options netlist {-sizes *required -out *required -wiring ""} $args]
@@ -83,8 +82,13 @@ proc fuku::netlist {args} {
     if {$s ne ""} {
         foreach {block part} [fuku::sizes::parts $s] {
             if {[dict exists $::fuku::wiring::unwired $block]} {
-                if {[dict exists $wired $block]} { fuku::netlist::problem "wiring: block $block is both unwired and wired" }
-                if {$block ni $skipped} { lappend skipped $block }
+                if {$block ni $skipped} {
+                    lappend skipped $block
+                    if {[dict exists $wired $block]} {
+                        fuku::netlist::problem "wiring: block $block is both unwired and wired"
+                        dict unset wired $block
+                    }
+                }
                 continue
             }
             if {![dict exists $wired $block $part]} {

@@ -17,7 +17,7 @@ All six primitives are drawn. Each catalog guard ring is also drawn in its conte
 
 | DR | finding | test or run | state |
 |---|---|---|---|
-| DR-1 | sizing faults never reach the measured netlist | `make views` writes the netlist of fuku_channel from the committed design/sizes.json and design/netlist/wiring.tcl, each part drawn by its fuku:: call and its subcircuit the .spice that call writes (design/netlist/netlist.tcl; tcltest netlist-good-1 to 4, netlist-bad-1 to 9); signoff simulates build/netlist/fuku_channel.spice, and [[rebuilt]] holds the committed design/netlist/fuku_channel.spice to it; the fault shaper_third_squares, planted in design/sizes.json and built with `make views`, fails spec:peaking (peaking/schematic 30.3 ns at ff after the trim search, `make signoff-channel`) | the netlist and its fault covered; the floorplan (step 5): not built yet |
+| DR-1 | sizing faults never reach the measured netlist | `make views` writes the netlist of fuku_channel from the committed design/sizes.json and design/netlist/wiring.tcl, each part drawn by its fuku:: call and its subcircuit the .spice that call writes (design/netlist/netlist.tcl; tcltest netlist-good-1 to 4, netlist-bad-1 to 10); signoff simulates build/netlist/fuku_channel.spice, and [[rebuilt]] holds the committed design/netlist/fuku_channel.spice to it; the fault shaper_third_squares, planted in design/sizes.json and built with `make views`, fails spec:peaking (peaking/schematic 30.3 ns at ff after the trim search, `make signoff-channel`) | the netlist and its fault covered; the floorplan (step 5): not built yet |
 | DR-2 | extraction gives one device per finger; `m=` shares one mismatch draw | fuku/mos.tcl, pair.tcl, mirror.tcl and mimarray.tcl write one instance per finger or unit, never `m=`; tcltest spice-1, mirror-spice-1, mim-spice-1 | covered |
 | DR-3 | enc_check could not compute its figure | enc_check command bench, with a split device and none | not built yet |
 | DR-4 | `-around csa_in` found no instance | tcltest: every generator places an instance under `-name` and restores the edit cell (session-1 to 3, mirror-session-1, mim-session-1, guardring-session-1); `-around` a missing instance stops (guardring-bad-1, -8, -9); the ring's cell name holds the enclosed cell's (guardring-names-1); the catalog's `fuku::guardring -around csa_in -kind psub`; the ring in its context: `fuku::ringed -around csa_in -kind psub` in the catalog, its name holds the kind and the enclosed cell (ringed-session-1, ringed-same-1), and lvs of the three catalog context cells in `make signoff-prims` | covered |
