@@ -14,11 +14,11 @@ figure.
 
 import argparse
 import math
-import os
 import re
 import sys
 
 from analysis.inl import MIN_POINTS, inl_pct
+from analysis.post import run_file
 
 FILE = "run.log"
 
@@ -85,19 +85,12 @@ def main(argv=None):
     path = FILE
     try:
         a = ap.parse_args(sys.argv[1:] if argv is None else argv)
-        folder = a.dir if a.dir else os.environ.get("SIGNOFF_DIR", "")
-        if not folder:
-            raise ValueError("no --dir and no SIGNOFF_DIR")
-        path = os.path.join(folder, FILE)
-        try:
-            # Other lines are skipped, so a stray byte in them does not matter; in ours it
-            # reads as U+FFFD and fails.
-            with open(path, encoding="utf-8", errors="replace") as f:
-                text = f.read()
-        except OSError as e:
-            raise ValueError(f"cannot read: {e.strerror}") from None
+        # Other lines are skipped, so a stray byte in them does not matter; in ours it reads as
+        # U+FFFD and fails.
+        path, text = run_file(a.dir, FILE, errors="replace")
         figures = measure(*read_log(text))
     except ValueError as e:
+        path = getattr(e, "path", path)
         print(f"linearity: {path}: {e}", file=sys.stderr)
         return 1
     for name, value in figures:

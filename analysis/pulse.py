@@ -25,11 +25,12 @@ The functions take and return seconds and volts.
 
 import argparse
 import math
-import os
 import re
 import sys
 
 import numpy as np
+
+from analysis.post import run_file
 
 FILE = "pulse.txt"
 COLUMNS = ("time", "v(out)", "v(xdut.csa_out)")
@@ -255,15 +256,7 @@ def main(argv=None):
     path = FILE
     try:
         a = ap.parse_args(sys.argv[1:] if argv is None else argv)
-        folder = a.dir if a.dir else os.environ.get("SIGNOFF_DIR", "")
-        if not folder:
-            raise ValueError("no --dir and no SIGNOFF_DIR")
-        path = os.path.join(folder, FILE)
-        try:
-            with open(path, encoding="utf-8") as f:
-                text = f.read()
-        except OSError as e:
-            raise ValueError(f"cannot read: {e.strerror}") from None
+        path, text = run_file(a.dir, FILE)
         may_fail = [n for n in a.may_fail.split(",") if n]
         unknown = [n for n in may_fail if n not in FIGURES]
         if unknown:
@@ -272,7 +265,8 @@ def main(argv=None):
         fatal = [(n, why) for n, why in missed if n not in may_fail]
         if fatal:
             raise ValueError("; ".join(f"{n}: {why}" for n, why in fatal))
-    except (UnicodeDecodeError, ValueError) as e:
+    except ValueError as e:
+        path = getattr(e, "path", path)
         print(f"pulse: {path}: {e}", file=sys.stderr)
         return 1
     for name, why in missed:

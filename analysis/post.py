@@ -1,0 +1,33 @@
+"""What the posts of signoff's benches share: the run folder and the file the deck wrote there.
+
+signoff runs a bench's post from the project's root with SIGNOFF_DIR set to the run's folder
+(`signoff help spec`); `--dir DIR` stands in for it when a post is run by hand.
+"""
+
+import os
+
+
+def run_file(folder, name, errors="strict"):
+    """(path, text) of the file `name` in the run folder: `folder` if given, else $SIGNOFF_DIR.
+
+    No folder, or a file that can't be read, is a ValueError; the path is then `name`, or the
+    path tried. errors: how bytes that are not UTF-8 are read (open's errors=)."""
+    folder = folder if folder else os.environ.get("SIGNOFF_DIR", "")
+    if not folder:
+        raise RunFileError(name, "no --dir and no SIGNOFF_DIR")
+    path = os.path.join(folder, name)
+    try:
+        with open(path, encoding="utf-8", errors=errors) as f:
+            return path, f.read()
+    except OSError as e:
+        raise RunFileError(path, f"cannot read: {e.strerror}") from None
+    except UnicodeDecodeError as e:
+        raise RunFileError(path, f"not UTF-8: {e.reason}") from None
+
+
+class RunFileError(ValueError):
+    """A run file that can't be read; .path is the path tried."""
+
+    def __init__(self, path, what):
+        super().__init__(what)
+        self.path = path
