@@ -15,7 +15,18 @@ spec/linearity/CORNER/run.log), and the predictions in design/sizes.json (make s
   earlier hand figure, was 26 to 37 % under the measured rise at tt, ss and ff;
 - trim code: the code that the trim search chose, in both benches, equals sizing's code at tt.
   The codes at ss and ff are printed beside sizing's, and gate nothing.
-Prints one line a comparison and `second: N of 3 agree`. Exits 1 when one does not agree, or when
+And of the noise and supply benches (issue: step 4, noise and supply), at tt:
+- idd: the supply bench's idd_ua against the sum of sizing's branch currents, within 10 %;
+- enc_check's sums: its g_m and gate capacitance summed over the devices on the input net
+  (spec/enc_check/tt/enc_check.json) against one nfet_01v8_lvt instance of their whole width and
+  finger count (w = 560 um, nf = 112) at the same V_GS and V_DS, in its own ngspice run
+  (design/model/kit.py's header at tt), within 5 % each. One instance of w = 560 um in one finger
+  gave 9.0 % more g_m than the 112 fingers of 5 um (the kit's width terms; a run of this
+  comparison at tt): the fingers' width is kept;
+- the step-1 model's term table against the .noise ENC of the parts each term stands for, both from
+  enc_check.json at the same operating point, for the model's three largest terms, within 30 % each
+  (TERM_PARTS names the parts of each term).
+Prints one line a comparison and `second: N of 9 agree`. Exits 1 when one does not agree, or when
 an input is missing or garbled.
 """
 
@@ -31,6 +42,27 @@ ROOT = Path(__file__).resolve().parents[1]
 CORNER = "tt"
 GAIN_TOL = 0.30
 RISE_TOL = 0.30
+IDD_TOL = 0.10
+SUM_TOL = 0.05
+TERM_TOL = 0.30
+# the step-1 model's terms (design/sizing/sizing.py, enc_terms_e) and the parts of fuku_channel whose
+# .noise each stands for. The two input-device terms are one device; the load and its mirror's
+# reference are one mirror with its gate filter; a trimmed resistor's switches are in series with it.
+TERM_PARTS = {
+    "input device": (("model: input device, thermal", "model: input device, 1/f"), ("csa_in",)),
+    "CSA load": (("model: load device", "model: load mirror reference x N^2"), ("csa_load", "csa_filt_r")),
+    "shaper CR resistor": (("model: shaper CR resistor (kT/C)",),
+                           ("shaper_r1", "shaper_r1x", "shaper_sw1a", "shaper_sw1b")),
+    "shaper RC resistor": (("model: shaper RC resistor (kT/C)",),
+                           ("shaper_r2", "shaper_r2x", "shaper_sw2a", "shaper_sw2b")),
+    "cascode": (("model: cascode",), ("csa_cas",)),
+    "feedback": (("model: feedback resistance",), ("csa_rt", "csa_rb")),
+    "leakage": (("model: detector leakage 50 nA",), ("rshot",)),
+    "pole-zero resistor": (("sizing: R_pz at the amplifier's input",), ("shaper_rpz",)),
+    "shaper amplifier": (("model: shaper gain stage", "sizing: shaper amplifier, wideband (unity noise gain)"),
+                         ("shaper_amp_in", "shaper_amp_cas")),
+    "correction source": (("model: rebalance correction source",), ()),
+}
 _CODE = re.compile(r"^trim_code\s*=\s*(\S+)\s*$", re.M)
 
 
@@ -137,6 +169,102 @@ def compare(values, predicted, codes):
     return lines, agree
 
 
+def compare_idd(measured, predicted):
+    """(line, agrees): the supply bench's idd at tt against the sum of sizing's branches."""
+    want = _number(predicted[CORNER].get("idd_ua"), f"sizes.json predicted.{CORNER}.idd_ua")
+    d = deviation(measured, want)
+    ok = abs(d) <= IDD_TOL
+    return (f"second: idd {CORNER}: measured {measured:.4g} uA, sizing's branches {want:.4g} uA, deviation "
+            f"{100 * d:+.1f} % (within {100 * IDD_TOL:g} %): {'agrees' if ok else 'DOES NOT AGREE'}"), ok
+
+
+def read_check(text, where):
+    """enc_check.json: the fields the comparisons need, checked."""
+    try:
+        d = json.loads(text)
+    except json.JSONDecodeError as e:
+        raise SecondError(f"{where}: not JSON: {e.msg}") from None
+    if not isinstance(d, dict):
+        raise SecondError(f"{where}: not a table")
+    for k in ("gm_in_s", "c_gate_f", "vgs_v", "vds_v", "gates"):
+        _number(d.get(k), f"{where}: {k}")
+    terms, parts = d.get("model_terms_e"), d.get("parts_e")
+    if not isinstance(terms, list) or not all(isinstance(t, list) and len(t) == 2 for t in terms):
+        raise SecondError(f"{where}: model_terms_e is not a list of [name, e]")
+    if not isinstance(parts, dict):
+        raise SecondError(f"{where}: no parts_e")
+    d["model_terms_e"] = {str(n): _number(v, f"{where}: term {n}") for n, v in terms}
+    d["parts_e"] = {str(p): _number(v, f"{where}: part {p}") for p, v in parts.items()}
+    return d
+
+
+def single_device(width_um, l_um, vgs, vds, folder, nf=1):
+    """(g_m S, gate capacitance F with overlaps) of one nfet_01v8_lvt instance of total width width_um
+    in nf fingers at tt, by ngspice."""
+    sys.path.insert(0, str(ROOT / "design" / "model"))
+    import kit
+    inst = "@m.x1.msky130_fd_pr__nfet_01v8_lvt"
+    deck = "\n".join([
+        "* second: one nfet_01v8_lvt of the input device's whole width (analysis/second.py)",
+        kit.header(kit.corner(CORNER)).rstrip(),
+        f"vg g 0 {vgs:.6g}", f"vd d 0 {vds:.6g}",
+        f"x1 d g 0 0 sky130_fd_pr__nfet_01v8_lvt w={width_um:g} l={l_um:g} nf={nf:d}",
+        ".control", "op",
+        f"let one_gm = {inst}[gm]", 'echo "one_gm = $&one_gm"',
+        f"let one_cgg = {inst}[cgg] + {inst}[cgso] + {inst}[cgdo] + {inst}[cgbo]", 'echo "one_cgg = $&one_cgg"',
+        ".endc", ".end", ""])
+    try:
+        figs = kit.figures(kit.run(deck, folder, "single.sp"))
+    except kit.KitError as e:
+        raise SecondError(f"single device: {e}") from None
+    if "one_gm" not in figs or "one_cgg" not in figs:
+        raise SecondError("single device: no one_gm or one_cgg in its output")
+    return figs["one_gm"], figs["one_cgg"]
+
+
+def compare_sums(check, one_gm, one_cgg):
+    """[(line, agrees)]: enc_check's sums against the single device's g_m and gate capacitance."""
+    out = []
+    for what, summed, one, unit, scale in (("g_m", check["gm_in_s"], one_gm, "mS", 1e3),
+                                           ("gate capacitance", check["c_gate_f"], one_cgg, "pF", 1e12)):
+        d = deviation(summed, one)
+        ok = abs(d) <= SUM_TOL
+        out.append((f"second: enc_check {what} {CORNER}: summed over {int(check['gates'])} devices "
+                    f"{summed * scale:.4g} {unit}, one instance of their width and fingers {one * scale:.4g} {unit}, "
+                    f"deviation "
+                    f"{100 * d:+.1f} % (within {100 * SUM_TOL:g} %): {'agrees' if ok else 'DOES NOT AGREE'}", ok))
+    return out
+
+
+def compare_terms(check, count=3):
+    """[(line, agrees)]: the model's `count` largest terms (TERM_PARTS' groups) against .noise's parts."""
+    terms, parts = check["model_terms_e"], check["parts_e"]
+    known = {n for names, _ in TERM_PARTS.values() for n in names}
+    unknown = sorted(set(terms) - known)
+    if unknown:
+        raise SecondError(f"enc_check.json: model term {unknown[0]!r} is in no group of TERM_PARTS")
+    groups = []
+    for label, (names, part_names) in TERM_PARTS.items():
+        model = math.sqrt(sum(terms.get(n, 0.0) ** 2 for n in names))
+        groups.append((model, label, part_names))
+    groups.sort(key=lambda g: (-g[0], g[1]))
+    out = []
+    for model, label, part_names in groups[:count]:
+        if not part_names:
+            raise SecondError(f"the model's term {label} ({model:.0f} e) is among its {count} largest, and no part "
+                              f"of the netlist stands for it")
+        missing = [p for p in part_names if p not in parts]
+        if len(missing) == len(part_names):
+            raise SecondError(f"enc_check.json: no part {', '.join(part_names)} for the term {label}")
+        sim = math.sqrt(sum(parts.get(p, 0.0) ** 2 for p in part_names))
+        d = deviation(sim, model)
+        ok = abs(d) <= TERM_TOL
+        out.append((f"second: ENC term {label} {CORNER}: .noise {sim:.0f} e ({', '.join(part_names)}), model "
+                    f"{model:.0f} e, deviation {100 * d:+.1f} % (within {100 * TERM_TOL:g} %): "
+                    f"{'agrees' if ok else 'DOES NOT AGREE'}", ok))
+    return out
+
+
 def main(argv=None):
     ap = argparse.ArgumentParser(prog="python -m analysis.second", description=__doc__.splitlines()[0])
     ap.add_argument("--spec", default=str(ROOT / "build/signoff/channel/spec"))
@@ -156,13 +284,33 @@ def main(argv=None):
             if (bench, CORNER) not in codes:
                 raise SecondError(f"no run log of {bench} at {CORNER} under {spec}")
         lines, agree = compare(values, predicted, codes)
+        if "idd" not in values:
+            raise SecondError(f"values.csv: no idd at {CORNER}")
+        more = [compare_idd(values["idd"], predicted)]
+        where = spec / "enc_check" / CORNER / "enc_check.json"
+        try:
+            check = read_check(where.read_text(), str(where))
+        except OSError as e:
+            raise SecondError(f"{where}: cannot read: {e.strerror}") from None
+        sizes = json.loads(Path(a.sizes).read_text())
+        opts = sizes["blocks"]["csa"]["parts"]["in"]["opts"]
+        nf = _number(opts.get("-nf"), "sizes.json csa.in -nf")
+        width = _number(opts.get("-w"), "sizes.json csa.in -w") * nf
+        one = single_device(width, _number(opts.get("-l"), "sizes.json csa.in -l"), check["vgs_v"], check["vds_v"],
+                            ROOT / "build" / "second", int(nf))
+        more += compare_sums(check, *one)
+        more += compare_terms(check)
     except SecondError as e:
         print(f"second: {e}", file=sys.stderr)
         return 1
     for line in lines:
         print(line)
-    print(f"second: {agree} of 3 agree")
-    return 0 if agree == 3 else 1
+    for line, ok in more:
+        print(line)
+        agree += ok
+    total = 3 + len(more)
+    print(f"second: {agree} of {total} agree")
+    return 0 if agree == total else 1
 
 
 if __name__ == "__main__":

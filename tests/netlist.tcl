@@ -34,7 +34,7 @@ proc refused_netlist {wiring what {sizes ""}} {
     return "does not name '$what': $fuku::netlist::problems"
 }
 
-test netlist-good-1 {the committed sizes and wiring: 37 parts, the ports in order, the command named first} -body {
+test netlist-good-1 {the committed sizes and wiring: 41 parts, the ports in order, the command named first} -body {
     set out [file join $fuku::outdir good.spice]
     set parts [fuku::netlist -sizes design/sizes.json -out $out]
     load fuku_test_top -silent
@@ -42,7 +42,7 @@ test netlist-good-1 {the committed sizes and wiring: 37 parts, the ports in orde
     list $parts [string match "* fuku_channel: written by make views *" [lindex [split $t \n] 0]] \
         [regexp -line {^\.subckt fuku_channel in out rp trim0 trim1 buf_tail ea_tail vdd vss$} $t] \
         [regexp -all -line {^x[a-z]+_[a-z0-9_]+ } $t]
-} -result {37 1 1 37}
+} -result {41 1 1 41}
 test netlist-good-2 {every subcircuit an instance names is in the file once, as its call wrote it} -body {
     set t [slurp [file join $fuku::outdir good.spice]]
     set wrong {}

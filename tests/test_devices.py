@@ -503,3 +503,29 @@ print gdsfd
     assert figures["s300m"] == approx(white, rel=0.01)
     assert flicker > white / 2, "20 kHz must weigh both parts"
     assert figures["s20k"] == approx(white + flicker, rel=0.02)
+
+
+LONG = "pfet_01v8_lvt_l8"
+
+
+def long_raw(excess, at_1ghz=1.0):
+    """A long device's point: S_id flat over 1e6 .. 1e8 Hz but raised by `excess` at 10 MHz; S_id at
+    1 GHz `at_1ghz` times the white level (it rises there for a long device)."""
+    f_white, band = devices.white_band(LONG)
+    flat = {f"s{devices.noise_index(f)}": WHITE for f in band}
+    flat[f"s{devices.noise_index(f_white)}"] = WHITE * (1 + excess)
+    flat[f"s{devices.noise_index(1e9)}"] = WHITE * at_1ghz
+    return raw_point(**flat)
+
+
+def test_long_device_reads_white_at_10_mhz():
+    """L 4 and 8 um read their white part at 10 MHz, against 1e6 .. 1e8 Hz: a rise of half at 1 GHz
+    (as the kit's long pfet shows) does not count, and f_white_hz says 1e7."""
+    assert devices.white_band(LONG)[0] == 1e7 and devices.white_band(KEY)[0] == devices.F_WHITE
+    entry, _ = devices.figures_of(kit.corner("tt"), LONG, [long_raw(devices.FLAT_TOL * 0.99, at_1ghz=1.5)] * 2)
+    assert entry["f_white_hz"] == 1e7
+
+
+def test_long_device_not_flat_fails():
+    with pytest.raises(devices.DevicesError, match="S_id at 1e\\+07 Hz .* not white"):
+        devices.figures_of(kit.corner("tt"), LONG, [long_raw(devices.FLAT_TOL * 1.01)] * 2)

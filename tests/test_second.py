@@ -12,20 +12,36 @@ ROOT = Path(__file__).resolve().parents[1]
 if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
+import analysis.second as second  # noqa: E402
 from analysis.second import (SecondError, compare, hand_gain, hand_rise, main, read_code,  # noqa: E402
                              read_values)
 
 PRED = {"c_f_pf": 0.8, "csa_deficit": 0.9, "gain_c1_c2": 3.75, "shaper_peak": 0.4,
-        "rise_bw_ns": 3.0, "rise_slew_ns": 4.0, "code": 1}
+        "rise_bw_ns": 3.0, "rise_slew_ns": 4.0, "code": 1, "idd_ua": 400.0}
 GAIN = (1 / 0.8) * 0.9 * 3.75 * 0.4       # 1.6875 mV/fC
 RISE = 5.0                                 # ns: hypot(3, 4)
 CODES = {("pulse", "tt"): 1, ("linearity", "tt"): 1, ("pulse", "ss"): 3, ("linearity", "ss"): 3}
 
 
-def values_csv(gain=GAIN, rise=RISE, extra=""):
+def values_csv(gain=GAIN, rise=RISE, extra="", idd=410.0):
     return ("row,where,value,unit,netlist\n"
             f"gain,tt,{gain},mV/fC,schematic\ngain,ss,1.2,mV/fC,schematic\n"
-            f"rise,tt,{rise},ns,schematic\nrise,tt,99,ns,extracted\n" + extra)
+            f"rise,tt,{rise},ns,schematic\nrise,tt,99,ns,extracted\nidd,tt,{idd},uA,schematic\n" + extra)
+
+
+TERMS = [["model: input device, thermal", 600.0], ["model: input device, 1/f", 80.0],
+         ["model: load device", 300.0], ["model: load mirror reference x N^2", 40.0],
+         ["model: shaper CR resistor (kT/C)", 320.0], ["model: shaper RC resistor (kT/C)", 200.0],
+         ["model: rebalance correction source", 100.0]]
+PARTS = {"csa_in": 610.0, "csa_load": 290.0, "csa_filt_r": 60.0, "shaper_r1": 250.0, "shaper_r1x": 150.0,
+         "shaper_r2": 180.0, "rshot": 150.0}
+
+
+def check_json(terms=TERMS, parts=PARTS, **change):
+    d = {"gm_in_s": 5e-3, "c_gate_f": 1.2e-12, "vgs_v": 0.5, "vds_v": 0.12, "gates": 112,
+         "model_terms_e": terms, "parts_e": parts}
+    d.update(change)
+    return json.dumps(d)
 
 
 def agree(gain=GAIN, rise=RISE, codes=CODES, pred=PRED):
@@ -113,23 +129,40 @@ def tree(tmp_path, logs=("pulse/tt", "linearity/tt"), values=None):
     for sub in logs:
         (spec / sub).mkdir(parents=True)
         (spec / sub / "run.log").write_text("Doing analysis\ntrim_code = 1\n")
+    (spec / "enc_check" / "tt").mkdir(parents=True)
+    (spec / "enc_check" / "tt" / "enc_check.json").write_text(check_json())
     sizes = tmp_path / "sizes.json"
-    sizes.write_text(json.dumps({"predicted": {"tt": PRED}}))
+    sizes.write_text(json.dumps({"predicted": {"tt": PRED},
+                                 "blocks": {"csa": {"parts": {"in": {"opts": {"-w": 5, "-l": 0.35, "-nf": 112}}}}}}))
     return ["--spec", str(spec), "--sizes", str(sizes)]
 
 
-def test_main_agrees(tmp_path, capsys):
+@pytest.fixture
+def one_device(monkeypatch):
+    """The single-device run stands in with enc_check.json's own sums: main's other paths are tested
+    here; single_device itself is tested on ngspice below."""
+    seen = []
+
+    def fake(width, l_um, vgs, vds, folder, nf=1):
+        seen.append((width, l_um, vgs, vds, nf))
+        return 5e-3, 1.2e-12
+    monkeypatch.setattr(second, "single_device", fake)
+    return seen
+
+
+def test_main_agrees(tmp_path, capsys, one_device):
     assert main(tree(tmp_path)) == 0
-    assert capsys.readouterr().out.splitlines()[-1] == "second: 3 of 3 agree"
+    assert capsys.readouterr().out.splitlines()[-1] == "second: 9 of 9 agree"
+    assert one_device == [(560.0, 0.35, 0.5, 0.12, 112)]
 
 
-def test_main_disagrees(tmp_path, capsys):
+def test_main_disagrees(tmp_path, capsys, one_device):
     assert main(tree(tmp_path, values=values_csv(gain=2 * GAIN))) == 1
     assert "DOES NOT AGREE" in capsys.readouterr().out
 
 
 @pytest.mark.parametrize("logs", [("pulse/tt",), ("linearity/tt",), ()])
-def test_main_fails_without_a_run_log(tmp_path, capsys, logs):
+def test_main_fails_without_a_run_log(tmp_path, capsys, logs, one_device):
     assert main(tree(tmp_path, logs=logs)) == 1
     assert "no run log" in capsys.readouterr().err
 
@@ -139,3 +172,88 @@ def test_main_fails_without_values(tmp_path, capsys):
     (tmp_path / "spec" / "values.csv").unlink()
     assert main(args) == 1
     assert "cannot read" in capsys.readouterr().err
+
+
+def test_main_fails_without_enc_check(tmp_path, capsys, one_device):
+    args = tree(tmp_path)
+    (tmp_path / "spec" / "enc_check" / "tt" / "enc_check.json").unlink()
+    assert main(args) == 1
+    assert "enc_check.json: cannot read" in capsys.readouterr().err
+
+
+def test_main_fails_without_idd(tmp_path, capsys, one_device):
+    args = tree(tmp_path, values=values_csv().replace("idd,tt,410.0,uA,schematic\n", ""))
+    assert main(args) == 1
+    assert "no idd" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("measured, ok", [(439.9, True), (440.1, False), (360.1, True), (359.9, False)])
+def test_idd_just_past_10_pct_both_ways(measured, ok):
+    assert second.compare_idd(measured, {"tt": PRED})[1] is ok
+
+
+@pytest.mark.parametrize("factor, ok", [(1.049, True), (1.051, False), (0.951, True), (0.949, False), (0.5, False)])
+def test_sums_just_past_5_pct_both_ways(factor, ok):
+    check = second.read_check(check_json(), "x")
+    lines = second.compare_sums(check, 5e-3 / factor, 1.2e-12 / factor)
+    assert [agrees for _, agrees in lines] == [ok, ok]
+
+
+def test_terms_take_the_three_largest():
+    lines = second.compare_terms(second.read_check(check_json(), "x"))
+    labels = [line.split(" tt:")[0] for line, _ in lines]
+    assert labels == ["second: ENC term input device", "second: ENC term shaper CR resistor",
+                      "second: ENC term CSA load"]
+    assert all(ok for _, ok in lines)
+
+
+def test_terms_in_the_other_order():
+    """The CR resistor made the largest and the input device the smallest of the three: the order follows."""
+    terms = [["model: input device, thermal", 250.0], ["model: shaper CR resistor (kT/C)", 700.0],
+             ["model: load device", 300.0]]
+    parts = {"csa_in": 240.0, "shaper_r1": 690.0, "csa_load": 310.0}
+    lines = second.compare_terms(second.read_check(check_json(terms, parts), "x"))
+    assert [line.split(" tt:")[0].split("term ")[1] for line, _ in lines] == ["shaper CR resistor", "CSA load",
+                                                                             "input device"]
+
+
+@pytest.mark.parametrize("sim, ok", [(779.0, True), (781.0, False), (421.0, True), (419.0, False), (300.0, False)])
+def test_terms_just_past_30_pct(sim, ok):
+    terms = [["model: input device, thermal", 600.0], ["model: shaper CR resistor (kT/C)", 100.0],
+             ["model: load device", 50.0]]
+    parts = {"csa_in": sim, "shaper_r1": 100.0, "csa_load": 50.0}
+    lines = second.compare_terms(second.read_check(check_json(terms, parts), "x"))
+    assert lines[0][1] is ok
+
+
+def test_a_term_with_no_part_among_the_largest_fails():
+    terms = TERMS + [["model: rebalance correction source", 900.0]]
+    with pytest.raises(SecondError, match="no part of the netlist"):
+        second.compare_terms(second.read_check(check_json(terms=terms[:-2] + terms[-1:]), "x"))
+
+
+def test_an_unknown_term_fails():
+    with pytest.raises(SecondError, match="in no group"):
+        second.compare_terms(second.read_check(check_json(terms=TERMS + [["model: new", 1.0]]), "x"))
+
+
+@pytest.mark.parametrize("text, says", [
+    ("{", "not JSON"),
+    ("[]", "not a table"),
+    (check_json(gm_in_s="x"), "gm_in_s"),
+    (check_json(terms=[["a"]]), "model_terms_e"),
+    (check_json(parts=None), "no parts_e"),
+    (check_json(parts={"csa_in": "x"}), "part csa_in"),
+])
+def test_read_check_refuses(text, says):
+    with pytest.raises(SecondError, match=says):
+        second.read_check(text, "x")
+
+
+def test_single_device_scales_with_width(tmp_path):
+    """The single-device run on ngspice: twice the width, twice g_m and gate capacitance (within 2 %),
+    not the same and not four times."""
+    gm1, c1 = second.single_device(50.0, 0.35, 0.5, 0.2, tmp_path / "a", nf=10)
+    gm2, c2 = second.single_device(100.0, 0.35, 0.5, 0.2, tmp_path / "b", nf=20)
+    assert gm2 / gm1 == pytest.approx(2.0, rel=0.02) and c2 / c1 == pytest.approx(2.0, rel=0.02)
+    assert gm1 > 0 and c1 > 0

@@ -101,7 +101,7 @@ ASSUMED = {
 class Corner:
     """A point at one corner: the kit's device figures and the corner's passives."""
 
-    def __init__(self, data, point, name):
+    def __init__(self, data, point, name, measured=None):
         self.p = point
         self.name = name
         entry = data["corners"][name]
@@ -119,6 +119,9 @@ class Corner:
         self.inp = fig(point.in_key, point.in_i / point.in_w)
         self.gm_in = self.inp["gm_s_per_um"] * point.in_w
         self.c_gate = self.inp["cgg_f_per_um"] * point.in_w
+        if measured:
+            # the input device's g_m and gate capacitance from a simulation's operating point (enc_check)
+            self.gm_in, self.c_gate = measured["gm_in"], measured["c_gate"]
         self.c_in = point.c_det + self.c_f + point.c_par + self.c_gate
         self.casc = fig(point.casc_key, point.casc_density)
         self.load = fig(point.load_key, point.load_density)
@@ -277,9 +280,10 @@ TERMS = [
 ]
 
 
-def terms(data, point, corner):
-    """[(name, ENC^2 in e^2)] at one corner, in TERMS order."""
-    c = Corner(data, point, corner)
+def terms(data, point, corner, measured=None):
+    """[(name, ENC^2 in e^2)] at one corner, in TERMS order. measured: {"gm_in": S, "c_gate": F} of the
+    input device from an operating point, in place of the kit's figures at its density."""
+    c = Corner(data, point, corner, measured)
     return [(name, fn(c)) for name, fn in TERMS]
 
 

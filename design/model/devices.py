@@ -32,6 +32,7 @@ overlaps, 5.2 fF of 19.8 fF for nfet_01v8_lvt_l0p35 at tt and V_GS = 0.5 V). So
 Noise. S_id_white = S_id(f_white_hz = 1 GHz). It must lie within FLAT_TOL of the least S_id at
 1e8, 10^8.5, 1e9, 10^9.5 and 1e10 Hz: above 1 GHz S_id rises at low densities (the body and
 drain resistances through the junction capacitances), below it the 1/f part rises at high ones.
+The long pfets (L 4 and 8 um, WHITE_BAND) read f_white_hz = 10 MHz, against 1e6 to 1e8 Hz.
 gamma = S_id_white / (4 k T gm), T the corner's temperature. The input-referred 1/f part
 S_vg_1f(f) = (S_id(f) - S_id_white) / gm^2 is fitted as kf_v2_um2 / (W_um L_um f^af) from 1 kHz and
 10 kHz (f_flicker_hz); a part not positive at either is an error. The fit is checked at 100 kHz
@@ -65,6 +66,8 @@ DEVICES = {
     "pfet_01v8_lvt_l0p5": ("pfet_01v8_lvt", 0.5),
     "pfet_01v8_lvt_l1": ("pfet_01v8_lvt", 1.0),
     "pfet_01v8_lvt_l2": ("pfet_01v8_lvt", 2.0),
+    "pfet_01v8_lvt_l4": ("pfet_01v8_lvt", 4.0),
+    "pfet_01v8_lvt_l8": ("pfet_01v8_lvt", 8.0),
     "nfet_03v3_nvt_l0p5": ("nfet_03v3_nvt", 0.5),
 }
 VDS = {"nfet_01v8_lvt": 0.4, "pfet_01v8_lvt": 0.4, "nfet_03v3_nvt": 0.6}  # |V_DS|, V
@@ -76,6 +79,11 @@ F_AC = 1e6                   # Hz
 F_NOISE = [10 ** (3 + i / 2) for i in range(15)]   # noise ... dec 2 1e3 1e10
 F_WHITE = 1e9
 F_FLAT = [10 ** (8 + i / 2) for i in range(5)]   # 1e8 .. 1e10 Hz
+# Long devices: S_id rises above a few hundred MHz (the pfet at L 8 um, 0.5 uA/um, tt: gamma 0.82
+# from 100 kHz to 100 MHz, 0.92 at 1 GHz, 1.80 at 3 GHz; a scratch run of one device). Their white
+# part is read two decades lower: (f_white_hz, the band it must be the least of).
+WHITE_BAND = {"pfet_01v8_lvt_l4": (1e7, [10 ** (6 + i / 2) for i in range(5)]),
+              "pfet_01v8_lvt_l8": (1e7, [10 ** (6 + i / 2) for i in range(5)])}
 FLAT_TOL = 0.02              # S_id(f_white) over the least S_id of F_FLAT, less 1
 F_FLICKER = (1e3, 1e4)
 F_CHECK = 1e5
@@ -97,7 +105,13 @@ def noise_index(freq):
     return min(range(len(F_NOISE)), key=lambda i: abs(math.log10(F_NOISE[i] / freq)))
 
 
-NOISE_AT = sorted({noise_index(f) for f in (*F_FLICKER, F_CHECK, *F_FLAT, F_WHITE)})
+NOISE_AT = sorted({noise_index(f) for f in (*F_FLICKER, F_CHECK, *F_FLAT, F_WHITE,
+                                              *(f for w, band in WHITE_BAND.values() for f in (w, *band)))})
+
+
+def white_band(key):
+    """(f_white_hz, the frequencies at which S_id must be no less than at f_white) of a key."""
+    return WHITE_BAND.get(key, (F_WHITE, F_FLAT))
 
 
 def deck(entry, key):
@@ -220,6 +234,7 @@ def figures_of(entry, key, raw_points):
     for the report: per point (id, white excess, rise at 10 GHz, 1/f part at F_CHECK over white,
     measured / fitted 1/f part at F_CHECK)."""
     device, l_um = DEVICES[key]
+    f_white, f_flat = white_band(key)
     temp_k = entry["temp"] + KELVIN
     arrays = {name: [] for name in ARRAYS}
     notes = []
@@ -237,14 +252,14 @@ def figures_of(entry, key, raw_points):
         for name in ("gm", "igac", "igdac"):
             if not raw[name] > 0:
                 raise DevicesError(f"{at_id}: {name} {raw[name]:g} is not positive")
-        white = spectrum_at(raw, F_WHITE)
-        least = min(spectrum_at(raw, f) for f in F_FLAT)
+        white = spectrum_at(raw, f_white)
+        least = min(spectrum_at(raw, f) for f in f_flat)
         if white / least - 1 > FLAT_TOL:
-            raise DevicesError(f"{at_id}: S_id at {F_WHITE:g} Hz is {100 * (white / least - 1):.2f} % above "
-                               f"the least S_id from {F_FLAT[0]:g} to {F_FLAT[-1]:g} Hz: not white")
+            raise DevicesError(f"{at_id}: S_id at {f_white:g} Hz is {100 * (white / least - 1):.2f} % above "
+                               f"the least S_id from {f_flat[0]:g} to {f_flat[-1]:g} Hz: not white")
         parts, kf, af = flicker_fit(raw, l_um, white)
         if kf is None:
-            raise DevicesError(f"{at_id}: the 1/f part S_id(f) - S_id({F_WHITE:g} Hz) at {F_FLICKER} Hz "
+            raise DevicesError(f"{at_id}: the 1/f part S_id(f) - S_id({f_white:g} Hz) at {F_FLICKER} Hz "
                                f"is not positive: {parts} V^2/Hz")
         check = (spectrum_at(raw, F_CHECK) - white) / raw["gm"] ** 2
         fitted = kf / (W_UM * l_um * F_CHECK ** af)
@@ -265,7 +280,7 @@ def figures_of(entry, key, raw_points):
         arrays["kf_v2_um2"].append(kf)
         arrays["af"].append(af)
     out = {"device": device, "polarity": device[0], "l_um": l_um, "w_um": W_UM, "nf": NF,
-           "vds_v": VDS[device], "f_white_hz": F_WHITE, "f_flicker_hz": list(F_FLICKER)}
+           "vds_v": VDS[device], "f_white_hz": f_white, "f_flicker_hz": list(F_FLICKER)}
     out.update({name: [_round(x) for x in values] for name, values in arrays.items()})
     return out, notes
 
@@ -338,9 +353,10 @@ def summary(corner, key, notes):
     above = [n[4] for n in notes if n[3] > 1]
     negative = [n[0] for n in notes if n[3] <= 0]
     fit = f"{min(above):.4f} .. {max(above):.4f} at {len(above)} points" if above else "no point"
-    return (f"{corner} {key}: {len(notes)} points, {ids[0]:.3g} .. {ids[-1]:.3g} A/um; S_id({F_WHITE:g} Hz) "
-            f"over the least of 1e8 .. 1e10 Hz at most +{100 * excess[1]:.2f} % (at {excess[0]:.3g} A/um); "
-            f"S_id(1e10)/S_id(1e9) up to {rise[2]:.3f} (at {rise[0]:.3g} A/um); 1/f part at {F_CHECK:g} Hz "
+    f_white, f_flat = white_band(key)
+    return (f"{corner} {key}: {len(notes)} points, {ids[0]:.3g} .. {ids[-1]:.3g} A/um; S_id({f_white:g} Hz) "
+            f"over the least of {f_flat[0]:g} .. {f_flat[-1]:g} Hz at most +{100 * excess[1]:.2f} % (at {excess[0]:.3g} A/um); "
+            f"S_id(1e10)/S_id({f_white:g}) up to {rise[2]:.3f} (at {rise[0]:.3g} A/um); 1/f part at {F_CHECK:g} Hz "
             f"measured / fit {fit} where above white; not positive at {len(negative)} points"
             + (f" ({negative[0]:.3g} .. {negative[-1]:.3g} A/um)" if negative else ""))
 

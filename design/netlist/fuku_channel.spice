@@ -139,33 +139,33 @@ XM11 d g s b sky130_fd_pr__nfet_01v8_lvt w=4 l=0.35
 XM12 d g s b sky130_fd_pr__nfet_01v8_lvt w=4 l=0.35
 .ends
 
-* fuku_mirror_pfet_01v8_lvt_w20_l2_r1x24_gs_d1: written by fuku::mirror from its parameters (not extracted)
-.subckt fuku_mirror_pfet_01v8_lvt_w20_l2_r1x24_gs_d1 g0 d0 d1 g s b
-XD0_1 d0 g0 s b sky130_fd_pr__pfet_01v8_lvt w=20 l=2
-XD1_1 d1 g s b sky130_fd_pr__pfet_01v8_lvt w=20 l=2
-XD1_2 d1 g s b sky130_fd_pr__pfet_01v8_lvt w=20 l=2
-XD1_3 d1 g s b sky130_fd_pr__pfet_01v8_lvt w=20 l=2
-XD1_4 d1 g s b sky130_fd_pr__pfet_01v8_lvt w=20 l=2
-XD1_5 d1 g s b sky130_fd_pr__pfet_01v8_lvt w=20 l=2
-XD1_6 d1 g s b sky130_fd_pr__pfet_01v8_lvt w=20 l=2
-XD1_7 d1 g s b sky130_fd_pr__pfet_01v8_lvt w=20 l=2
-XD1_8 d1 g s b sky130_fd_pr__pfet_01v8_lvt w=20 l=2
-XD1_9 d1 g s b sky130_fd_pr__pfet_01v8_lvt w=20 l=2
-XD1_10 d1 g s b sky130_fd_pr__pfet_01v8_lvt w=20 l=2
-XD1_11 d1 g s b sky130_fd_pr__pfet_01v8_lvt w=20 l=2
-XD1_12 d1 g s b sky130_fd_pr__pfet_01v8_lvt w=20 l=2
-XD1_13 d1 g s b sky130_fd_pr__pfet_01v8_lvt w=20 l=2
-XD1_14 d1 g s b sky130_fd_pr__pfet_01v8_lvt w=20 l=2
-XD1_15 d1 g s b sky130_fd_pr__pfet_01v8_lvt w=20 l=2
-XD1_16 d1 g s b sky130_fd_pr__pfet_01v8_lvt w=20 l=2
-XD1_17 d1 g s b sky130_fd_pr__pfet_01v8_lvt w=20 l=2
-XD1_18 d1 g s b sky130_fd_pr__pfet_01v8_lvt w=20 l=2
-XD1_19 d1 g s b sky130_fd_pr__pfet_01v8_lvt w=20 l=2
-XD1_20 d1 g s b sky130_fd_pr__pfet_01v8_lvt w=20 l=2
-XD1_21 d1 g s b sky130_fd_pr__pfet_01v8_lvt w=20 l=2
-XD1_22 d1 g s b sky130_fd_pr__pfet_01v8_lvt w=20 l=2
-XD1_23 d1 g s b sky130_fd_pr__pfet_01v8_lvt w=20 l=2
-XD1_24 d1 g s b sky130_fd_pr__pfet_01v8_lvt w=20 l=2
+* fuku_mirror_pfet_01v8_lvt_w20_l4_r1x24_gs_d1: written by fuku::mirror from its parameters (not extracted)
+.subckt fuku_mirror_pfet_01v8_lvt_w20_l4_r1x24_gs_d1 g0 d0 d1 g s b
+XD0_1 d0 g0 s b sky130_fd_pr__pfet_01v8_lvt w=20 l=4
+XD1_1 d1 g s b sky130_fd_pr__pfet_01v8_lvt w=20 l=4
+XD1_2 d1 g s b sky130_fd_pr__pfet_01v8_lvt w=20 l=4
+XD1_3 d1 g s b sky130_fd_pr__pfet_01v8_lvt w=20 l=4
+XD1_4 d1 g s b sky130_fd_pr__pfet_01v8_lvt w=20 l=4
+XD1_5 d1 g s b sky130_fd_pr__pfet_01v8_lvt w=20 l=4
+XD1_6 d1 g s b sky130_fd_pr__pfet_01v8_lvt w=20 l=4
+XD1_7 d1 g s b sky130_fd_pr__pfet_01v8_lvt w=20 l=4
+XD1_8 d1 g s b sky130_fd_pr__pfet_01v8_lvt w=20 l=4
+XD1_9 d1 g s b sky130_fd_pr__pfet_01v8_lvt w=20 l=4
+XD1_10 d1 g s b sky130_fd_pr__pfet_01v8_lvt w=20 l=4
+XD1_11 d1 g s b sky130_fd_pr__pfet_01v8_lvt w=20 l=4
+XD1_12 d1 g s b sky130_fd_pr__pfet_01v8_lvt w=20 l=4
+XD1_13 d1 g s b sky130_fd_pr__pfet_01v8_lvt w=20 l=4
+XD1_14 d1 g s b sky130_fd_pr__pfet_01v8_lvt w=20 l=4
+XD1_15 d1 g s b sky130_fd_pr__pfet_01v8_lvt w=20 l=4
+XD1_16 d1 g s b sky130_fd_pr__pfet_01v8_lvt w=20 l=4
+XD1_17 d1 g s b sky130_fd_pr__pfet_01v8_lvt w=20 l=4
+XD1_18 d1 g s b sky130_fd_pr__pfet_01v8_lvt w=20 l=4
+XD1_19 d1 g s b sky130_fd_pr__pfet_01v8_lvt w=20 l=4
+XD1_20 d1 g s b sky130_fd_pr__pfet_01v8_lvt w=20 l=4
+XD1_21 d1 g s b sky130_fd_pr__pfet_01v8_lvt w=20 l=4
+XD1_22 d1 g s b sky130_fd_pr__pfet_01v8_lvt w=20 l=4
+XD1_23 d1 g s b sky130_fd_pr__pfet_01v8_lvt w=20 l=4
+XD1_24 d1 g s b sky130_fd_pr__pfet_01v8_lvt w=20 l=4
 .ends
 
 * fuku_resarray_res_xhigh_po_w0p35_u50_r20x20_d1: written by fuku::resarray from its parameters (not extracted)
@@ -285,19 +285,19 @@ XM7 d g s b sky130_fd_pr__nfet_03v3_nvt w=5 l=0.5
 XM8 d g s b sky130_fd_pr__nfet_03v3_nvt w=5 l=0.5
 .ends
 
-* fuku_mimarray_u11_n1: written by fuku::mimarray from its parameters (not extracted)
-.subckt fuku_mimarray_u11_n1 t b
-XC1 t b sky130_fd_pr__cap_mim_m3_1 w=11 l=11
+* fuku_mimarray_u24_n1: written by fuku::mimarray from its parameters (not extracted)
+.subckt fuku_mimarray_u24_n1 t b
+XC1 t b sky130_fd_pr__cap_mim_m3_1 w=24 l=24
 .ends
 
-* fuku_mirror_nfet_01v8_lvt_w2_l1_r4x4x20_d1: written by fuku::mirror from its parameters (not extracted)
-.subckt fuku_mirror_nfet_01v8_lvt_w2_l1_r4x4x20_d1 d0 d1 d2 g s b
+* fuku_mirror_nfet_01v8_lvt_w2_l1_r4x4x20_gs_d1: written by fuku::mirror from its parameters (not extracted)
+.subckt fuku_mirror_nfet_01v8_lvt_w2_l1_r4x4x20_gs_d1 g0 d0 d1 d2 g s b
 XD2_1 d2 g s b sky130_fd_pr__nfet_01v8_lvt w=2 l=1
 XD2_2 d2 g s b sky130_fd_pr__nfet_01v8_lvt w=2 l=1
 XD2_3 d2 g s b sky130_fd_pr__nfet_01v8_lvt w=2 l=1
 XD2_4 d2 g s b sky130_fd_pr__nfet_01v8_lvt w=2 l=1
-XD0_1 d0 g s b sky130_fd_pr__nfet_01v8_lvt w=2 l=1
-XD0_2 d0 g s b sky130_fd_pr__nfet_01v8_lvt w=2 l=1
+XD0_1 d0 g0 s b sky130_fd_pr__nfet_01v8_lvt w=2 l=1
+XD0_2 d0 g0 s b sky130_fd_pr__nfet_01v8_lvt w=2 l=1
 XD1_1 d1 g s b sky130_fd_pr__nfet_01v8_lvt w=2 l=1
 XD1_2 d1 g s b sky130_fd_pr__nfet_01v8_lvt w=2 l=1
 XD2_5 d2 g s b sky130_fd_pr__nfet_01v8_lvt w=2 l=1
@@ -310,8 +310,8 @@ XD2_11 d2 g s b sky130_fd_pr__nfet_01v8_lvt w=2 l=1
 XD2_12 d2 g s b sky130_fd_pr__nfet_01v8_lvt w=2 l=1
 XD2_13 d2 g s b sky130_fd_pr__nfet_01v8_lvt w=2 l=1
 XD2_14 d2 g s b sky130_fd_pr__nfet_01v8_lvt w=2 l=1
-XD0_3 d0 g s b sky130_fd_pr__nfet_01v8_lvt w=2 l=1
-XD0_4 d0 g s b sky130_fd_pr__nfet_01v8_lvt w=2 l=1
+XD0_3 d0 g0 s b sky130_fd_pr__nfet_01v8_lvt w=2 l=1
+XD0_4 d0 g0 s b sky130_fd_pr__nfet_01v8_lvt w=2 l=1
 XD1_3 d1 g s b sky130_fd_pr__nfet_01v8_lvt w=2 l=1
 XD1_4 d1 g s b sky130_fd_pr__nfet_01v8_lvt w=2 l=1
 XD2_15 d2 g s b sky130_fd_pr__nfet_01v8_lvt w=2 l=1
@@ -373,8 +373,8 @@ XD0_25 d0 g s b sky130_fd_pr__nfet_01v8_lvt w=0.5 l=4
 XD1_1 d1 g s b sky130_fd_pr__nfet_01v8_lvt w=0.5 l=4
 .ends
 
-* fuku_mirror_pfet_01v8_lvt_w2_l1_r4x24x1_gs_d1: written by fuku::mirror from its parameters (not extracted)
-.subckt fuku_mirror_pfet_01v8_lvt_w2_l1_r4x24x1_gs_d1 g0 d0 d1 d2 g s b
+* fuku_mirror_pfet_01v8_lvt_w2_l1_r4x32x1_gs_d1: written by fuku::mirror from its parameters (not extracted)
+.subckt fuku_mirror_pfet_01v8_lvt_w2_l1_r4x32x1_gs_d1 g0 d0 d1 d2 g s b
 XD2_1 d2 g s b sky130_fd_pr__pfet_01v8_lvt w=2 l=1
 XD1_1 d1 g s b sky130_fd_pr__pfet_01v8_lvt w=2 l=1
 XD1_2 d1 g s b sky130_fd_pr__pfet_01v8_lvt w=2 l=1
@@ -382,10 +382,10 @@ XD1_3 d1 g s b sky130_fd_pr__pfet_01v8_lvt w=2 l=1
 XD1_4 d1 g s b sky130_fd_pr__pfet_01v8_lvt w=2 l=1
 XD1_5 d1 g s b sky130_fd_pr__pfet_01v8_lvt w=2 l=1
 XD1_6 d1 g s b sky130_fd_pr__pfet_01v8_lvt w=2 l=1
-XD0_1 d0 g0 s b sky130_fd_pr__pfet_01v8_lvt w=2 l=1
-XD0_2 d0 g0 s b sky130_fd_pr__pfet_01v8_lvt w=2 l=1
 XD1_7 d1 g s b sky130_fd_pr__pfet_01v8_lvt w=2 l=1
 XD1_8 d1 g s b sky130_fd_pr__pfet_01v8_lvt w=2 l=1
+XD0_1 d0 g0 s b sky130_fd_pr__pfet_01v8_lvt w=2 l=1
+XD0_2 d0 g0 s b sky130_fd_pr__pfet_01v8_lvt w=2 l=1
 XD1_9 d1 g s b sky130_fd_pr__pfet_01v8_lvt w=2 l=1
 XD1_10 d1 g s b sky130_fd_pr__pfet_01v8_lvt w=2 l=1
 XD1_11 d1 g s b sky130_fd_pr__pfet_01v8_lvt w=2 l=1
@@ -396,14 +396,22 @@ XD1_15 d1 g s b sky130_fd_pr__pfet_01v8_lvt w=2 l=1
 XD1_16 d1 g s b sky130_fd_pr__pfet_01v8_lvt w=2 l=1
 XD1_17 d1 g s b sky130_fd_pr__pfet_01v8_lvt w=2 l=1
 XD1_18 d1 g s b sky130_fd_pr__pfet_01v8_lvt w=2 l=1
-XD0_3 d0 g0 s b sky130_fd_pr__pfet_01v8_lvt w=2 l=1
-XD0_4 d0 g0 s b sky130_fd_pr__pfet_01v8_lvt w=2 l=1
 XD1_19 d1 g s b sky130_fd_pr__pfet_01v8_lvt w=2 l=1
 XD1_20 d1 g s b sky130_fd_pr__pfet_01v8_lvt w=2 l=1
 XD1_21 d1 g s b sky130_fd_pr__pfet_01v8_lvt w=2 l=1
 XD1_22 d1 g s b sky130_fd_pr__pfet_01v8_lvt w=2 l=1
 XD1_23 d1 g s b sky130_fd_pr__pfet_01v8_lvt w=2 l=1
 XD1_24 d1 g s b sky130_fd_pr__pfet_01v8_lvt w=2 l=1
+XD0_3 d0 g0 s b sky130_fd_pr__pfet_01v8_lvt w=2 l=1
+XD0_4 d0 g0 s b sky130_fd_pr__pfet_01v8_lvt w=2 l=1
+XD1_25 d1 g s b sky130_fd_pr__pfet_01v8_lvt w=2 l=1
+XD1_26 d1 g s b sky130_fd_pr__pfet_01v8_lvt w=2 l=1
+XD1_27 d1 g s b sky130_fd_pr__pfet_01v8_lvt w=2 l=1
+XD1_28 d1 g s b sky130_fd_pr__pfet_01v8_lvt w=2 l=1
+XD1_29 d1 g s b sky130_fd_pr__pfet_01v8_lvt w=2 l=1
+XD1_30 d1 g s b sky130_fd_pr__pfet_01v8_lvt w=2 l=1
+XD1_31 d1 g s b sky130_fd_pr__pfet_01v8_lvt w=2 l=1
+XD1_32 d1 g s b sky130_fd_pr__pfet_01v8_lvt w=2 l=1
 .ends
 
 * fuku_mirror_pfet_01v8_lvt_w2_l1_r1x1_d1: written by fuku::mirror from its parameters (not extracted)
@@ -544,60 +552,20 @@ XD1 sub sub sub sky130_fd_pr__res_xhigh_po_0p35 l=7
 XD2 sub sub sub sky130_fd_pr__res_xhigh_po_0p35 l=7
 .ends
 
-* fuku_resarray_res_xhigh_po_w0p69_u2_r3x4_d1: written by fuku::resarray from its parameters (not extracted)
-.subckt fuku_resarray_res_xhigh_po_w0p69_u2_r3x4_d1 a0 a1 b0 b1 sub
-XA1 a0 a_1 sub sky130_fd_pr__res_xhigh_po_0p69 l=1.38
-XA2 a_1 a_2 sub sky130_fd_pr__res_xhigh_po_0p69 l=1.38
-XA3 a_2 a1 sub sky130_fd_pr__res_xhigh_po_0p69 l=1.38
-XB1 b0 b_1 sub sky130_fd_pr__res_xhigh_po_0p69 l=1.38
-XB2 b_1 b_2 sub sky130_fd_pr__res_xhigh_po_0p69 l=1.38
-XB3 b_2 b_3 sub sky130_fd_pr__res_xhigh_po_0p69 l=1.38
-XB4 b_3 b1 sub sky130_fd_pr__res_xhigh_po_0p69 l=1.38
-XD1 sub sub sub sky130_fd_pr__res_xhigh_po_0p69 l=1.38
-XD2 sub sub sub sky130_fd_pr__res_xhigh_po_0p69 l=1.38
+* fuku_resarray_res_xhigh_po_w0p69_u6_r1x1_d1: written by fuku::resarray from its parameters (not extracted)
+.subckt fuku_resarray_res_xhigh_po_w0p69_u6_r1x1_d1 a0 a1 b0 b1 sub
+XA1 a0 a1 sub sky130_fd_pr__res_xhigh_po_0p69 l=4.14
+XB1 b0 b1 sub sky130_fd_pr__res_xhigh_po_0p69 l=4.14
+XD1 sub sub sub sky130_fd_pr__res_xhigh_po_0p69 l=4.14
+XD2 sub sub sub sky130_fd_pr__res_xhigh_po_0p69 l=4.14
 .ends
 
-* fuku_resarray_res_xhigh_po_w0p69_u2_r4x5_d1: written by fuku::resarray from its parameters (not extracted)
-.subckt fuku_resarray_res_xhigh_po_w0p69_u2_r4x5_d1 a0 a1 b0 b1 sub
-XA1 a0 a_1 sub sky130_fd_pr__res_xhigh_po_0p69 l=1.38
-XA2 a_1 a_2 sub sky130_fd_pr__res_xhigh_po_0p69 l=1.38
-XA3 a_2 a_3 sub sky130_fd_pr__res_xhigh_po_0p69 l=1.38
-XA4 a_3 a1 sub sky130_fd_pr__res_xhigh_po_0p69 l=1.38
-XB1 b0 b_1 sub sky130_fd_pr__res_xhigh_po_0p69 l=1.38
-XB2 b_1 b_2 sub sky130_fd_pr__res_xhigh_po_0p69 l=1.38
-XB3 b_2 b_3 sub sky130_fd_pr__res_xhigh_po_0p69 l=1.38
-XB4 b_3 b_4 sub sky130_fd_pr__res_xhigh_po_0p69 l=1.38
-XB5 b_4 b1 sub sky130_fd_pr__res_xhigh_po_0p69 l=1.38
-XD1 sub sub sub sky130_fd_pr__res_xhigh_po_0p69 l=1.38
-XD2 sub sub sub sky130_fd_pr__res_xhigh_po_0p69 l=1.38
-.ends
-
-* fuku_resarray_res_xhigh_po_w0p35_u7_r3x4_d1: written by fuku::resarray from its parameters (not extracted)
-.subckt fuku_resarray_res_xhigh_po_w0p35_u7_r3x4_d1 a0 a1 b0 b1 sub
-XA1 a0 a_1 sub sky130_fd_pr__res_xhigh_po_0p35 l=2.45
-XA2 a_1 a_2 sub sky130_fd_pr__res_xhigh_po_0p35 l=2.45
-XA3 a_2 a1 sub sky130_fd_pr__res_xhigh_po_0p35 l=2.45
-XB1 b0 b_1 sub sky130_fd_pr__res_xhigh_po_0p35 l=2.45
-XB2 b_1 b_2 sub sky130_fd_pr__res_xhigh_po_0p35 l=2.45
-XB3 b_2 b_3 sub sky130_fd_pr__res_xhigh_po_0p35 l=2.45
-XB4 b_3 b1 sub sky130_fd_pr__res_xhigh_po_0p35 l=2.45
-XD1 sub sub sub sky130_fd_pr__res_xhigh_po_0p35 l=2.45
-XD2 sub sub sub sky130_fd_pr__res_xhigh_po_0p35 l=2.45
-.ends
-
-* fuku_resarray_res_xhigh_po_w0p35_u7_r4x5_d1: written by fuku::resarray from its parameters (not extracted)
-.subckt fuku_resarray_res_xhigh_po_w0p35_u7_r4x5_d1 a0 a1 b0 b1 sub
-XA1 a0 a_1 sub sky130_fd_pr__res_xhigh_po_0p35 l=2.45
-XA2 a_1 a_2 sub sky130_fd_pr__res_xhigh_po_0p35 l=2.45
-XA3 a_2 a_3 sub sky130_fd_pr__res_xhigh_po_0p35 l=2.45
-XA4 a_3 a1 sub sky130_fd_pr__res_xhigh_po_0p35 l=2.45
-XB1 b0 b_1 sub sky130_fd_pr__res_xhigh_po_0p35 l=2.45
-XB2 b_1 b_2 sub sky130_fd_pr__res_xhigh_po_0p35 l=2.45
-XB3 b_2 b_3 sub sky130_fd_pr__res_xhigh_po_0p35 l=2.45
-XB4 b_3 b_4 sub sky130_fd_pr__res_xhigh_po_0p35 l=2.45
-XB5 b_4 b1 sub sky130_fd_pr__res_xhigh_po_0p35 l=2.45
-XD1 sub sub sub sky130_fd_pr__res_xhigh_po_0p35 l=2.45
-XD2 sub sub sub sky130_fd_pr__res_xhigh_po_0p35 l=2.45
+* fuku_resarray_res_xhigh_po_w0p35_u20_r1x1_d1: written by fuku::resarray from its parameters (not extracted)
+.subckt fuku_resarray_res_xhigh_po_w0p35_u20_r1x1_d1 a0 a1 b0 b1 sub
+XA1 a0 a1 sub sky130_fd_pr__res_xhigh_po_0p35 l=7
+XB1 b0 b1 sub sky130_fd_pr__res_xhigh_po_0p35 l=7
+XD1 sub sub sub sky130_fd_pr__res_xhigh_po_0p35 l=7
+XD2 sub sub sub sky130_fd_pr__res_xhigh_po_0p35 l=7
 .ends
 
 * fuku_mos_nfet_01v8_lvt_w5_l0p35_nf4: written by fuku::mos from its parameters (not extracted)
@@ -652,9 +620,10 @@ XM3 d g s b sky130_fd_pr__nfet_01v8_lvt w=3 l=0.35
 XM4 d g s b sky130_fd_pr__nfet_01v8_lvt w=3 l=0.35
 .ends
 
-* fuku_mimarray_u29_n1: written by fuku::mimarray from its parameters (not extracted)
-.subckt fuku_mimarray_u29_n1 t b
-XC1 t b sky130_fd_pr__cap_mim_m3_1 w=29 l=29
+* fuku_mimarray_u25_n2: written by fuku::mimarray from its parameters (not extracted)
+.subckt fuku_mimarray_u25_n2 t b
+XC1 t b sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+XC2 t b sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 .ends
 
 * fuku_mos_nfet_03v3_nvt_w5_l0p5_nf4: written by fuku::mos from its parameters (not extracted)
@@ -669,38 +638,42 @@ XM4 d g s b sky130_fd_pr__nfet_03v3_nvt w=5 l=0.5
 xcsa_in csa_d in vss vss fuku_mos_nfet_01v8_lvt_w5_l0p35_nf112
 xcsa_ring vss fuku_guardring_psub_fuku_mos_nfet_01v8_lvt_w5_l0p35_nf112
 xcsa_cas csa_hi vcas csa_d vss fuku_mos_nfet_01v8_lvt_w4_l0p35_nf12
-xcsa_load load_ref load_ref csa_hi load_g vdd vdd fuku_mirror_pfet_01v8_lvt_w20_l2_r1x24_gs_d1
+xcsa_load load_ref load_ref csa_hi load_g vdd vdd fuku_mirror_pfet_01v8_lvt_w20_l4_r1x24_gs_d1
 xcsa_filt_r load_ref load_fm load_fm load_g vss fuku_resarray_res_xhigh_po_w0p35_u50_r20x20_d1
 xcsa_filt_c load_g vdd fuku_mimarray_u22_n4
 xcsa_cf in csa_out fuku_mimarray_u10_n4
 xcsa_rt csa_out tm tm vss vss fuku_resarray_res_xhigh_po_w0p35_u20_r7x10_d1
 xcsa_rb tm rb_m rb_m in vss fuku_resarray_res_xhigh_po_w0p35_u20_r7x7_d1
 xcsa_fol vdd csa_hi csa_out vss fuku_mos_nfet_03v3_nvt_w5_l0p5_nf8
-xcsa_cc csa_hi vss fuku_mimarray_u11_n1
-xbias_n1 rp p1_ref csa_out rp vss vss fuku_mirror_nfet_01v8_lvt_w2_l1_r4x4x20_d1
-xbias_n2 load_ref out buf_tail rp vss vss fuku_mirror_nfet_01v8_lvt_w2_l1_r4x12x1_d1
+xcsa_cc csa_hi vss fuku_mimarray_u24_n1
+xbias_n1 rp rp p1_ref csa_out n1_g vss vss fuku_mirror_nfet_01v8_lvt_w2_l1_r4x4x20_gs_d1
+xbias_n2 load_ref out buf_tail n1_g vss vss fuku_mirror_nfet_01v8_lvt_w2_l1_r4x12x1_d1
 xbias_n3 n3_ref ea_tail n3_ref vss vss fuku_mirror_nfet_01v8_lvt_w0p5_l4_r25x1_d1
-xbias_p1 p1_ref p1_ref amp_hi vcas p1_g vdd vdd fuku_mirror_pfet_01v8_lvt_w2_l1_r4x24x1_gs_d1
+xbias_p1 p1_ref p1_ref amp_hi vcas p1_g vdd vdd fuku_mirror_pfet_01v8_lvt_w2_l1_r4x32x1_gs_d1
 xbias_p2 vbl n3_ref p1_g vdd vdd fuku_mirror_pfet_01v8_lvt_w2_l1_r1x1_d1
 xbias_pf_r p1_ref p1_fm p1_fm p1_g vss fuku_resarray_res_xhigh_po_w0p35_u50_r10x10_d1
 xbias_pf_c p1_g vdd fuku_mimarray_u22_n2
+xbias_nf_r rp n1_fm n1_fm n1_g vss fuku_resarray_res_xhigh_po_w0p35_u50_r10x10_d1
+xbias_nf_c n1_g vss fuku_mimarray_u22_n2
 xbias_vcas vcas vcas vcas_s vss fuku_mos_nfet_01v8_lvt_w0p5_l0p35_nf1
 xbias_vcas_r vcas_s vcas_m vcas_m vss vss fuku_resarray_res_xhigh_po_w0p35_u10_r1x1_d1
+xbias_vcas_c vcas vss fuku_mimarray_u22_n2
 xbias_vbl vbl vbl_g vss vss fuku_mos_nfet_01v8_lvt_w5_l0p35_nf1
 xbias_vbl_r vbl vbl_g vbl_g vss vss fuku_resarray_res_xhigh_po_w0p35_u20_r15x20_d1
 xshaper_c1 sh_x csa_out fuku_mimarray_u12_n15
 xshaper_c2 sh_in out fuku_mimarray_u12_n4
 xshaper_rpz csa_out rpz_m rpz_m sh_x vss fuku_resarray_res_xhigh_po_w0p35_u20_r3x3_d1
-xshaper_r1 sh_x sh_in sh_x r1_b vss fuku_resarray_res_xhigh_po_w0p69_u2_r3x4_d1
-xshaper_r1x sh_x r1x_m r1x_m r1_a vss fuku_resarray_res_xhigh_po_w0p69_u2_r4x5_d1
-xshaper_r2 out sh_in out r2_b vss fuku_resarray_res_xhigh_po_w0p35_u7_r3x4_d1
-xshaper_r2x out r2x_m r2x_m r2_a vss fuku_resarray_res_xhigh_po_w0p35_u7_r4x5_d1
+xshaper_r1 sh_x sh_in sh_x r1_b vss fuku_resarray_res_xhigh_po_w0p69_u6_r1x1_d1
+xshaper_r1x sh_x r1x_m r1x_m r1_a vss fuku_resarray_res_xhigh_po_w0p69_u6_r1x1_d1
+xshaper_r2 out sh_in out r2_b vss fuku_resarray_res_xhigh_po_w0p35_u20_r1x1_d1
+xshaper_r2x out r2x_m r2x_m r2_a vss fuku_resarray_res_xhigh_po_w0p35_u20_r1x1_d1
 xshaper_sw1a r1_a trim0 sh_in vss fuku_mos_nfet_01v8_lvt_w5_l0p35_nf4
 xshaper_sw1b r1_b trim1 sh_in vss fuku_mos_nfet_01v8_lvt_w5_l0p35_nf4
 xshaper_sw2a r2_a trim0 sh_in vss fuku_mos_nfet_01v8_lvt_w2_l0p35_nf4
 xshaper_sw2b r2_b trim1 sh_in vss fuku_mos_nfet_01v8_lvt_w2_l0p35_nf4
 xshaper_amp_in amp_d sh_in vss vss fuku_mos_nfet_01v8_lvt_w5_l0p35_nf24
 xshaper_amp_cas amp_hi vcas amp_d vss fuku_mos_nfet_01v8_lvt_w3_l0p35_nf4
-xshaper_amp_cc amp_hi vss fuku_mimarray_u29_n1
+xshaper_amp_cc amp_hi vss fuku_mimarray_u25_n2
 xfollower_fol vdd amp_hi out vss fuku_mos_nfet_03v3_nvt_w5_l0p5_nf4
+xfollower_c_out out vss fuku_mimarray_u22_n2
 .ends fuku_channel

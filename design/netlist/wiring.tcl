@@ -10,6 +10,7 @@
 #   amp_hi    the shaper amplifier's high-impedance node
 #   out       the channel output: the output follower's source, the shaper output
 #   rp        the external R_P (Gola et al., section 4), into n1's diode
+#   n1_g      n1's filtered gate (nf_r, nf_c): the gate of every nfet mirror output
 # A resarray "A and B in series" joins a1 to b0 on a net of its own.
 namespace eval fuku::wiring {
     # fuku_channel's ports. buf_tail and ea_tail are the bias currents made for the rebalance
@@ -35,15 +36,18 @@ namespace eval fuku::wiring {
         csa fol      {d vdd     g csa_hi  s csa_out b vss}
         csa cc       {t csa_hi  b vss}
 
-        bias n1      {d0 rp d1 p1_ref d2 csa_out g rp s vss b vss}
-        bias n2      {d0 load_ref d1 out d2 buf_tail g rp s vss b vss}
+        bias n1      {g0 rp d0 rp d1 p1_ref d2 csa_out g n1_g s vss b vss}
+        bias n2      {d0 load_ref d1 out d2 buf_tail g n1_g s vss b vss}
         bias n3      {d0 n3_ref d1 ea_tail g n3_ref s vss b vss}
         bias p1      {g0 p1_ref d0 p1_ref d1 amp_hi d2 vcas g p1_g s vdd b vdd}
         bias p2      {d0 vbl d1 n3_ref g p1_g s vdd b vdd}
         bias pf_r    {a0 p1_ref a1 p1_fm b0 p1_fm b1 p1_g sub vss}
         bias pf_c    {t p1_g    b vdd}
+        bias nf_r    {a0 rp a1 n1_fm b0 n1_fm b1 n1_g sub vss}
+        bias nf_c    {t n1_g    b vss}
         bias vcas    {d vcas    g vcas    s vcas_s  b vss}
         bias vcas_r  {a0 vcas_s a1 vcas_m b0 vcas_m b1 vss sub vss}
+        bias vcas_c  {t vcas    b vss}
         bias vbl     {d vbl     g vbl_g   s vss     b vss}
         bias vbl_r   {a0 vbl a1 vbl_g b0 vbl_g b1 vss sub vss}
 
@@ -63,5 +67,6 @@ namespace eval fuku::wiring {
         shaper amp_cc  {t amp_hi b vss}
 
         follower fol {d vdd     g amp_hi  s out     b vss}
+        follower c_out {t out   b vss}
     }
 }

@@ -68,16 +68,21 @@ COMMIT_PATHS = ("design/sizing", "design/model", "signoff", "fuku")
 
 I_P = 10e-6             # A, the bias reference at tt, set by the external R_P
 N_LOAD = 24             # CSA load mirror ratio: the input branch is N_LOAD x I_P
-LOAD_W, LOAD_L, LOAD_KEY = 20, 2, "pfet_01v8_lvt_l2"   # CSA load fingers: 0.5 uA/um; L 2 um doubles
-                        # the load's Early voltage over L 1 um (design/model/devices.json), so the CSA's
-                        # open-loop gain and the charge it keeps on Cf
+LOAD_W, LOAD_L, LOAD_KEY = 20, 4, "pfet_01v8_lvt_l4"   # CSA load fingers: 0.5 uA/um. L 4 um: its g_m/I_D is
+                        # 6.6 /V at tt against 8.6 /V at L 2 um, and its channel noise falls with it (the
+                        # noise bench, ss: the load 543 e at L 2 um, 432 e at L 4 um; scratch runs; issue:
+                        # step 4, noise and supply). L 8 um gave 363 e, but its V_DSsat is 0.37 V at ss,
+                        # where the load has about 0.40 V; at L 4 um it is 0.28 V
 K_CSA_FOL = 5           # the CSA follower's sink, in I_P: it carries the band-pass's input current
 CSA_FOL_NF = 8          # the CSA follower's fingers: at 1.25 uA/um its V_GS is -0.07 V at tt, so the
                         # cascode's drain sits that far under the CSA output and the load keeps
                         # V_SD; with 4 fingers the CSA's open-loop gain fell to about 60 at ss and
                         # grew as the output fell (the linearity bench; issue: the netlist of
                         # step 3, its pulse and linearity)
-K_AMP = 6               # the shaper amplifier's load, in I_P
+K_AMP = 8               # the shaper amplifier's load, in I_P. Its slew rate is K_AMP I_P / C_cc: the output
+                        # must rise at C1/C2 x the CSA step / tau1, about 34 V/us at 300 fC. With 6 I_P and
+                        # the C_cc that C_out asks for, INL was 1.63 % at ss (the linearity bench, scratch;
+                        # issue: step 4, noise and supply)
 K_OUT_FOL = 3           # the output follower's sink, in I_P
 C_DET, C_PAR, C_LOAD = 10e-12, 0.3e-12, 1e-12   # F: detector and output load (specification); input wiring (assumed)
 I_LEAK = 50e-9          # A, detector leakage (specification, row baseline)
@@ -87,11 +92,18 @@ T_HOLD = 40e-3          # s, the real rebalance period (Britton et al., section 
 PEAK_AGREE_PCT = 2.0    # the hand peak against scipy.signal's, at each corner's code (issue: within 2 %)
 ROUTING = 0.40          # routing allowance over the sum of the primitives' areas
 ZETA = 0.707            # damping chosen for the CSA's loop at tt
-ZETA_AMP = 0.38         # and for the shaper amplifier's, by the hand model. Its compensation sets the
-                        # slew rate: with 0.55 (C_cc twice as large) the amplifier slewed on the 300 fC
-                        # pulse's edge, INL 1.06 % at ss; with 0.38, 0.49 %, and the shaped pulse at
-                        # 30 fC undershoots by under 1 % at tt, ss and ff (the linearity bench and a
-                        # scratch run; issue: the netlist of step 3, its pulse and linearity)
+ZETA_AMP = 0.29         # and for the shaper amplifier's, by the hand model. Its compensation sets the
+                        # slew rate (K_AMP) and its band, the last pole of the shaper, which the output's
+                        # noise passes: at ss, with C_out, 2.2 / 2.6 / 3.3 pF of C_cc gave ENC 1202 / 1182
+                        # / 1174 e and INL 0.84 / 1.10 / 1.63 % at 6 I_P; 0.54 / 0.72 % at 2.2 / 2.6 pF and
+                        # 8 I_P (scratch runs; issue: step 4, noise and supply). Before C_out: 0.38, and
+                        # 0.55 slewed (issue: the netlist of step 3, its pulse and linearity)
+CSA_RISE_AIM = 8e-9     # s, the CSA's closed-loop 10-90 % rise, bandwidth only, at tt: the compensation at
+                        # csa_hi is sized for it, not for the fastest loop (ZETA). The CSA's band is the
+                        # shaper's other pole above the CR-RC's, and takes out the input device's noise
+                        # above it: at ss, 0.8 / 1.2 pF more at csa_hi gave ENC 1171 / 1148 e against
+                        # 1184 e, rise 8.4 / 12.0 ns (scratch runs; issue: step 4, noise and supply).
+                        # The project's own aim for the rise row is 8 ns
 LOOP_TARGET = 0.3       # crossover x r_t Cf of the rebalance loop at tt (DR-18: at most 0.5)
 MARGIN_V = 0.05         # V kept above the cascode's and the load's saturation in headroom checks
 
@@ -183,18 +195,24 @@ def parts(cc_csa, cc_amp, rpz_units, hold, r1=(1.41, 2, 2, 6, 3), r2=(1.41, 8, 2
         "bias": {"about": "resistor-ratio bias of Gola et al., section 4: the external R_P sets I_P; "
                           "mirrors of equal fingers; V_cas and V_bl from replicas",
                  "parts": {
-                     "n1": mirror(n, 2, 1, f"4:4:{4 * K_CSA_FOL}", "d0 the R_P diode (I_P), d1 feeds p1's diode, "
-                                                                     "d2 sinks the CSA follower"),
-                     "n2": mirror(n, 2, 1, f"4:{4 * K_OUT_FOL}:1", "d0 the CSA load's reference, d1 sinks the output follower, "
-                                                       "d2 the hold buffer's tail"),
+                     "n1": mirror(n, 2, 1, f"4:4:{4 * K_CSA_FOL}", "d0 the R_P diode (I_P, g0), d1 feeds p1's diode, "
+                                                                     "d2 sinks the CSA follower; d1 and d2 on the "
+                                                                     "filtered gate n1_g", gate="split"),
+                     "n2": mirror(n, 2, 1, f"4:{4 * K_OUT_FOL}:1", "on n1's filtered gate: d0 the CSA load's reference, "
+                                                       "d1 sinks the output follower, d2 the hold buffer's tail"),
                      "n3": mirror(n, 0.5, 4, "25:1", "d0 a diode fed by p2.d1, d1 the error amplifier's tail"),
                      "p1": mirror(p, 2, 1, f"4:{4 * K_AMP}:1", "d0 the pfet diode (g0), d1 the shaper amplifier's load, "
                                                       "d2 feeds V_cas", gate="split"),
                      "p2": mirror(p, 2, 1, "1:1", "on p1's filtered gate: d0 feeds V_bl, d1 feeds n3"),
                      "pf_r": res(0.35, 50, "10:10", "p1's gate filter resistor, A and B in series (DR-8)"),
                      "pf_c": mim(22, 2, "p1's gate filter capacitor (DR-8)"),
+                     "nf_r": res(0.35, 50, "10:10", "n1's gate filter resistor, from the R_P diode to n1_g, A and B "
+                                 "in series: the diode's and R_P's noise reach no mirror output"),
+                     "nf_c": mim(22, 2, "n1's gate filter capacitor, n1_g to ground"),
                      "vcas": mos(n, 0.5, 0.35, 1, "V_cas: a cascode replica, diode, on vcas_r"),
                      "vcas_r": res(0.35, 10, "1:1", "V_cas: its source resistor, A and B in series"),
+                     "vcas_c": mim(22, 2, "V_cas to ground: both cascode gates' noise, p1.d2's, the diode's and "
+                                   "vcas_r's, filtered"),
                      "vbl": mos(n, 5, 0.35, 1, "V_bl: an input-device replica in a V_GS multiplier"),
                      "vbl_r": res(0.35, 20, f"{BL_TOP}:{BL_BOT}", "V_bl: A = r_top (drain to gate), B = r_bot (gate to ground)"),
                  }},
@@ -223,7 +241,9 @@ def parts(cc_csa, cc_amp, rpz_units, hold, r1=(1.41, 2, 2, 6, 3), r2=(1.41, 8, 2
                    }},
         "follower": {"about": "the output follower: native, inside the shaper amplifier's loop, driving the output and "
                               "its 1 pF load; sunk by bias n2.d1",
-                     "parts": {"fol": mos(nvt, 5, 0.5, 4, "output follower; its source is the output")}},
+                     "parts": {"fol": mos(nvt, 5, 0.5, 4, "output follower; its source is the output"),
+                               "c_out": mim(22, 2, "the output to ground: the follower's and its sink's noise, "
+                                            "which the shaper does not filter (DR-11)")}},
         "rebalance": {"about": "Britton et al., section III: gated transconductance error amplifier, two nfet switches "
                                "with a buffered middle node, MIM hold, correction source degenerated by res_xhigh_po",
                       "parts": {
@@ -400,8 +420,9 @@ def parallel(r0, rx, ry, code, r_on):
     return 1.0 / g
 
 
-def analyse(data, blocks, corner, fig, ip, choose_code=None):
-    """Every prediction at one corner. choose_code None: the code nearest 50 ns."""
+def analyse(data, blocks, corner, fig, ip, choose_code=None, measured=None):
+    """Every prediction at one corner. choose_code None: the code nearest 50 ns. measured: the input
+    device's {"gm_in": S, "c_gate": F} from a simulation (enc_check), for the ENC terms only."""
     P = blocks
     kt = K * kelvin(fig["temp"])
     vdd = fig["vdd"]
@@ -475,7 +496,8 @@ def analyse(data, blocks, corner, fig, ip, choose_code=None):
     nvt_o = dev(data, corner, "nfet_03v3_nvt_l0p5", K_OUT_FOL * ip / w_fo)
     a_fs = follower_gain(fo, sink_o["gds_s_per_um"] * sink_wo)
     c_shi = c_acc + acas["cdb_f_per_um"] * w_acas + pl["cdb_f_per_um"] * w_pl + nvt_o["cgd_f_per_um"] * w_fo + 0.05e-12
-    c_os = C_LOAD + c2 + 0.1e-12
+    c_out = mim_value(fig, P["follower"]["parts"]["c_out"])[0]
+    c_os = C_LOAD + c2 + c_out + 0.1e-12
     w_raw, w_fs = loop(gm_s, a_fs, 1.0, c_shi, fo["gm"] + fo["gmb"] + fo["gds"], c_os)
     # the feedback factor near crossover: C2 against the input node, R1 (to the CSA's low output)
     # in parallel with the input device's gate; taken at the crossover that ZETA_AMP asks for
@@ -600,8 +622,8 @@ def analyse(data, blocks, corner, fig, ip, choose_code=None):
     # the model's weights are a CR-RC's: its series terms take the tau of the CR-RC with this
     # band-pass's series weight, its parallel terms the tau with its parallel weight
     tau_s, tau_p = predict.weights(tau1, tau2, 1.0 / w_s, channel.FREQ)
-    by_s = dict(channel.terms(data, replace(point, tau=tau_s), corner))
-    by_p = dict(channel.terms(data, replace(point, tau=tau_p), corner))
+    by_s = dict(channel.terms(data, replace(point, tau=tau_s), corner, measured))
+    by_p = dict(channel.terms(data, replace(point, tau=tau_p), corner, measured))
     terms = []
     for name, _ in channel.TERMS:
         if name == "output follower, unshaped":
@@ -658,12 +680,27 @@ def choose(data, figs, ips, blocks):
     tau2/tau1, then the earlier pattern."""
     fig_tt, ip_tt = figs["tt"], ips["tt"]
     a = analyse(data, blocks, "tt", fig_tt, ip_tt, choose_code=2)
-    cc_csa = mim_for(fig_tt, max(0.05e-12, (a["csa_c_hi_need_pf"] - a["csa_c_hi_par_pf"]) * 1e-12))
     cc_amp = mim_for(fig_tt, max(0.05e-12, (a["amp_c_hi_need_pf"] - a["amp_c_hi_par_pf"]) * 1e-12))
     unit = kitfig.res_unit(fig_tt, "0p35", 20)
     n = max(2, round(a["r_pz_need_kohm"] * 1e3 / unit))
     hold = mim_for(fig_tt, a["c_hold_need_pf"] * 1e-12)
     rpz = (n // 2, n - n // 2)
+    # the CSA's compensation: the least C_cc whose bandwidth rise at tt reaches CSA_RISE_AIM, and at
+    # least what ZETA asks for
+    least = max(0.05e-12, (a["csa_c_hi_need_pf"] - a["csa_c_hi_par_pf"]) * 1e-12)
+
+    def rise_bw(c):
+        t = parts(mim_for(fig_tt, c), cc_amp, rpz, hold)
+        return analyse(data, t, "tt", fig_tt, ip_tt, choose_code=2)["rise_bw_ns"] * 1e-9
+
+    lo, hi = least, 20e-12
+    if rise_bw(lo) < CSA_RISE_AIM:
+        if rise_bw(hi) < CSA_RISE_AIM:
+            raise SizingError(f"the CSA's rise stays under {CSA_RISE_AIM * 1e9:g} ns with 20 pF at csa_hi")
+        for _ in range(40):
+            mid = math.sqrt(lo * hi)
+            lo, hi = (mid, hi) if rise_bw(mid) < CSA_RISE_AIM else (lo, mid)
+    cc_csa = mim_for(fig_tt, hi if rise_bw(lo) < CSA_RISE_AIM else lo)
     trial = parts(cc_csa, cc_amp, rpz, hold)
     ctx = {}
     for c in CORNERS:
@@ -816,6 +853,19 @@ def check(sizes_path, areas_path):
             bad += 1
     print(f"sizes-check: {len(drawn)} calls drawn, {bad} differ from {sizes_path}")
     return bad
+
+
+def model_at(corner, code, measured=None, sizes_path=SIZES, work=None):
+    """The step-1 model's ENC (e) and its terms ([[name, e], ...]) for the sizes in sizes_path at one
+    corner and trim code, with the input device's g_m and gate capacitance from `measured` where
+    given ({"gm_in": S, "c_gate": F}): the figure enc_check compares with its .noise (DR-3)."""
+    data = devices.load(DEVICES)
+    sizes = json.loads(Path(sizes_path).read_text())
+    blocks = sizes["blocks"]
+    ip = solve_ip(data, corner, kit.corner(corner)["vdd"], sizes["values"]["r_p_ohm"])
+    fig = kit_corner(data, blocks, corner, ip, work=work)
+    a = analyse(data, blocks, corner, fig, ip, choose_code=code, measured=measured)
+    return a["enc_e"], a["enc_terms_e"]
 
 
 def main(argv=None):
