@@ -24,9 +24,15 @@ The circuit ("fuku-tiles: architecture", section 3; this file says where it depa
   the output follower: it drives the output and its 1 pF load (block follower).
 - Bias. The external R_P pin sets I_P into an nfet diode (Gola et al., section 4, DR-7). Every
   branch is a mirror of I_P by a ratio of equal fingers. The pfet master mirror's gate is split
-  and filtered like the CSA load's (DR-8): its outputs feed the shaper amplifier. V_cas (both
-  cascode gates) is a cascode replica on a resistor; V_bl, the rebalance target, is a V_GS
-  multiplier on an input-device replica, set a little above the CSA's own baseline.
+  and filtered like the CSA load's (DR-8): its outputs feed the shaper amplifier. So is the nfet
+  master's (n1): its outputs and n2 sit on n1_g, behind nf_r and nf_c, so that neither the R_P
+  diode's noise nor R_P's reaches a branch. V_cas (both cascode gates) is a cascode replica on a
+  resistor, with a MIM to ground; V_bl, the rebalance target, is a V_GS multiplier on an
+  input-device replica, set a little above the CSA's own baseline. Unfiltered, the R_P diode and
+  V_cas (p1.d2, its diode and vcas_r) gave 227 e and about 960 e at tt in the noise bench (issue:
+  step 4, noise and supply).
+- Output. A MIM from the output to ground (C_out, DR-11) with the 1 pF load: the output follower's
+  and its sink's noise, which no shaper pole filters.
 - Rebalance (Britton et al., section III). A gated transconductance error amplifier (nfet pair,
   its tail switched by sample) charges a MIM hold capacitor through two nfet switches whose middle
   node is held by a unity-gain buffer while sample is low (a pfet switch), so the switch at the

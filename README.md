@@ -108,37 +108,97 @@ its two bias currents leave on buf_tail and ea_tail, which the benches tie to vd
 benches probe have names: csa_out (the CSA output) and out (the shaper output, the output
 follower's source).
 
-## Step 4: pulse and linearity
+## Step 4: the benches
 
-Both benches first run the shared trim search (benches/trim_search.inc): the 100 fC pulse at each
+Every bench first runs the shared trim search (benches/trim_search.inc): the 100 fC pulse at each
 code of trim[1:0], and the code whose output peak, from the pulse's start, is nearest 50 ns. The
-deck prints each code's peak and trim_code, then runs at that code.
+deck prints each code's peak and trim_code, then runs at that code. Each has the 10 pF detector at
+the input, 1 pF at the output and R_P from vdd.
 
-- benches/pulse.sp: 100 fC in 1 ns into the input, 10 pF detector, 1 pF at the output. Its post,
-  analysis/pulse.py, reads the waveform and prints rise_ns (10-90 % of the CSA output's step),
-  peak_ns (from the pulse's start to the output's peak) and gain_mv_fc ((peak - baseline) /
-  charge). Each figure is measured on its own; `--may-fail` names those a faulted run may miss,
+- benches/pulse.sp: 100 fC in 1 ns into the input. Its post, analysis/pulse.py, prints rise_ns
+  (10-90 % of the CSA output's step), peak_ns (from the pulse's start to the output's peak) and
+  gain_mv_fc ((peak - baseline) / charge). `--may-fail` names the figures a faulted run may miss,
   so that gain is still printed (DR-5).
-- benches/linearity.sp: 8 charges from 0 to 300 fC at the chosen code. Its post,
-  analysis/linearity.py, fits them with analysis/inl.py and prints inl_pct.
-Figures on the schematic (`make signoff-channel` at ffba273, in CI on a clean clone; each row
-also holds on the extracted netlist, which step 5 brings):
+- benches/linearity.sp: 8 charges from 0 to 300 fC. Its post, analysis/linearity.py, fits them
+  with analysis/inl.py and prints inl_pct.
+- benches/noise.sp: the gain at 100 fC, then .noise at the output from 1 kHz to 10 GHz. The
+  detector's 50 nA is shot noise only, with no DC current. Its post, analysis/noise.py, prints
+  enc_e, enc_0na_e (no leakage) and the largest parts.
+- analysis/enc_check.py, a command bench on signoff's netlist (DR-3): it counts the devices whose
+  gate is on `in` or a piece `in__*` (their count must be csa.in's 112 fingers), runs the noise
+  bench's deck and their operating point, and evaluates the step-1 model there with their summed
+  g_m and gate capacitance. It prints model_dev_pct.
+- benches/supply.sp: idd_ua at the operating point, R_P's current included.
+- benches/psrr.sp: 1 V ac on vdd, R_P moving with it; psrr_1mhz_db at 1 MHz (a stretch row).
+
+**The kit's res_xhigh_po has no thermal noise in .noise.** Its body is a resistor whose value
+follows V(t1, t2); ngspice runs it as a behavioural source, without noise, and counts only its two
+heads (about 112 Ohm each at 0.35 um, against 51 kOhm of body for 20 squares). The heads are in
+series with the body, so the post scales each resistor's head noise by R_body / R_head, measured
+for each geometry in a replica deck with the run's own header. At tt the bodies add 452 e in
+quadrature (enc_kit_e 825 e, enc_e 941 e). tests/test_noise.py checks the replica's ratio against
+the kit's equations.
+
+**A spurious DC solution.** The same body turns to a negative resistance past about 28 V across
+it. At trim code 1, tt, ngspice's operating point settled at sh_x = -65 V with the output stuck at
+1.12 V, and the trim search skipped that code. signoff/channel.toml's [spice] adds
+`rshunt=1e14` (1e-14 S from every node to ground); the real solution is then found at every code.
+
+Figures on the schematic (`make signoff-channel` at 3bcd395; each row also holds on the extracted
+netlist, which step 5 brings):
 
 | row | limit | tt | ss | ff | least margin |
 |---|---|---|---|---|---|
 | trim code | nearest 50 ns | 1 | 3 | 0 | |
-| rise_ns | at most 15 ns | 3.18 | 4.12 | 2.85 | 10.9 ns (ss) |
-| peak_ns | 40 to 60 ns | 53.80 | 50.83 | 50.80 | 6.2 ns (tt) |
-| gain_mv_fc | 1.0 to 2.0 mV/fC | 1.499 | 1.292 | 1.719 | 0.28 mV/fC (ff) |
-| inl_pct | at most 1.0 % | 0.38 | 0.49 | 0.38 | 0.51 % (ss) |
+| rise_ns | at most 15 ns | 8.03 | 10.36 | 6.30 | 4.6 ns (ss) |
+| peak_ns | 40 to 60 ns | 52.57 | 51.48 | 52.73 | 7.3 ns (ff) |
+| gain_mv_fc | 1.0 to 2.0 mV/fC | 1.496 | 1.281 | 1.718 | 0.28 mV/fC (ss, ff) |
+| inl_pct | at most 1.0 % | 0.56 | 0.79 | 0.44 | 0.21 % (ss) |
+| enc_e | at most 1200 e | 941 | 1149 | 752 | 51 e (ss) |
+| enc_0na_e | (datasheet) | 929 | 1141 | 735 | |
+| model_dev_pct | at most 30 % | 1.6 | 1.4 | 3.8 | 26 % (ff) |
+| idd_ua | at most 500 uA | 431 | 394 | 463 | 37 uA (ff) |
+| psrr_1mhz_db (stretch) | at least 40 dB | 24.6 | 23.7 | 24.9 | missed |
 
-The fault shaper_third_squares (R2's fixed branch at 1 of its 3 units, tests/faults/) moves the
-peak to 30.3 ns at ff after the trim search: spec:peaking fails, as it must.
+The rebalance loop is not in the netlist yet: ENC lacks its correction source (98 e at tt by the
+step-1 model) and idd its error amplifier and buffer. The model's agreement at tt holds terms that
+offset: it counts that correction source, which the netlist lacks, and lacks the bias network's
+and the output follower's noise (bias p1 184 e, bias n2 146 e, the follower 117 e at tt).
 
-- `make second` (analysis/second.py) compares, at tt, the gain with Q/Cf x the charge kept x
-  C1/C2 x the band-pass's peak, the rise with the root sum of squares of the CSA's
-  bandwidth-limited and slew-limited rise, and the trim code with sizing's. Each must agree
-  within 30 %; the code exactly.
+**What the noise bench changed.** The first run, on the netlist of step 3, gave 1398 e at tt
+(1227 e from ngspice alone). Its largest parts were the bias network's: V_cas (p1.d2, the V_cas
+diode and vcas_r, about 960 e together), n1's R_P diode (227 e through n2's gate to the output
+follower's sink), and the output follower and its sink (197 and 248 e). Scratch runs at ss, one
+change at a time, then the sizing (design/sizing/sizing.py says each):
+
+| change | ENC ss | INL ss |
+|---|---|---|
+| step 3's netlist | 1732 e | 0.49 % |
+| a MIM from V_cas to ground, 2 pF; n1's gate split and filtered, n2 on it | 1310 e | |
+| and 2 pF from the output to ground (C_out) | 1264 e | |
+| and the CSA load at L 4 um (8 um: 1156 e, but V_DSsat 0.37 V at ss) | 1203 e | |
+| sizing with all of these: C_cc of the amplifier doubles for C_out | 1174 e | 1.63 % |
+| amplifier C_cc 2.6 pF, its load 8 I_P, 1.2 pF more at csa_hi | 1148 e | 0.65 % |
+| sizing: K_AMP 8, ZETA_AMP 0.29, the CSA compensated for an 8 ns rise at tt | 1149 e | 0.79 % |
+
+The last line is the committed design. The CSA's slower loop is the shaper's third pole: it takes
+the input device's noise above the CR-RC's band, and the rise stays within its row. Area grows to
+30105 um2 (sizing's prediction; limit 40000 um2).
+
+**The fault input_tenth_width** (csa.in at 0.5 um a finger, tests/faults/): 2233 / 4515 / 1097 e
+at tt / ss / ff, caught by spec:enc at tt and ss. Not by the noise alone, as DR-12 expected
+(sizing: 1079 / 1350 / 839 e): the narrow device's V_GS rises from 0.51 to 0.62 V at tt, so the
+CSA's baseline (V_GS x 1.7) rises from 0.86 to 1.05 V; the load keeps 0.17 V of V_SD against its
+V_DSsat of 0.25 V, the CSA's open-loop gain falls, and the gain falls to a quarter.
+shaper_third_squares (R2's part at 7 of its 20 squares a unit) is caught by spec:peaking: 32.5 ns
+at ff after the trim search.
+
+- `make second` (analysis/second.py) compares, at tt: the gain with Q/Cf x the charge kept x
+  C1/C2 x the band-pass's peak; the rise with the root sum of squares of the CSA's bandwidth- and
+  slew-limited rise; the trim code with sizing's; idd with the sum of sizing's branches (within
+  10 %); enc_check's summed g_m and gate capacitance with one instance of the input device's whole
+  width and fingers in its own run (within 5 %); and the step-1 model's three largest terms with
+  the .noise of the parts they stand for (within 30 %).
 
 ## The rebalance sequencer
 
@@ -175,14 +235,14 @@ direction, each within a tenth of the clock period (10 ns), or it fails.
 | `tcltest` | the Tcl tests, in Magic |
 | `pytest` | the Python tests, in build/venv; they run `make model` into a temporary folder (and fail on a stale docs/model.md), the model's second simulation, and one corner and device of `make devices` against the committed devices.json |
 | `test` | `tcltest`, `pytest`, `rtl`, `cosim`, `prims`, `views`, `signoff`, `second`, `checks`, `sizes-diff`, `sizes-check`: CI's command |
-| `second` | the pulse bench's gain, rise and trim code at tt against sizing's hand figures, from the last `signoff-channel` |
+| `second` | at tt, from the last `signoff-channel`: the pulse bench's gain, rise and trim code, idd, enc_check's sums and the model's three largest ENC terms against hand figures and a second run |
 | `checks` | the own checks of tests/: docs generator, GDS box, pair, mirror and MIM benches |
 | `signoff` | `signoff-prims`, then `signoff-channel` |
 | `signoff-prims` | `signoff run signoff/primitives.toml`, with its two faults (tests/faults/) |
-| `signoff-channel` | `signoff run signoff/channel.toml`: the pulse and linearity benches on the schematic at tt, ss and ff, the netlist's rebuilt check, the fault shaper_third_squares and the sequencer's three faults (tests/faults/) |
+| `signoff-channel` | `signoff run signoff/channel.toml`: the pulse, linearity, noise, enc_check, supply and psrr benches on the schematic at tt, ss and ff, the netlist's rebuilt check, the faults shaper_third_squares and input_tenth_width and the sequencer's three faults (tests/faults/) |
 | `kitarea` | the kit's own device generators for the same devices, into build/kit |
 | `docs` | docs/primitives.md from `kitarea` |
-| `devices` | design/model/devices.json: gm/ID, gate capacitance, gamma and 1/f of eight devices (device and L) at tt, ss and ff, from ngspice on the kit's models |
+| `devices` | design/model/devices.json: gm/ID, gate capacitance, gamma and 1/f of ten devices (device and L) at tt, ss and ff, from ngspice on the kit's models |
 | `model` | the step-1 ENC model: prints it and writes docs/model.md and docs/model-enc-width.png |
 | `model-check` | the model's second simulation: .noise ENC of one nfet_01v8_lvt against the model, within 10 % |
 | `sizes` | step 2: design/sizes.json and docs/sizing.md, from design/model/devices.json, one ngspice run a corner and every call drawn in Magic |

@@ -17,21 +17,21 @@ All six primitives are drawn. Each catalog guard ring is also drawn in its conte
 
 | DR | finding | test or run | state |
 |---|---|---|---|
-| DR-1 | sizing faults never reach the measured netlist | `make views` writes the netlist of fuku_channel from the committed design/sizes.json and design/netlist/wiring.tcl, each part drawn by its fuku:: call and its subcircuit the .spice that call writes (design/netlist/netlist.tcl; tcltest netlist-good-1 to 4, netlist-bad-1 to 10); signoff simulates build/netlist/fuku_channel.spice, and [[rebuilt]] holds the committed design/netlist/fuku_channel.spice to it; the fault shaper_third_squares, planted in design/sizes.json and built with `make views`, fails spec:peaking (peaking/schematic 30.3 ns at ff after the trim search, `make signoff-channel`) | the netlist and its fault covered; the floorplan (step 5): not built yet |
+| DR-1 | sizing faults never reach the measured netlist | `make views` writes the netlist of fuku_channel from the committed design/sizes.json and design/netlist/wiring.tcl, each part drawn by its fuku:: call and its subcircuit the .spice that call writes (design/netlist/netlist.tcl; tcltest netlist-good-1 to 4, netlist-bad-1 to 10); signoff simulates build/netlist/fuku_channel.spice, and [[rebuilt]] holds the committed design/netlist/fuku_channel.spice to it; the fault shaper_third_squares, planted in design/sizes.json and built with `make views`, fails spec:peaking (peaking/schematic 32.5 ns at ff after the trim search, `make signoff-channel` at 3bcd395); so does input_tenth_width spec:enc | the netlist and its fault covered; the floorplan (step 5): not built yet |
 | DR-2 | extraction gives one device per finger; `m=` shares one mismatch draw | fuku/mos.tcl, pair.tcl, mirror.tcl and mimarray.tcl write one instance per finger or unit, never `m=`; tcltest spice-1, mirror-spice-1, mim-spice-1 | covered |
-| DR-3 | enc_check could not compute its figure | enc_check command bench, with a split device and none | not built yet |
+| DR-3 | enc_check could not compute its figure | analysis/enc_check.py, a command bench of signoff/channel.toml on $SIGNOFF_NETLIST: it runs its own noise and gain measurement (the noise bench's deck), sums g_m, gate capacitance and output noise over every MOS whose gate is on `in` or a piece `in__*` (analysis/spicenet.py), requires their count to equal csa.in's -nf in design/sizes.json, and evaluates the step-1 model there (design/sizing/sizing.py, model_at); tests/test_enc_check.py: a device split into pieces (in, in__1, in__2 and a finger two levels down), no device on the net, a count one over and one under; on the schematic: 112 devices, model_dev_pct 1.6 / 1.4 / 3.8 % at tt / ss / ff (`make signoff-channel` at 3bcd395); `make second`: the summed g_m 5.161 mS and gate capacitance 1.158 pF against one instance of w 560 um, nf 112 (+0.1 %, +0.0 %) | covered on the schematic; on the extraction (step 5): not built yet |
 | DR-4 | `-around csa_in` found no instance | tcltest: every generator places an instance under `-name` and restores the edit cell (session-1 to 3, mirror-session-1, mim-session-1, guardring-session-1); `-around` a missing instance stops (guardring-bad-1, -8, -9); the ring's cell name holds the enclosed cell's (guardring-names-1); the catalog's `fuku::guardring -around csa_in -kind psub`; the ring in its context: `fuku::ringed -around csa_in -kind psub` in the catalog, its name holds the kind and the enclosed cell (ringed-session-1, ringed-same-1), and lvs of the three catalog context cells in `make signoff-prims` | covered |
 | DR-5 | an opened feedback MiM crashed the deck | the pulse bench's post (analysis/pulse.py) measures each figure on its own; `--may-fail rise_ns,csa_step_mv,peak_ns` leaves out a figure a faulted run misses and still prints gain, taken at the window's greatest sample where the output has no peak (tests/test_pulse.py, test_may_fail_*); the probed nets have names in the netlist (csa_out, out; tcltest netlist-good-3) | may_fail covered; the labels in the top cell and the opened-MiM fault (step 5): not built yet |
 | DR-6 | no passive tau holds 40 to 60 ns at ss and ff | 2-bit peaking trim: `fuku::resarray -taps` brings out taps (tcltest res-taps-1, res-spice-2; the large catalog cell through `make signoff-prims`); sizing (`make sizes`, "fuku_channel: step-2 sizing and its predictions", section 4): R1 and R2 each a fixed branch with trim[0]'s and trim[1]'s branches switched in parallel at the amplifier's input, R falling to 0.75, 0.57, 0.48 of code 0; the shared trim search (benches/trim_search.inc) runs first in the pulse and linearity benches and keeps the code whose peak is nearest 50 ns; on the schematic it chose 1 / 3 / 0 at tt / ss / ff, as sizing predicts, peaks 53.8 / 50.8 / 50.8 ns (`make signoff-channel`; `make second` compares the code at tt). The trim does not use -taps: a series trim of taps puts its switches on nodes that move with the output | covered on the schematic; after extraction (step 5): not built yet |
 | DR-7 | an on-chip res_xhigh_po reference breaks idd at ff, ENC at ss | external R_P, 64.3 kOhm from vdd to pin rp, into n1.d0, a bench element in the pulse and linearity benches; every branch a ratio of equal fingers of I_P; sizing prints each branch current at tt, ss and ff ("fuku_channel: step-2 sizing and its predictions", section 2): I_P 10.0 / 9.24 / 10.64 uA, idd 422 / 390 / 449 uA (limit 500 uA) | sizing covered; the supply bench: not built yet |
-| DR-8 | a 1:25 load mirror adds about 1350 e | `fuku::mirror -gate split`: the reference on its own gate g0 (tcltest mirror-spice-1; the large catalog cell through `make signoff-prims`); the N^2 term with and without the gate filter in `make model` ("fuku_channel: the step-1 ENC model", section 4; tests/test_channel.py: N^2 S_ref = N S_load, the filter takes out over 95 %); in design/sizes.json the CSA load is 1:24 with -gate split and a res_xhigh_po and MIM filter, and bias p1 (the shaper amplifier's load) split and filtered too; its term at the sizes: 93 / 91 / 91 e at tt / ss / ff (`make sizes`); in the netlist, load_ref to load_g through csa.filt_r, csa.filt_c from load_g to vdd (design/netlist/wiring.tcl) | -gate split, the model's term, the sizes and the netlist covered; its noise in the noise bench: not built yet |
+| DR-8 | a 1:25 load mirror adds about 1350 e | `fuku::mirror -gate split`: the reference on its own gate g0 (tcltest mirror-spice-1; the large catalog cell through `make signoff-prims`); the N^2 term with and without the gate filter in `make model` ("fuku_channel: the step-1 ENC model", section 4; tests/test_channel.py: N^2 S_ref = N S_load, the filter takes out over 95 %); in design/sizes.json the CSA load is 1:24 with -gate split and a res_xhigh_po and MIM filter, and so are bias p1 and, since the noise bench, bias n1 (its R_P diode gave 227 e unfiltered, through n2's gate); in the noise bench the CSA load gives 314 / 415 / 231 e at tt / ss / ff and its filter resistor 20 / 22 / 19 e; the model gives the two 304 e at tt (`make signoff-channel` at 3bcd395; `make second` compares them) | covered on the schematic |
 | DR-9 | discrete-bin models fail over 100 um | decks use the model set signoff supplies: no model lines in the decks; `make signoff-prims` | covered |
 | DR-10 | generators accepted sizes the kit cannot simulate | fuku/rules.tcl model ranges; tcltest cases just past each edge (mos, pair, mirror; mimarray's unit of 2 to 30 um; resarray's five widths and least length) | covered |
-| DR-11 | the output follower's noise is not shaped | follower term, unshaped, against the 1 pF load and a MIM at the output node, in `make model` ("fuku_channel: the step-1 ENC model", section 4; hand check in tests/test_channel.py); 1 pF output load in the pulse and linearity benches | the model's term and the load in the benches covered; the noise bench: not built yet |
-| DR-12 | the tenth-width device may not fail ENC | `make model` prints the faulted ENC beside the design's at each corner, with the term that grows ("fuku_channel: the step-1 ENC model", section 6); at the model's point it is past 1200 e at ss only; at the step-2 sizes 1083 / 1343 / 868 e at tt / ss / ff, again past at ss only (`make sizes`) | the model covered; the fault entry (step 4): not built yet |
+| DR-11 | the output follower's noise is not shaped | 1 pF output load in every bench; a MIM from the output to ground, C_out 2 pF (design/sizes.json, follower.c_out): with it the follower and its sink n2.d1 give 117 and 146 e at tt, without it 197 and 248 e (the noise bench, `make signoff-channel` at 3bcd395, and a scratch run of the step-3 netlist); sizing's model leaves the follower out (it sits inside the shaper amplifier's loop), so the model misses these two terms; its agreement with .noise at tt holds them offset by the correction source it counts and the netlist lacks (README, step 4) | the noise in the bench covered; the follower term of the model: open, named |
+| DR-12 | the tenth-width device may not fail ENC | `make model` and `make sizes` print the faulted ENC beside the design's (sizing now 1079 / 1350 / 839 e at tt / ss / ff); the [[fault]] input_tenth_width (tests/faults/, csa.in at 0.5 um a finger, `build = "make views"`) fails spec:enc: 2233 / 4515 / 1097 e at tt / ss / ff (`make signoff-channel` at 3bcd395). It fails by more than its noise: the narrow device's V_GS raises the CSA's baseline from 0.86 to 1.05 V at tt, the load leaves saturation and the gain falls to a quarter | covered |
 | DR-13 | CI ran the benches seven times | `make test` runs `make views`, never `make channel` | covered |
 | DR-14 | the leakage bench needs the sequencer | sequencer before the netlist ("fuku-tiles: architecture", section 9, step 6): rtl/rebalance_seq.v with its self-checking Icarus bench (`make rtl`: nine cases and a monitor, 56 checks, all passed at 4010b55); its three planted bugs are [[fault]] entries of signoff/channel.toml, each failing `make rtl-bench`; the same RTL inside ngspice through d_cosim, compiled by Verilator (`ngspice vlnggen`), its edges within 10 ns of Icarus's on one stimulus (`make cosim`, analysis/edges.py, tests/test_edges.py; at 4010b55, 20 edges, each 2.7 to 3.2 ns after Icarus's) | the sequencer covered; the leakage bench that uses it: not built yet |
-| DR-15 | the shaper's kT/C noise alone breaks spec:enc | `make model` prints the CR's and the RC's kT/C in electrons at each corner ("fuku_channel: the step-1 ENC model", section 4; hand check in tests/test_channel.py); sizing sizes the shaper's capacitors from the ENC: C1 15 and C2 4 units of 12 um MIM (4.4 and 1.2 pF at tt), the CR's term 338 / 399 / 275 e and the RC's 247 / 291 / 201 e at tt / ss / ff, total ENC 915 / 1135 / 734 e ("fuku_channel: step-2 sizing and its predictions", section 3); the shaper is in the netlist | the model, the sizes and the netlist covered; the noise bench: not built yet |
+| DR-15 | the shaper's kT/C noise alone breaks spec:enc | `make model` prints the CR's and the RC's kT/C in electrons at each corner ("fuku_channel: the step-1 ENC model", section 4; hand check in tests/test_channel.py); sizing sizes the shaper's capacitors from the ENC (C1 15 and C2 4 units of 12 um MIM); the kit's res_xhigh_po body has no noise in ngspice's .noise, so the noise bench's post adds it from the heads' noise and R_body / R_head of each geometry (analysis/noise.py; tests/test_noise.py, the replica's ratio against the kit's equations): the CR's resistors and switches give 323 e at tt against the model's 335 e (`make second`), all bodies 452 / 485 / 399 e at tt / ss / ff (`make signoff-channel` at 3bcd395) | covered on the schematic |
 | DR-16 | the stuck-sample fault never reached the simulated circuit | planted in rtl/ with `build = "make views rtl"`; decks name the compiled model by a path relative to the project's root: `make rtl` builds build/rtl/rebalance_seq.so, and benches/seq_cosim.sp names it as $ROOT/build/rtl/rebalance_seq.so | the path covered in benches/seq_cosim.sp; the fault entry: not built yet |
 | DR-17 | veto's time came from the wrong node | veto held about 6 Rf Cf of the CSA output; veto_tail run | not built yet |
 | DR-18 | the scaled window tests a different loop | crossover x Rf Cf at most 0.5; hold_droop with 4 real windows of 10 us and 4 of 50 us | not built yet |
