@@ -31,6 +31,7 @@ import sys
 from pathlib import Path
 
 from analysis import noise, spicenet
+from analysis.post import number
 
 ROOT = Path(__file__).resolve().parents[1]
 SIZES = ROOT / "design" / "sizes.json"
@@ -115,13 +116,7 @@ def read_op(text, count):
         found = re.findall(rf"^{name} = (\S+)\s*$", text, re.M)
         if len(found) != 1:
             raise CheckError(f"op: {len(found)} lines {name}, not 1")
-        try:
-            x = float(found[0])
-        except ValueError:
-            raise CheckError(f"op: {name} is {found[0]!r}, not a number") from None
-        if not math.isfinite(x):
-            raise CheckError(f"op: {name} is {found[0]!r}, not finite")
-        return x
+        return number(found[0], f"op: {name}", CheckError)
     devices = [{f: one(f"in_{k}_{f}") for f in OP_FIELDS} for k in range(count)]
     for k, d in enumerate(devices):
         if not d["gm"] > 0 or not d["cgg"] > 0:

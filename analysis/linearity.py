@@ -13,12 +13,11 @@ figure.
 """
 
 import argparse
-import math
 import re
 import sys
 
 from analysis.inl import MIN_POINTS, inl_pct
-from analysis.post import run_file
+from analysis.post import number, run_file
 
 FILE = "run.log"
 
@@ -28,13 +27,7 @@ _POINT = re.compile(r"^lin_point\s+(\S+)\s+(\S+)$")
 
 
 def _number(text, where):
-    try:
-        value = float(text)
-    except ValueError:
-        raise ValueError(f"{where}: not a number: {text!r}") from None
-    if not math.isfinite(value):
-        raise ValueError(f"{where}: not finite: {text!r}")
-    return value
+    return number(text, where)
 
 
 def read_log(text):

@@ -46,7 +46,7 @@ import sys
 from pathlib import Path
 
 from analysis import spicenet
-from analysis.post import RunFileError, run_file
+from analysis.post import RunFileError, number, run_file
 
 ROOT = Path(__file__).resolve().parents[1]
 TOTALS = "noise_totals.txt"
@@ -71,13 +71,7 @@ class NoiseError(ValueError):
 
 
 def _value(text, where):
-    try:
-        x = float(text)
-    except ValueError:
-        raise NoiseError(f"{where}: not a number: {text!r}") from None
-    if not math.isfinite(x):
-        raise NoiseError(f"{where}: not finite: {text!r}")
-    return x
+    return number(text, where, NoiseError)
 
 
 def read_totals(text):

@@ -1,10 +1,23 @@
-"""What the posts of signoff's benches share: the run folder and the file the deck wrote there.
+"""What the posts of signoff's benches share: the run folder and the file the deck wrote there, and
+the reading of a number.
 
 signoff runs a bench's post from the project's root with SIGNOFF_DIR set to the run's folder
 (`signoff help spec`); `--dir DIR` stands in for it when a post is run by hand.
 """
 
+import math
 import os
+
+
+def number(text, where, error=ValueError):
+    """A finite number from text, or `error` naming where it stood."""
+    try:
+        value = float(text)
+    except ValueError:
+        raise error(f"{where}: not a number: {text!r}") from None
+    if not math.isfinite(value):
+        raise error(f"{where}: not finite: {text!r}")
+    return value
 
 
 def run_file(folder, name, errors="strict"):
