@@ -19,6 +19,8 @@ import math
 import re
 import sys
 
+from analysis.post import number
+
 TOLERANCE_PERIODS = 0.1
 
 _EDGE = re.compile(r"^(rise|fall)_(\d+)\s*=\s*(\S+)\s*$")
@@ -34,13 +36,7 @@ class EdgeError(Exception):
 
 def _number(text, where):
     """A finite number, or EdgeError naming where it stood."""
-    try:
-        value = float(text)
-    except ValueError:
-        raise EdgeError(f"{where}: not a number") from None
-    if not math.isfinite(value):
-        raise EdgeError(f"{where}: not finite")
-    return value
+    return number(text, where, EdgeError)
 
 
 def parse(text, name):

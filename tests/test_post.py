@@ -39,3 +39,14 @@ def test_bytes_not_utf8(tmp_path):
     with pytest.raises(RunFileError, match="not UTF-8"):
         run_file(str(tmp_path), "f.txt")
     assert run_file(str(tmp_path), "f.txt", errors="replace")[1] == "ok \ufffd\n"
+
+
+def test_number_reads_finite_numbers_only():
+    from analysis.post import number
+    assert number("1.5e-3", "here") == 1.5e-3
+
+    class Own(ValueError):
+        pass
+    for bad, says in (("x", "not a number"), ("inf", "not finite"), ("nan", "not finite"), ("", "not a number")):
+        with pytest.raises(Own, match=f"here: {says}"):
+            number(bad, "here", Own)
