@@ -26,6 +26,10 @@ And of the noise and supply benches (issue: step 4, noise and supply), at tt:
 - the step-1 model's term table against the .noise ENC of the parts each term stands for, both from
   enc_check.json at the same operating point, for the model's three largest terms, within 30 % each
   (TERM_PARTS names the parts of each term).
+And of the hold_droop bench (issue: the gated rebalance loop), at tt:
+- the hold node's fall over the first 40 ms hold (droop_mv) against leak_fa x 40 ms / c_hold_pf,
+  the current that node draws and the capacitance it sees at its operating point, from the same
+  deck's second simulation (spec/hold_droop/tt/run.log), within 25 %, with the same sign.
 Prints one line a comparison and `second: N of 9 agree`. Exits 1 when one does not agree, or when
 an input is missing or garbled.
 """
@@ -45,6 +49,7 @@ RISE_TOL = 0.30
 IDD_TOL = 0.10
 SUM_TOL = 0.05
 TERM_TOL = 0.30
+DROOP_TOL = 0.25
 # the step-1 model's terms (design/sizing/sizing.py, enc_terms_e) and the parts of fuku_channel whose
 # .noise each stands for. The two input-device terms are one device; the load and its mirror's
 # reference are one mirror with its gate filter; a trimmed resistor's switches are in series with it.
@@ -178,6 +183,36 @@ def compare_idd(measured, predicted):
             f"{100 * d:+.1f} % (within {100 * IDD_TOL:g} %): {'agrees' if ok else 'DOES NOT AGREE'}"), ok
 
 
+_FIGURE = re.compile(r"^(droop_mv|droop_hand_mv|leak_fa|c_hold_pf)\s*=\s*(\S+)\s*$", re.M)
+
+
+def read_droop(text, where):
+    """{droop_mv, droop_hand_mv, leak_fa, c_hold_pf} from the hold_droop run's log, each once."""
+    found = {}
+    for name, value in _FIGURE.findall(text):
+        if name in found:
+            raise SecondError(f"{where}: {name} twice")
+        found[name] = _number(value, f"{where}: {name}")
+    for name in ("droop_mv", "droop_hand_mv", "leak_fa", "c_hold_pf"):
+        if name not in found:
+            raise SecondError(f"{where}: no {name} line")
+    return found
+
+
+def compare_droop(d):
+    """(line, agrees): the simulated droop against the one its leakage and capacitance give."""
+    measured, hand = d["droop_mv"], d["droop_hand_mv"]
+    if measured == 0 or hand == 0 or (measured > 0) != (hand > 0):
+        ok, text = False, "the two differ in sign or one is zero"
+    else:
+        dev = deviation(abs(measured), abs(hand))
+        ok = abs(dev) <= DROOP_TOL
+        text = f"deviation {100 * dev:+.1f} % (within {100 * DROOP_TOL:g} %)"
+    return (f"second: hold droop {CORNER}: measured {measured:.4g} mV over 40 ms, hand {hand:.4g} mV "
+            f"({d['leak_fa']:.4g} fA x 40 ms / {d['c_hold_pf']:.4g} pF), {text}: "
+            f"{'agrees' if ok else 'DOES NOT AGREE'}"), ok
+
+
 def read_check(text, where):
     """enc_check.json: the fields the comparisons need, checked."""
     try:
@@ -300,6 +335,11 @@ def main(argv=None):
                             ROOT / "build" / "second", int(nf))
         more += compare_sums(check, *one)
         more += compare_terms(check)
+        where = spec / "hold_droop" / CORNER / "run.log"
+        try:
+            more.append(compare_droop(read_droop(where.read_text(errors="replace"), str(where))))
+        except OSError as e:
+            raise SecondError(f"{where}: cannot read: {e.strerror}") from None
     except SecondError as e:
         print(f"second: {e}", file=sys.stderr)
         return 1

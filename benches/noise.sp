@@ -1,6 +1,6 @@
 * fuku_channel noise: ENC from .noise and the transient's gain ("fuku-tiles: architecture", section 4)
 * The bench of the pulse (benches/pulse.sp): 10 pF detector at the input, 1 pF at the output, the
-* external R_P, buf_tail and ea_tail tied to vdd. First the shared trim search (benches/trim_search.inc),
+* external R_P, sample high (the rebalance loop closed). First the shared trim search (benches/trim_search.inc),
 * then, at the chosen code:
 * - the gain: the 100 fC pulse; the output's baseline (at 9.9 ns) and peak are printed as noise_base_v
 *   and noise_peak_v, and the post divides their difference by the charge;
@@ -20,7 +20,7 @@ vtrim1 trim1 0 {vdd*floor(trim_code/2)}
 iq 0 in dc 0 ac 1 pulse(0 {q_fc*1e-6} 10n 10p 10p 990p 1)
 rshot nshot 0 1
 gshot 0 in nshot 0 {sqrt(2*1.602176634e-19*ileak_na*1e-9/(4*1.380649e-23*300.15*1))}
-xdut in out rp trim0 trim1 vdd vdd vdd 0 fuku_channel
+xdut in out rp trim0 trim1 vdd vdd 0 fuku_channel
 .include $ROOT/benches/trim_search.inc
 .control
 tran 0.1n 150n

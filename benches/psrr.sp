@@ -1,8 +1,8 @@
 * fuku_channel psrr: the output's response to the supply at 1 MHz ("fuku-tiles: architecture", section 4)
 * The bench of the pulse (benches/pulse.sp): 10 pF detector at the input, 1 pF at the output, the
-* external R_P from vdd to rp (it moves with the supply, as on a board), buf_tail and ea_tail tied
-* to vdd. The trim pins are held by their own sources, which do not move. First the shared trim
-* search (benches/trim_search.inc), then an ac run with 1 V on vdd: psrr_1mhz_db = -20 log10 of
+* external R_P from vdd to rp (it moves with the supply, as on a board), sample tied to vdd (the
+* rebalance loop closed). The trim pins are held by their own sources, which do not move. First
+* the shared trim search (benches/trim_search.inc), then an ac run with 1 V on vdd: psrr_1mhz_db = -20 log10 of
 * the output's magnitude at 1 MHz.
 .param trim_code=0 q_fc=100
 vdd vdd 0 dc {vdd} ac 1
@@ -12,7 +12,7 @@ cload out 0 1p
 vtrim0 trim0 0 {vdd*(trim_code-2*floor(trim_code/2))}
 vtrim1 trim1 0 {vdd*floor(trim_code/2)}
 iq 0 in pulse(0 {q_fc*1e-6} 10n 10p 10p 990p 1)
-xdut in out rp trim0 trim1 vdd vdd vdd 0 fuku_channel
+xdut in out rp trim0 trim1 vdd vdd 0 fuku_channel
 .include $ROOT/benches/trim_search.inc
 .control
 ac dec 20 1k 100meg

@@ -1,8 +1,8 @@
 * fuku_channel pulse: rise, peaking time and gain at 100 fC ("fuku-tiles: architecture", section 4)
 * A 1 ns current pulse of 100 fC into the input (positive charge: the CSA output falls, the output
 * rises), the 10 pF detector at the input, 1 pF at the output, the external R_P of Gola et al.,
-* section 4 (64.3 kOhm from vdd to rp), buf_tail and ea_tail (the rebalance loop's bias, not
-* joined yet) tied to vdd. First the shared trim search (benches/trim_search.inc), then one run
+* section 4 (64.3 kOhm from vdd to rp), sample high (the rebalance loop closed, as in a window;
+* its crossover lies far under the band). First the shared trim search (benches/trim_search.inc), then one run
 * at the chosen code, written to pulse.txt for the post script (analysis/pulse.py), which prints
 * rise_ns, peak_ns and gain_mv_fc.
 .param trim_code=0 q_fc=100
@@ -13,7 +13,7 @@ cload out 0 1p
 vtrim0 trim0 0 {vdd*(trim_code-2*floor(trim_code/2))}
 vtrim1 trim1 0 {vdd*floor(trim_code/2)}
 iq 0 in pulse(0 {q_fc*1e-6} 10n 10p 10p 990p 1)
-xdut in out rp trim0 trim1 vdd vdd vdd 0 fuku_channel
+xdut in out rp trim0 trim1 vdd vdd 0 fuku_channel
 .save v(out) v(xdut.csa_out)
 .include $ROOT/benches/trim_search.inc
 .control

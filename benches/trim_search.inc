@@ -9,6 +9,10 @@
 * trim_code. max_at finds the greatest output in the window for any waveform, so no measure of
 * the search fails in a faulted run: an output still rising at 150 ns counts as a peak 140 ns
 * after the pulse's start, and the search goes on. On a tie the lower code is kept.
+* The search steps at most 0.5 ns (at tt, code 0, its peak came 0.12 ns from a 0.1 ns step's, in
+* half the time; a scratch run); the deck's own run keeps its own step.
+* An operating point with the output outside 0 to 1.3 V is one of the kit resistor's spurious DC
+* solutions (signoff/channel.toml, [spice]): the search stops there and the deck exits 1.
 .control
 let trim_gap = 1e9
 let trim_best = -1
@@ -16,7 +20,12 @@ let trim_t0 = 10e-9
 foreach trim_c 0 1 2 3
   alterparam trim_code = $trim_c
   reset
-  tran 0.1n 150n
+  tran 0.5n 150n
+  let trim_base = v(out)[0]
+  if trim_base < 0 or trim_base > 1.3
+    echo "trim_search: code $trim_c has its output at $&trim_base V at the operating point"
+    quit 1
+  end
   meas tran trim_tpk max_at v(out) from=10n to=150n
   let trim_pk_ns = (trim_tpk - trim_t0) * 1e9
   echo "trim_peak_ns_$trim_c = $&trim_pk_ns"

@@ -34,15 +34,15 @@ proc refused_netlist {wiring what {sizes ""}} {
     return "does not name '$what': $fuku::netlist::problems"
 }
 
-test netlist-good-1 {the committed sizes and wiring: 41 parts, the ports in order, the command named first} -body {
+test netlist-good-1 {the committed sizes and wiring: 55 parts, the ports in order, the command named first} -body {
     set out [file join $fuku::outdir good.spice]
     set parts [fuku::netlist -sizes design/sizes.json -out $out]
     load fuku_test_top -silent
     set t [slurp $out]
     list $parts [string match "* fuku_channel: written by make views *" [lindex [split $t \n] 0]] \
-        [regexp -line {^\.subckt fuku_channel in out rp trim0 trim1 buf_tail ea_tail vdd vss$} $t] \
+        [regexp -line {^\.subckt fuku_channel in out rp trim0 trim1 sample vdd vss$} $t] \
         [regexp -all -line {^x[a-z]+_[a-z0-9_]+ } $t]
-} -result {41 1 1 41}
+} -result {55 1 1 55}
 test netlist-good-2 {every subcircuit an instance names is in the file once, as its call wrote it} -body {
     set t [slurp [file join $fuku::outdir good.spice]]
     set wrong {}
@@ -105,6 +105,6 @@ test netlist-bad-9 {a size fuku refuses (L under 0.35 um), as the loader passes 
     refused_netlist [file join $root design netlist wiring.tcl] "fuku: mos:" $path
 } -result 1
 test netlist-bad-10 {a block both listed as not joined and wired} -body {
-    refused_netlist [wiring_with "        follower fol" "        rebalance corr \{d in g vss s vss b vss\}\n        follower fol"] \
-        "block rebalance is both unwired and wired"
+    refused_netlist [wiring_with "    variable unwired \{\}" "    variable unwired \{follower \"not joined\"\}"] \
+        "block follower is both unwired and wired"
 } -result 1

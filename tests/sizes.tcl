@@ -17,7 +17,7 @@ test sizes-good-1 {the hand-written good case loads, every part in drawing order
     set s [fuku::sizes::load [file join $cases good.json]]
     set n [expr {[llength [fuku::sizes::parts $s]] / 2}]
     list $n [lrange [fuku::sizes::parts $s] 0 3]
-} -result {52 {csa in csa ring}}
+} -result {55 {csa in csa ring}}
 test sizes-good-2 {a part's command: options in order, a true flag bare, the name last} -body {
     set s [fuku::sizes::load [file join $cases good.json]]
     list [fuku::sizes::command $s csa in] [fuku::sizes::command $s shaper c1]
@@ -25,7 +25,7 @@ test sizes-good-2 {a part's command: options in order, a true flag bare, the nam
 test sizes-good-3 {the committed design/sizes.json loads} -body {
     set s [fuku::sizes::load [file join $root design sizes.json]]
     expr {[llength [fuku::sizes::parts $s]] / 2}
-} -result 52
+} -result 55
 test sizes-bad-1 {a missing block} -body { refused missing_block.json "block follower is missing" } -result 1
 test sizes-bad-2 {a missing part} -body { refused missing_part.json "shaper.sw2b is missing" } -result 1
 test sizes-bad-3 {a missing parameter} -body { refused missing_param.json "csa.in (mos) lacks -nf" } -result 1

@@ -519,9 +519,11 @@ def long_raw(excess, at_1ghz=1.0):
 
 
 def test_long_device_reads_white_at_10_mhz():
-    """L 4 and 8 um read their white part at 10 MHz, against 1e6 .. 1e8 Hz: a rise of half at 1 GHz
-    (as the kit's long pfet shows) does not count, and f_white_hz says 1e7."""
+    """The pfets at L 4 and 8 um and the nfet at L 16 um read their white part at 10 MHz, against
+    1e6 .. 1e8 Hz: a rise of half at 1 GHz (as the kit's long pfet shows) does not count, and
+    f_white_hz says 1e7."""
     assert devices.white_band(LONG)[0] == 1e7 and devices.white_band(KEY)[0] == devices.F_WHITE
+    assert devices.white_band("nfet_01v8_lvt_l16")[0] == 1e7
     entry, _ = devices.figures_of(kit.corner("tt"), LONG, [long_raw(devices.FLAT_TOL * 0.99, at_1ghz=1.5)] * 2)
     assert entry["f_white_hz"] == 1e7
 

@@ -44,6 +44,11 @@ def check_json(terms=TERMS, parts=PARTS, **change):
     return json.dumps(d)
 
 
+def droop_log(measured=0.285, hand=0.2845, extra=""):
+    return (f"Doing analysis at TEMP = 27\ndroop_mv = {measured}\nhold_csa_mv = 6.4\nleak_fa = 18.1\n"
+            f"c_hold_pf = 2.55\ndroop_hand_mv = {hand}\n" + extra)
+
+
 def agree(gain=GAIN, rise=RISE, codes=CODES, pred=PRED):
     return compare(read_values(values_csv(gain, rise)), {"tt": pred, "ss": {"code": 3}}, codes)[1]
 
@@ -131,6 +136,8 @@ def tree(tmp_path, logs=("pulse/tt", "linearity/tt"), values=None):
         (spec / sub / "run.log").write_text("Doing analysis\ntrim_code = 1\n")
     (spec / "enc_check" / "tt").mkdir(parents=True)
     (spec / "enc_check" / "tt" / "enc_check.json").write_text(check_json())
+    (spec / "hold_droop" / "tt").mkdir(parents=True)
+    (spec / "hold_droop" / "tt" / "run.log").write_text(droop_log())
     sizes = tmp_path / "sizes.json"
     sizes.write_text(json.dumps({"predicted": {"tt": PRED},
                                  "blocks": {"csa": {"parts": {"in": {"opts": {"-w": 5, "-l": 0.35, "-nf": 112}}}}}}))
@@ -152,7 +159,7 @@ def one_device(monkeypatch):
 
 def test_main_agrees(tmp_path, capsys, one_device):
     assert main(tree(tmp_path)) == 0
-    assert capsys.readouterr().out.splitlines()[-1] == "second: 9 of 9 agree"
+    assert capsys.readouterr().out.splitlines()[-1] == "second: 10 of 10 agree"
     assert one_device == [(560.0, 0.35, 0.5, 0.12, 112)]
 
 
@@ -257,3 +264,37 @@ def test_single_device_scales_with_width(tmp_path):
     gm2, c2 = second.single_device(100.0, 0.35, 0.5, 0.2, tmp_path / "b", nf=20)
     assert gm2 / gm1 == pytest.approx(2.0, rel=0.02) and c2 / c1 == pytest.approx(2.0, rel=0.02)
     assert gm1 > 0 and c1 > 0
+
+
+@pytest.mark.parametrize("measured, ok", [(1.249, True), (1.251, False), (0.751, True), (0.749, False)])
+def test_droop_just_past_25_pct_both_ways(measured, ok):
+    assert second.compare_droop(second.read_droop(droop_log(measured, 1.0), "log"))[1] == ok
+
+
+@pytest.mark.parametrize("measured, hand", [(-0.3, 0.3), (0.3, -0.3), (0.0, 0.3), (0.3, 0.0)])
+def test_droop_of_the_other_sign_or_none_disagrees(measured, hand):
+    line, ok = second.compare_droop(second.read_droop(droop_log(measured, hand), "log"))
+    assert not ok and "sign" in line
+
+
+def test_droop_both_rising_agrees():
+    assert second.compare_droop(second.read_droop(droop_log(-0.2, -0.21), "log"))[1]
+
+
+@pytest.mark.parametrize("text, says", [
+    (droop_log().replace("droop_hand_mv = 0.2845\n", ""), "no droop_hand_mv"),
+    (droop_log().replace("leak_fa = 18.1", "leak_fa = nan"), "not finite"),
+    (droop_log().replace("c_hold_pf = 2.55", "c_hold_pf = 2.55pF"), "not a number"),
+    (droop_log(extra="droop_mv = 0.3\n"), "droop_mv twice"),
+    ("", "no droop_mv"),
+])
+def test_read_droop_refuses(text, says):
+    with pytest.raises(SecondError, match=says):
+        second.read_droop(text, "log")
+
+
+def test_main_fails_without_the_droop_run(tmp_path, capsys, one_device):
+    args = tree(tmp_path)
+    (tmp_path / "spec" / "hold_droop" / "tt" / "run.log").unlink()
+    assert main(args) == 1
+    assert "hold_droop/tt/run.log: cannot read" in capsys.readouterr().err

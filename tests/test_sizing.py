@@ -14,6 +14,9 @@ for p in (ROOT / "design" / "model", ROOT / "design" / "sizing"):
     if str(p) not in sys.path:
         sys.path.insert(0, str(p))
 
+import devices  # noqa: E402
+import kit  # noqa: E402
+import kitfig  # noqa: E402
 import predict  # noqa: E402
 import sizing  # noqa: E402
 
@@ -244,3 +247,85 @@ def test_committed_sizes_names_its_command_first():
     assert set(s["predicted"]) == {"tt", "ss", "ff"}
     for block in ("csa", "bias", "shaper", "follower", "rebalance"):
         assert s["blocks"][block]["parts"], block
+
+
+# --- the rebalance loop: V_bl, the hold level, the hold switch's leakage -----------------------
+
+# the scratch ops' V_GS of the input device at tt / ss / ff (the replica's is REPLICA_DIBL lower)
+INPUT_VGS = {"tt": 0.5066, "ss": 0.4902, "ff": 0.5304}
+
+
+def test_vbl_offset_at_17_20_is_about_40_mv():
+    for corner, vgs in INPUT_VGS.items():
+        assert 0.035 < sizing.vbl_offset(vgs, corner) < 0.045, corner
+    # by hand at tt: 1.85 (0.5066 - 0.0193) - 1.7 x 0.5066
+    assert sizing.vbl_offset(0.5066, "tt") == pytest.approx(0.040285, abs=1e-6)
+
+
+def test_vbl_offset_at_15_20_runs_into_the_floor():
+    # the scratch ops: V_bl 0.853 / 0.824 / 0.892 V, 8 to 10 mV under the baseline
+    for corner, vgs in INPUT_VGS.items():
+        with pytest.raises(sizing.SizingError, match="floor"):
+            sizing.vbl_offset(vgs, corner, top=15)
+
+
+def test_vbl_offset_just_past_zero():
+    # 0.15 V_GS = 1.85 x 19.3 mV where V_bl meets the baseline
+    zero = 1.85 * sizing.REPLICA_DIBL["tt"] / 0.15
+    assert sizing.vbl_offset(zero * 1.001, "tt") > 0
+    with pytest.raises(sizing.SizingError, match="floor"):
+        sizing.vbl_offset(zero * 0.999, "tt")
+
+
+def test_vbl_offset_needs_the_corner_measured():
+    with pytest.raises(sizing.SizingError, match="nocorner"):
+        sizing.vbl_offset(0.5, "nocorner")
+
+
+def _committed_blocks():
+    return json.loads(SIZES.read_text())["blocks"]
+
+
+def test_hold_level_hand():
+    data = devices.load(sizing.DEVICES)
+    blocks = _committed_blocks()
+    vgs = devices.at(data, "tt", "nfet_01v8_lvt_l16", 75e-9 / 0.42)["vgs_v"]
+    assert sizing.hold_level(data, blocks, "tt", 75e-9, 3e6) == pytest.approx(vgs + 0.225)
+
+
+def test_hold_level_refuses_a_correction_source_of_another_length():
+    data = devices.load(sizing.DEVICES)
+    blocks = _committed_blocks()
+    blocks["rebalance"]["parts"]["corr"]["opts"]["-l"] = 1
+    with pytest.raises(sizing.SizingError, match="nfet_01v8_lvt_l16"):
+        sizing.hold_level(data, blocks, "tt", 75e-9, 3e6)
+
+
+def test_committed_rebalance_switches():
+    parts = _committed_blocks()["rebalance"]["parts"]
+    assert [parts[k]["opts"]["-dev"] for k in ("sw_a", "sw_ap", "sw_b", "sw_c", "inv_n", "inv_p")] == \
+        ["nfet_01v8_lvt", "pfet_01v8_lvt", "pfet_01v8_lvt", "pfet_01v8_lvt", "nfet_01v8_lvt", "pfet_01v8_lvt"]
+    assert (parts["corr"]["opts"]["-w"], parts["corr"]["opts"]["-l"]) == (0.42, 16)
+
+
+def test_hold_leak_deck_is_a_pfet_with_its_well_on_the_far_end():
+    text = kitfig.deck(kit.corner("ss"), {}, {"hold": (0.42, 0.35, 0.8)})
+    lines = text.splitlines()
+    assert "VSGhold sg_hold 0 1.14" in lines
+    assert "XShold h_hold sg_hold m_hold m_hold sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35" in lines
+    assert "VMhold m_hold 0 0.8" in lines and "VHhold h_hold 0 0.8" in lines
+    assert "XShold_open h_hold_open sg_hold m_hold_open m_hold_open sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35" in lines
+    assert "VMhold_open m_hold_open 0 0.5" in lines and "VHhold_open h_hold_open 0 0.8" in lines
+
+
+def test_kitfig_without_the_open_leak_fails(monkeypatch, tmp_path):
+    names = [f"res_{w}_{n}" for w in kitfig.RES_WIDTHS for n in (10, 40)]
+    out = [f"{n} = {1e4 if n.endswith('_10') else 3e4}" for n in names]
+    out += ["mim_10 = 2.2e-13", "mim_20 = 8.4e-13", "leak_hold = -0"]
+    monkeypatch.setattr(kit, "run", lambda deck, folder: "\n".join(out) + "\n")
+    with pytest.raises(kitfig.KitFigError, match="leak_hold_open"):
+        kitfig.corner_figures("tt", {}, {"hold": (0.42, 0.35, 0.8)}, work=tmp_path)
+    out.append("leak_hold_open = 1.6e-11")
+    figs = kitfig.corner_figures("tt", {}, {"hold": (0.42, 0.35, 0.8)}, work=tmp_path)
+    assert figs["leak"]["hold"] == {"buffered_a": 0.0, "open_a": 1.6e-11}
+    assert math.copysign(1.0, figs["leak"]["hold"]["buffered_a"]) == 1.0

@@ -1,7 +1,7 @@
 """Tests of benches/trim_search.inc, the shared trim search, in ngspice: a stand-in circuit whose
 output is a double RC pulse, t exp(-t / tau), peaking about tau after the pulse, with tau set by
 trim_code. The search must keep the code whose peak is nearest 50 ns, in either order of the
-codes, and just past a tie."""
+codes, and just past a tie; an operating point with the output outside 0 to 1.3 V stops it."""
 
 import re
 import shutil
@@ -19,25 +19,30 @@ DECK = """* stand-in for fuku_channel: the trim search's test
 iq 0 a pulse(0 {{q_fc*1e-6}} 10n 10p 10p 990p 1)
 ca a 0 1p
 ra a 0 {{tau_ns*1e3}}
-eb b 0 a 0 1
+eb b c a 0 1
 rb b out {{tau_ns*1e3}}
-cb out 0 1p
+cb out c 1p
+voff c 0 {off}
 .include {inc}
 .end
 """
 
 
-def search(tmp_path, taus):
+def run(tmp_path, taus, off=0):
     if shutil.which("ngspice") is None:
         pytest.fail("ngspice is not on PATH: the search cannot be tested")
     t0, t1, t2, t3 = taus
-    (tmp_path / "deck.sp").write_text(DECK.format(t0=t0, t1=t1, t2=t2, t3=t3, inc=INC))
+    (tmp_path / "deck.sp").write_text(DECK.format(t0=t0, t1=t1, t2=t2, t3=t3, off=off, inc=INC))
     (tmp_path / ".spiceinit").write_text("set num_threads=1\n")
     done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=tmp_path, capture_output=True, text=True,
                           stdin=subprocess.DEVNULL, env={"PATH": "/usr/bin:/bin:/usr/local/bin",
                                                           "SPICE_USERINIT_DIR": str(tmp_path)})
-    out = done.stdout + done.stderr
-    assert done.returncode == 0, out[-2000:]
+    return done.returncode, done.stdout + done.stderr
+
+
+def search(tmp_path, taus, off=0):
+    rc, out = run(tmp_path, taus, off)
+    assert rc == 0, out[-2000:]
     codes = re.findall(r"^trim_code = (\S+)$", out, re.M)
     peaks = [float(x) for x in re.findall(r"^trim_peak_ns_\d = (\S+)$", out, re.M)]
     assert len(codes) == 1 and len(peaks) == 4, out[-2000:]
@@ -65,3 +70,17 @@ def test_just_past_a_tie(tmp_path):
     45.7 and 54.5 (4.3 and 4.5 ns): code 0."""
     assert search(tmp_path, (44.8, 54.0, 90, 90))[0] == 1
     assert search(tmp_path, (45.2, 54.0, 90, 90))[0] == 0
+
+
+@pytest.mark.parametrize("off", [1.29, 0.01])
+def test_baseline_inside(tmp_path, off):
+    assert search(tmp_path, (70, 52, 45, 38), off)[0] == 1
+
+
+@pytest.mark.parametrize("off", [1.31, -0.01])
+def test_baseline_outside_stops(tmp_path, off):
+    """A spurious operating point: the deck exits 1 at the first code, with no trim_code."""
+    rc, out = run(tmp_path, (70, 52, 45, 38), off)
+    assert rc == 1
+    assert "trim_search: code 0 has its output at" in out
+    assert not re.search(r"^trim_code = ", out, re.M)

@@ -32,7 +32,8 @@ overlaps, 5.2 fF of 19.8 fF for nfet_01v8_lvt_l0p35 at tt and V_GS = 0.5 V). So
 Noise. S_id_white = S_id(f_white_hz = 1 GHz). It must lie within FLAT_TOL of the least S_id at
 1e8, 10^8.5, 1e9, 10^9.5 and 1e10 Hz: above 1 GHz S_id rises at low densities (the body and
 drain resistances through the junction capacitances), below it the 1/f part rises at high ones.
-The long pfets (L 4 and 8 um, WHITE_BAND) read f_white_hz = 10 MHz, against 1e6 to 1e8 Hz.
+The long devices (the pfets at L 4 and 8 um, the nfet at L 16 um, WHITE_BAND) read f_white_hz =
+10 MHz, against 1e6 to 1e8 Hz.
 gamma = S_id_white / (4 k T gm), T the corner's temperature. The input-referred 1/f part
 S_vg_1f(f) = (S_id(f) - S_id_white) / gm^2 is fitted as kf_v2_um2 / (W_um L_um f^af) from 1 kHz and
 10 kHz (f_flicker_hz); a part not positive at either is an error. The fit is checked at 100 kHz
@@ -62,6 +63,7 @@ DEVICES = {
     "nfet_01v8_lvt_l0p35": ("nfet_01v8_lvt", 0.35),
     "nfet_01v8_lvt_l0p5": ("nfet_01v8_lvt", 0.5),
     "nfet_01v8_lvt_l1": ("nfet_01v8_lvt", 1.0),
+    "nfet_01v8_lvt_l16": ("nfet_01v8_lvt", 16.0),
     "pfet_01v8_lvt_l0p35": ("pfet_01v8_lvt", 0.35),
     "pfet_01v8_lvt_l0p5": ("pfet_01v8_lvt", 0.5),
     "pfet_01v8_lvt_l1": ("pfet_01v8_lvt", 1.0),
@@ -80,10 +82,13 @@ F_NOISE = [10 ** (3 + i / 2) for i in range(15)]   # noise ... dec 2 1e3 1e10
 F_WHITE = 1e9
 F_FLAT = [10 ** (8 + i / 2) for i in range(5)]   # 1e8 .. 1e10 Hz
 # Long devices: S_id rises above a few hundred MHz (the pfet at L 8 um, 0.5 uA/um, tt: gamma 0.82
-# from 100 kHz to 100 MHz, 0.92 at 1 GHz, 1.80 at 3 GHz; a scratch run of one device). Their white
-# part is read two decades lower: (f_white_hz, the band it must be the least of).
+# from 100 kHz to 100 MHz, 0.92 at 1 GHz, 1.80 at 3 GHz; a scratch run of one device). The nfet at
+# L 16 um failed the 1 GHz reading: S_id 78 % over the least of 1e8 to 1e10 Hz at 1e-8 A/um, tt
+# (devices.py --device nfet_01v8_lvt_l16 into a scratch file). Their white part is read two decades
+# lower: (f_white_hz, the band it must be the least of).
 WHITE_BAND = {"pfet_01v8_lvt_l4": (1e7, [10 ** (6 + i / 2) for i in range(5)]),
-              "pfet_01v8_lvt_l8": (1e7, [10 ** (6 + i / 2) for i in range(5)])}
+              "pfet_01v8_lvt_l8": (1e7, [10 ** (6 + i / 2) for i in range(5)]),
+              "nfet_01v8_lvt_l16": (1e7, [10 ** (6 + i / 2) for i in range(5)])}
 FLAT_TOL = 0.02              # S_id(f_white) over the least S_id of F_FLAT, less 1
 F_FLICKER = (1e3, 1e4)
 F_CHECK = 1e5

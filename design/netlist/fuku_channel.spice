@@ -1,6 +1,5 @@
 * fuku_channel: written by make views (design/netlist/netlist.tcl) from design/sizes.json and design/netlist/wiring.tcl; a generated file, do not edit
 * Each subcircuit below is the .spice that its fuku:: call writes, copied as it is.
-* not joined yet: block rebalance: the rebalance loop comes in its own issue; its bias currents leave on buf_tail and ea_tail
 
 * fuku_mos_nfet_01v8_lvt_w5_l0p35_nf112: written by fuku::mos from its parameters (not extracted)
 .subckt fuku_mos_nfet_01v8_lvt_w5_l0p35_nf112 d g s b
@@ -322,9 +321,8 @@ XD2_19 d2 g s b sky130_fd_pr__nfet_01v8_lvt w=2 l=1
 XD2_20 d2 g s b sky130_fd_pr__nfet_01v8_lvt w=2 l=1
 .ends
 
-* fuku_mirror_nfet_01v8_lvt_w2_l1_r4x12x1_d1: written by fuku::mirror from its parameters (not extracted)
-.subckt fuku_mirror_nfet_01v8_lvt_w2_l1_r4x12x1_d1 d0 d1 d2 g s b
-XD2_1 d2 g s b sky130_fd_pr__nfet_01v8_lvt w=2 l=1
+* fuku_mirror_nfet_01v8_lvt_w2_l1_r4x12_d1: written by fuku::mirror from its parameters (not extracted)
+.subckt fuku_mirror_nfet_01v8_lvt_w2_l1_r4x12_d1 d0 d1 g s b
 XD1_1 d1 g s b sky130_fd_pr__nfet_01v8_lvt w=2 l=1
 XD1_2 d1 g s b sky130_fd_pr__nfet_01v8_lvt w=2 l=1
 XD0_1 d0 g s b sky130_fd_pr__nfet_01v8_lvt w=2 l=1
@@ -343,8 +341,8 @@ XD1_11 d1 g s b sky130_fd_pr__nfet_01v8_lvt w=2 l=1
 XD1_12 d1 g s b sky130_fd_pr__nfet_01v8_lvt w=2 l=1
 .ends
 
-* fuku_mirror_nfet_01v8_lvt_w0p5_l4_r25x1_d1: written by fuku::mirror from its parameters (not extracted)
-.subckt fuku_mirror_nfet_01v8_lvt_w0p5_l4_r25x1_d1 d0 d1 g s b
+* fuku_mirror_nfet_01v8_lvt_w0p5_l4_r25x1x1_d1: written by fuku::mirror from its parameters (not extracted)
+.subckt fuku_mirror_nfet_01v8_lvt_w0p5_l4_r25x1x1_d1 d0 d1 d2 g s b
 XD0_1 d0 g s b sky130_fd_pr__nfet_01v8_lvt w=0.5 l=4
 XD0_2 d0 g s b sky130_fd_pr__nfet_01v8_lvt w=0.5 l=4
 XD0_3 d0 g s b sky130_fd_pr__nfet_01v8_lvt w=0.5 l=4
@@ -370,7 +368,35 @@ XD0_22 d0 g s b sky130_fd_pr__nfet_01v8_lvt w=0.5 l=4
 XD0_23 d0 g s b sky130_fd_pr__nfet_01v8_lvt w=0.5 l=4
 XD0_24 d0 g s b sky130_fd_pr__nfet_01v8_lvt w=0.5 l=4
 XD0_25 d0 g s b sky130_fd_pr__nfet_01v8_lvt w=0.5 l=4
+XD0_26 d0 g s b sky130_fd_pr__nfet_01v8_lvt w=0.5 l=4
 XD1_1 d1 g s b sky130_fd_pr__nfet_01v8_lvt w=0.5 l=4
+XD1_2 d1 g s b sky130_fd_pr__nfet_01v8_lvt w=0.5 l=4
+XD2_1 d2 g s b sky130_fd_pr__nfet_01v8_lvt w=0.5 l=4
+XD2_2 d2 g s b sky130_fd_pr__nfet_01v8_lvt w=0.5 l=4
+XD0_27 d0 g s b sky130_fd_pr__nfet_01v8_lvt w=0.5 l=4
+XD0_28 d0 g s b sky130_fd_pr__nfet_01v8_lvt w=0.5 l=4
+XD0_29 d0 g s b sky130_fd_pr__nfet_01v8_lvt w=0.5 l=4
+XD0_30 d0 g s b sky130_fd_pr__nfet_01v8_lvt w=0.5 l=4
+XD0_31 d0 g s b sky130_fd_pr__nfet_01v8_lvt w=0.5 l=4
+XD0_32 d0 g s b sky130_fd_pr__nfet_01v8_lvt w=0.5 l=4
+XD0_33 d0 g s b sky130_fd_pr__nfet_01v8_lvt w=0.5 l=4
+XD0_34 d0 g s b sky130_fd_pr__nfet_01v8_lvt w=0.5 l=4
+XD0_35 d0 g s b sky130_fd_pr__nfet_01v8_lvt w=0.5 l=4
+XD0_36 d0 g s b sky130_fd_pr__nfet_01v8_lvt w=0.5 l=4
+XD0_37 d0 g s b sky130_fd_pr__nfet_01v8_lvt w=0.5 l=4
+XD0_38 d0 g s b sky130_fd_pr__nfet_01v8_lvt w=0.5 l=4
+XD0_39 d0 g s b sky130_fd_pr__nfet_01v8_lvt w=0.5 l=4
+XD0_40 d0 g s b sky130_fd_pr__nfet_01v8_lvt w=0.5 l=4
+XD0_41 d0 g s b sky130_fd_pr__nfet_01v8_lvt w=0.5 l=4
+XD0_42 d0 g s b sky130_fd_pr__nfet_01v8_lvt w=0.5 l=4
+XD0_43 d0 g s b sky130_fd_pr__nfet_01v8_lvt w=0.5 l=4
+XD0_44 d0 g s b sky130_fd_pr__nfet_01v8_lvt w=0.5 l=4
+XD0_45 d0 g s b sky130_fd_pr__nfet_01v8_lvt w=0.5 l=4
+XD0_46 d0 g s b sky130_fd_pr__nfet_01v8_lvt w=0.5 l=4
+XD0_47 d0 g s b sky130_fd_pr__nfet_01v8_lvt w=0.5 l=4
+XD0_48 d0 g s b sky130_fd_pr__nfet_01v8_lvt w=0.5 l=4
+XD0_49 d0 g s b sky130_fd_pr__nfet_01v8_lvt w=0.5 l=4
+XD0_50 d0 g s b sky130_fd_pr__nfet_01v8_lvt w=0.5 l=4
 .ends
 
 * fuku_mirror_pfet_01v8_lvt_w2_l1_r4x32x1_gs_d1: written by fuku::mirror from its parameters (not extracted)
@@ -470,8 +496,8 @@ XD2 sub sub sub sky130_fd_pr__res_xhigh_po_0p35 l=3.5
 XM1 d g s b sky130_fd_pr__nfet_01v8_lvt w=5 l=0.35
 .ends
 
-* fuku_resarray_res_xhigh_po_w0p35_u20_r15x20_d1: written by fuku::resarray from its parameters (not extracted)
-.subckt fuku_resarray_res_xhigh_po_w0p35_u20_r15x20_d1 a0 a1 b0 b1 sub
+* fuku_resarray_res_xhigh_po_w0p35_u20_r17x20_d1: written by fuku::resarray from its parameters (not extracted)
+.subckt fuku_resarray_res_xhigh_po_w0p35_u20_r17x20_d1 a0 a1 b0 b1 sub
 XA1 a0 a_1 sub sky130_fd_pr__res_xhigh_po_0p35 l=7
 XA2 a_1 a_2 sub sky130_fd_pr__res_xhigh_po_0p35 l=7
 XA3 a_2 a_3 sub sky130_fd_pr__res_xhigh_po_0p35 l=7
@@ -486,7 +512,9 @@ XA11 a_10 a_11 sub sky130_fd_pr__res_xhigh_po_0p35 l=7
 XA12 a_11 a_12 sub sky130_fd_pr__res_xhigh_po_0p35 l=7
 XA13 a_12 a_13 sub sky130_fd_pr__res_xhigh_po_0p35 l=7
 XA14 a_13 a_14 sub sky130_fd_pr__res_xhigh_po_0p35 l=7
-XA15 a_14 a1 sub sky130_fd_pr__res_xhigh_po_0p35 l=7
+XA15 a_14 a_15 sub sky130_fd_pr__res_xhigh_po_0p35 l=7
+XA16 a_15 a_16 sub sky130_fd_pr__res_xhigh_po_0p35 l=7
+XA17 a_16 a1 sub sky130_fd_pr__res_xhigh_po_0p35 l=7
 XB1 b0 b_1 sub sky130_fd_pr__res_xhigh_po_0p35 l=7
 XB2 b_1 b_2 sub sky130_fd_pr__res_xhigh_po_0p35 l=7
 XB3 b_2 b_3 sub sky130_fd_pr__res_xhigh_po_0p35 l=7
@@ -634,7 +662,82 @@ XM3 d g s b sky130_fd_pr__nfet_03v3_nvt w=5 l=0.5
 XM4 d g s b sky130_fd_pr__nfet_03v3_nvt w=5 l=0.5
 .ends
 
-.subckt fuku_channel in out rp trim0 trim1 buf_tail ea_tail vdd vss
+* fuku_pair_nfet_01v8_lvt_w1_l1_nf2_abba_d1: written by fuku::pair from its parameters (not extracted)
+.subckt fuku_pair_nfet_01v8_lvt_w1_l1_nf2_abba_d1 da db ga gb s b
+XA1 da ga s b sky130_fd_pr__nfet_01v8_lvt w=1 l=1
+XB1 db gb s b sky130_fd_pr__nfet_01v8_lvt w=1 l=1
+XB2 db gb s b sky130_fd_pr__nfet_01v8_lvt w=1 l=1
+XA2 da ga s b sky130_fd_pr__nfet_01v8_lvt w=1 l=1
+.ends
+
+* fuku_mirror_pfet_01v8_lvt_w1_l2_r1x1_d1: written by fuku::mirror from its parameters (not extracted)
+.subckt fuku_mirror_pfet_01v8_lvt_w1_l2_r1x1_d1 d0 d1 g s b
+XD0_1 d0 g s b sky130_fd_pr__pfet_01v8_lvt w=1 l=2
+XD1_1 d1 g s b sky130_fd_pr__pfet_01v8_lvt w=1 l=2
+.ends
+
+* fuku_mos_nfet_01v8_lvt_w1_l0p35_nf1: written by fuku::mos from its parameters (not extracted)
+.subckt fuku_mos_nfet_01v8_lvt_w1_l0p35_nf1 d g s b
+XM1 d g s b sky130_fd_pr__nfet_01v8_lvt w=1 l=0.35
+.ends
+
+* fuku_mos_nfet_01v8_lvt_w0p42_l0p35_nf1: written by fuku::mos from its parameters (not extracted)
+.subckt fuku_mos_nfet_01v8_lvt_w0p42_l0p35_nf1 d g s b
+XM1 d g s b sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35
+.ends
+
+* fuku_mos_pfet_01v8_lvt_w0p42_l0p35_nf1: written by fuku::mos from its parameters (not extracted)
+.subckt fuku_mos_pfet_01v8_lvt_w0p42_l0p35_nf1 d g s b
+XM1 d g s b sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35
+.ends
+
+* fuku_mimarray_u23_n2: written by fuku::mimarray from its parameters (not extracted)
+.subckt fuku_mimarray_u23_n2 t b
+XC1 t b sky130_fd_pr__cap_mim_m3_1 w=23 l=23
+XC2 t b sky130_fd_pr__cap_mim_m3_1 w=23 l=23
+.ends
+
+* fuku_mirror_pfet_01v8_lvt_w1_l1_r1x1_d1: written by fuku::mirror from its parameters (not extracted)
+.subckt fuku_mirror_pfet_01v8_lvt_w1_l1_r1x1_d1 d0 d1 g s b
+XD0_1 d0 g s b sky130_fd_pr__pfet_01v8_lvt w=1 l=1
+XD1_1 d1 g s b sky130_fd_pr__pfet_01v8_lvt w=1 l=1
+.ends
+
+* fuku_mos_nfet_01v8_lvt_w0p42_l16_nf1: written by fuku::mos from its parameters (not extracted)
+.subckt fuku_mos_nfet_01v8_lvt_w0p42_l16_nf1 d g s b
+XM1 d g s b sky130_fd_pr__nfet_01v8_lvt w=0.42 l=16
+.ends
+
+* fuku_resarray_res_xhigh_po_w0p35_u50_r12x11_d1: written by fuku::resarray from its parameters (not extracted)
+.subckt fuku_resarray_res_xhigh_po_w0p35_u50_r12x11_d1 a0 a1 b0 b1 sub
+XA1 a0 a_1 sub sky130_fd_pr__res_xhigh_po_0p35 l=17.5
+XA2 a_1 a_2 sub sky130_fd_pr__res_xhigh_po_0p35 l=17.5
+XA3 a_2 a_3 sub sky130_fd_pr__res_xhigh_po_0p35 l=17.5
+XA4 a_3 a_4 sub sky130_fd_pr__res_xhigh_po_0p35 l=17.5
+XA5 a_4 a_5 sub sky130_fd_pr__res_xhigh_po_0p35 l=17.5
+XA6 a_5 a_6 sub sky130_fd_pr__res_xhigh_po_0p35 l=17.5
+XA7 a_6 a_7 sub sky130_fd_pr__res_xhigh_po_0p35 l=17.5
+XA8 a_7 a_8 sub sky130_fd_pr__res_xhigh_po_0p35 l=17.5
+XA9 a_8 a_9 sub sky130_fd_pr__res_xhigh_po_0p35 l=17.5
+XA10 a_9 a_10 sub sky130_fd_pr__res_xhigh_po_0p35 l=17.5
+XA11 a_10 a_11 sub sky130_fd_pr__res_xhigh_po_0p35 l=17.5
+XA12 a_11 a1 sub sky130_fd_pr__res_xhigh_po_0p35 l=17.5
+XB1 b0 b_1 sub sky130_fd_pr__res_xhigh_po_0p35 l=17.5
+XB2 b_1 b_2 sub sky130_fd_pr__res_xhigh_po_0p35 l=17.5
+XB3 b_2 b_3 sub sky130_fd_pr__res_xhigh_po_0p35 l=17.5
+XB4 b_3 b_4 sub sky130_fd_pr__res_xhigh_po_0p35 l=17.5
+XB5 b_4 b_5 sub sky130_fd_pr__res_xhigh_po_0p35 l=17.5
+XB6 b_5 b_6 sub sky130_fd_pr__res_xhigh_po_0p35 l=17.5
+XB7 b_6 b_7 sub sky130_fd_pr__res_xhigh_po_0p35 l=17.5
+XB8 b_7 b_8 sub sky130_fd_pr__res_xhigh_po_0p35 l=17.5
+XB9 b_8 b_9 sub sky130_fd_pr__res_xhigh_po_0p35 l=17.5
+XB10 b_9 b_10 sub sky130_fd_pr__res_xhigh_po_0p35 l=17.5
+XB11 b_10 b1 sub sky130_fd_pr__res_xhigh_po_0p35 l=17.5
+XD1 sub sub sub sky130_fd_pr__res_xhigh_po_0p35 l=17.5
+XD2 sub sub sub sky130_fd_pr__res_xhigh_po_0p35 l=17.5
+.ends
+
+.subckt fuku_channel in out rp trim0 trim1 sample vdd vss
 xcsa_in csa_d in vss vss fuku_mos_nfet_01v8_lvt_w5_l0p35_nf112
 xcsa_ring vss fuku_guardring_psub_fuku_mos_nfet_01v8_lvt_w5_l0p35_nf112
 xcsa_cas csa_hi vcas csa_d vss fuku_mos_nfet_01v8_lvt_w4_l0p35_nf12
@@ -647,8 +750,8 @@ xcsa_rb tm rb_m rb_m in vss fuku_resarray_res_xhigh_po_w0p35_u20_r7x7_d1
 xcsa_fol vdd csa_hi csa_out vss fuku_mos_nfet_03v3_nvt_w5_l0p5_nf8
 xcsa_cc csa_hi vss fuku_mimarray_u24_n1
 xbias_n1 rp rp p1_ref csa_out n1_g vss vss fuku_mirror_nfet_01v8_lvt_w2_l1_r4x4x20_gs_d1
-xbias_n2 load_ref out buf_tail n1_g vss vss fuku_mirror_nfet_01v8_lvt_w2_l1_r4x12x1_d1
-xbias_n3 n3_ref ea_tail n3_ref vss vss fuku_mirror_nfet_01v8_lvt_w0p5_l4_r25x1_d1
+xbias_n2 load_ref out n1_g vss vss fuku_mirror_nfet_01v8_lvt_w2_l1_r4x12_d1
+xbias_n3 n3_ref ea_tail buf_tail n3_ref vss vss fuku_mirror_nfet_01v8_lvt_w0p5_l4_r25x1x1_d1
 xbias_p1 p1_ref p1_ref amp_hi vcas p1_g vdd vdd fuku_mirror_pfet_01v8_lvt_w2_l1_r4x32x1_gs_d1
 xbias_p2 vbl n3_ref p1_g vdd vdd fuku_mirror_pfet_01v8_lvt_w2_l1_r1x1_d1
 xbias_pf_r p1_ref p1_fm p1_fm p1_g vss fuku_resarray_res_xhigh_po_w0p35_u50_r10x10_d1
@@ -659,7 +762,7 @@ xbias_vcas vcas vcas vcas_s vss fuku_mos_nfet_01v8_lvt_w0p5_l0p35_nf1
 xbias_vcas_r vcas_s vcas_m vcas_m vss vss fuku_resarray_res_xhigh_po_w0p35_u10_r1x1_d1
 xbias_vcas_c vcas vss fuku_mimarray_u22_n2
 xbias_vbl vbl vbl_g vss vss fuku_mos_nfet_01v8_lvt_w5_l0p35_nf1
-xbias_vbl_r vbl vbl_g vbl_g vss vss fuku_resarray_res_xhigh_po_w0p35_u20_r15x20_d1
+xbias_vbl_r vbl vbl_g vbl_g vss vss fuku_resarray_res_xhigh_po_w0p35_u20_r17x20_d1
 xshaper_c1 sh_x csa_out fuku_mimarray_u12_n15
 xshaper_c2 sh_in out fuku_mimarray_u12_n4
 xshaper_rpz csa_out rpz_m rpz_m sh_x vss fuku_resarray_res_xhigh_po_w0p35_u20_r3x3_d1
@@ -676,4 +779,18 @@ xshaper_amp_cas amp_hi vcas amp_d vss fuku_mos_nfet_01v8_lvt_w3_l0p35_nf4
 xshaper_amp_cc amp_hi vss fuku_mimarray_u25_n2
 xfollower_fol vdd amp_hi out vss fuku_mos_nfet_03v3_nvt_w5_l0p5_nf4
 xfollower_c_out out vss fuku_mimarray_u22_n2
+xrebalance_ea_pair ea_dd ea_out vbl csa_out ea_s vss fuku_pair_nfet_01v8_lvt_w1_l1_nf2_abba_d1
+xrebalance_ea_load ea_dd ea_out ea_dd vdd vdd fuku_mirror_pfet_01v8_lvt_w1_l2_r1x1_d1
+xrebalance_ea_gate ea_s sample ea_tail vss fuku_mos_nfet_01v8_lvt_w1_l0p35_nf1
+xrebalance_sw_a ea_out sample mid vss fuku_mos_nfet_01v8_lvt_w0p42_l0p35_nf1
+xrebalance_sw_ap ea_out sample_b mid vdd fuku_mos_pfet_01v8_lvt_w0p42_l0p35_nf1
+xrebalance_sw_b hold sample_b mid mid fuku_mos_pfet_01v8_lvt_w0p42_l0p35_nf1
+xrebalance_sw_c buf_out sample mid vdd fuku_mos_pfet_01v8_lvt_w0p42_l0p35_nf1
+xrebalance_inv_n sample_b sample vss vss fuku_mos_nfet_01v8_lvt_w0p42_l0p35_nf1
+xrebalance_inv_p sample_b sample vdd vdd fuku_mos_pfet_01v8_lvt_w0p42_l0p35_nf1
+xrebalance_hold hold vss fuku_mimarray_u23_n2
+xrebalance_buf_pair buf_dd buf_out hold buf_out buf_tail vss fuku_pair_nfet_01v8_lvt_w1_l1_nf2_abba_d1
+xrebalance_buf_load buf_dd buf_out buf_dd vdd vdd fuku_mirror_pfet_01v8_lvt_w1_l1_r1x1_d1
+xrebalance_corr in hold corr_s vss fuku_mos_nfet_01v8_lvt_w0p42_l16_nf1
+xrebalance_corr_rs corr_s corr_m corr_m vss vss fuku_resarray_res_xhigh_po_w0p35_u50_r12x11_d1
 .ends fuku_channel

@@ -11,17 +11,20 @@
 #   out       the channel output: the output follower's source, the shaper output
 #   rp        the external R_P (Gola et al., section 4), into n1's diode
 #   n1_g      n1's filtered gate (nf_r, nf_c): the gate of every nfet mirror output
+#   vbl       the rebalance target, V_bl, from its V_GS multiplier
+#   sample    the rebalance window from the sequencer, high in a window; sample_b its inverse
+#   ea_out    the error amplifier's output, to the middle node through sw_a and sw_ap
+#   mid       the middle node: the error amplifier's in a window, the hold buffer's in the hold
+#   hold      the hold capacitor, the correction source's gate and the buffer's input
+#   buf_out   the hold buffer's output, to the middle node through sw_c
+# sw_b's n-well is its own, on mid: the hold node's one junction then has only the buffer's
+# offset across it.
 # A resarray "A and B in series" joins a1 to b0 on a net of its own.
 namespace eval fuku::wiring {
-    # fuku_channel's ports. buf_tail and ea_tail are the bias currents made for the rebalance
-    # loop, which comes in its own issue: until then they are brought out, and the benches tie
-    # them to vdd.
-    variable ports {in out rp trim0 trim1 buf_tail ea_tail vdd vss}
+    # fuku_channel's ports
+    variable ports {in out rp trim0 trim1 sample vdd vss}
 
-    # blocks of design/sizes.json that are not joined yet, and why
-    variable unwired {
-        rebalance "the rebalance loop comes in its own issue; its bias currents leave on buf_tail and ea_tail"
-    }
+    variable unwired {}
 
     variable nets {
         csa in       {d csa_d   g in      s vss     b vss}
@@ -37,8 +40,8 @@ namespace eval fuku::wiring {
         csa cc       {t csa_hi  b vss}
 
         bias n1      {g0 rp d0 rp d1 p1_ref d2 csa_out g n1_g s vss b vss}
-        bias n2      {d0 load_ref d1 out d2 buf_tail g n1_g s vss b vss}
-        bias n3      {d0 n3_ref d1 ea_tail g n3_ref s vss b vss}
+        bias n2      {d0 load_ref d1 out g n1_g s vss b vss}
+        bias n3      {d0 n3_ref d1 ea_tail d2 buf_tail g n3_ref s vss b vss}
         bias p1      {g0 p1_ref d0 p1_ref d1 amp_hi d2 vcas g p1_g s vdd b vdd}
         bias p2      {d0 vbl d1 n3_ref g p1_g s vdd b vdd}
         bias pf_r    {a0 p1_ref a1 p1_fm b0 p1_fm b1 p1_g sub vss}
@@ -68,5 +71,20 @@ namespace eval fuku::wiring {
 
         follower fol {d vdd     g amp_hi  s out     b vss}
         follower c_out {t out   b vss}
+
+        rebalance ea_pair  {da ea_dd db ea_out ga vbl gb csa_out s ea_s b vss}
+        rebalance ea_load  {d0 ea_dd d1 ea_out g ea_dd s vdd b vdd}
+        rebalance ea_gate  {d ea_s  g sample  s ea_tail b vss}
+        rebalance sw_a     {d ea_out g sample s mid     b vss}
+        rebalance sw_ap    {d ea_out g sample_b s mid   b vdd}
+        rebalance sw_b     {d hold  g sample_b s mid    b mid}
+        rebalance inv_n    {d sample_b g sample s vss  b vss}
+        rebalance inv_p    {d sample_b g sample s vdd  b vdd}
+        rebalance sw_c     {d buf_out g sample s mid    b vdd}
+        rebalance hold     {t hold  b vss}
+        rebalance buf_pair {da buf_dd db buf_out ga hold gb buf_out s buf_tail b vss}
+        rebalance buf_load {d0 buf_dd d1 buf_out g buf_dd s vdd b vdd}
+        rebalance corr     {d in    g hold    s corr_s  b vss}
+        rebalance corr_rs  {a0 corr_s a1 corr_m b0 corr_m b1 vss sub vss}
     }
 }

@@ -14,9 +14,10 @@ thread, seed 1), in build/sizing/kitfig/<corner>/. It prints `name = number` lin
                            gmbs and gds there (the body at 0 V: the follower's body effect)
   ron_<key>                an on nfet switch, gate at vdd, source at the level it sits at, drain
                            10 mV above: its on-resistance, Ohm
-  leak_<key>               the current out of the hold node through an off nfet switch, A: gate
-                           and body at 0 V, both ends at the hold level (the buffered middle
-                           node), or the far end 0.3 V lower (no buffer), as "_open"
+  leak_<key>               the current out of the hold node through an off pfet switch, A: gate
+                           at vdd, its far end and its n-well together, both ends at the hold
+                           level (the buffered middle node), or the far end and the well 0.3 V
+                           lower (no buffer), as "_open"
 
 A failed run, a missing figure or a sweep that never reaches the current is an error.
 """
@@ -42,7 +43,7 @@ class KitFigError(Exception):
 
 def deck(entry, followers, switches, rons=None):
     """The deck of one corner. followers: {key: (w_um, l_um, nf, i_a, v_source)};
-    switches: {key: (w_um, l_um, v_hold)}; rons: {key: (w_um, l_um, v_source)}."""
+    switches: {key: (w_um, l_um, v_hold)}, pfets; rons: {key: (w_um, l_um, v_source)}."""
     rons = rons or {}
     lines = ["sizing kit figures", kit.header(entry).rstrip()]
     prints = []
@@ -63,8 +64,10 @@ def deck(entry, followers, switches, rons=None):
         lines.append(f"VS{key} s_{key} 0 {v_source:g}")
         sweeps.append((key, current))
     for key, (w, l, v_hold) in switches.items():
+        lines.append(f"VSG{key} sg_{key} 0 {entry['vdd']}")
         for tag, far in (("", v_hold), ("_open", v_hold - 0.3)):
-            lines.append(f"XS{key}{tag} h_{key}{tag} 0 m_{key}{tag} 0 sky130_fd_pr__nfet_01v8_lvt w={w:g} l={l:g}")
+            lines.append(f"XS{key}{tag} h_{key}{tag} sg_{key} m_{key}{tag} m_{key}{tag} sky130_fd_pr__pfet_01v8_lvt "
+                         f"w={w:g} l={l:g}")
             lines.append(f"VH{key}{tag} h_{key}{tag} 0 {v_hold:g}")
             lines.append(f"VM{key}{tag} m_{key}{tag} 0 {far:g}")
             prints.append(f"let leak_{key}{tag} = -i(VH{key}{tag})")
@@ -127,7 +130,8 @@ def corner_figures(name, followers, switches, rons=None, work=WORK):
             raise KitFigError(f"kitfig {name}: follower {k} carries {f['id']:.3g} A, not {current:.3g} A")
         f["vgs"] = f["vg"] - v_source
         fol[k] = f
-    leak = {k: {"buffered_a": figs[f"leak_{k}"], "open_a": figs[f"leak_{k}_open"]} for k in switches}
+    # ngspice prints a null current as -0; adding 0.0 makes it +0
+    leak = {k: {"buffered_a": figs[f"leak_{k}"] + 0.0, "open_a": figs[f"leak_{k}_open"] + 0.0} for k in switches}
     ron = {k: figs[f"ron_{k}"] for k in rons}
     for k, v in ron.items():
         if v <= 0:

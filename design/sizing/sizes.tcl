@@ -17,7 +17,7 @@ namespace eval fuku::sizes {
         bias      {n1 n2 n3 p1 p2 pf_r pf_c nf_r nf_c vcas vcas_r vcas_c vbl vbl_r}
         shaper    {c1 c2 rpz r1 r1x r2 r2x sw1a sw1b sw2a sw2b amp_in amp_cas amp_cc}
         follower  {fol c_out}
-        rebalance {ea_pair ea_load ea_gate sw_a sw_b sw_c hold buf_pair buf_load corr corr_rs}
+        rebalance {ea_pair ea_load ea_gate sw_a sw_ap sw_b sw_c inv_n inv_p hold buf_pair buf_load corr corr_rs}
     }
     # the options each call needs; numbers must read as numbers
     variable needs {

@@ -1,0 +1,116 @@
+"""The real windows of the bench `hold_droop`: its post script.
+
+The deck (benches/hold_droop.sp) prints `csa_ref_v = X` (the CSA output without leakage),
+`droop_tstop_ms = T` and `droop_end_ms = E` (the time its transient was to reach and the time it
+reached under its bound of time points), and a line `droop_window K US V` a window: the CSA output
+8 us after window K, US long, closed. The windows are 1 to 8, four of 10 us and then four of 50 us.
+
+    build/venv/bin/python -m analysis.hold_droop [--dir DIR]
+
+DIR defaults to $SIGNOFF_DIR. Prints:
+  window_csa_mv   the largest |V - csa_ref_v| over the eight windows, mV
+  worst_window    the window where it is
+  window_growth   the change of the residue after a group's last window over its change after
+                  its first (|r4 - r3| / |r2 - r1|), the greater of the two groups. The first change
+                  counts as at least GROWTH_FLOOR_MV, so that a residue that no longer moves reads
+                  as not growing. Under 1 the residues settle; a loop that grows a window (DR-18)
+                  reads over 1.
+Anything missing, garbled, repeated or out of order, or a transient that stopped short, exits 1
+with one line on stderr and prints no figure.
+"""
+
+import argparse
+import re
+import sys
+
+from analysis.post import number, run_file
+
+FILE = "run.log"
+GROUPS = ((10.0, (1, 2, 3, 4)), (50.0, (5, 6, 7, 8)))
+GROWTH_FLOOR_MV = 0.1
+END_TOL_MS = 1e-6
+
+_OURS = re.compile(r"^(droop_window|csa_ref_v|droop_tstop_ms|droop_end_ms)\b")
+_WINDOW = re.compile(r"^droop_window\s+(\S+)\s+(\S+)\s+(\S+)$")
+_VALUE = re.compile(r"^(csa_ref_v|droop_tstop_ms|droop_end_ms)\s*=\s*(\S+)$")
+
+
+class DroopError(ValueError):
+    pass
+
+
+def read_log(text):
+    """({'csa_ref_v':, 'droop_tstop_ms':, 'droop_end_ms':}, {k: (us, V)}) from run.log."""
+    values, windows = {}, {}
+    for n, raw in enumerate(text.splitlines(), 1):
+        line = raw.strip()
+        if not _OURS.match(line):
+            continue
+        v = _VALUE.match(line)
+        w = _WINDOW.match(line)
+        if v:
+            if v.group(1) in values:
+                raise DroopError(f"line {n}: a second {v.group(1)}")
+            values[v.group(1)] = number(v.group(2), f"line {n}", DroopError)
+        elif w:
+            k = number(w.group(1), f"line {n}", DroopError)
+            if k != int(k):
+                raise DroopError(f"line {n}: window {w.group(1)} is not a whole number")
+            k = int(k)
+            if k in windows:
+                raise DroopError(f"line {n}: window {k} again")
+            windows[k] = (number(w.group(2), f"line {n}", DroopError), number(w.group(3), f"line {n}", DroopError))
+        else:
+            raise DroopError(f"line {n}: cannot read: {line}")
+    for name in ("csa_ref_v", "droop_tstop_ms", "droop_end_ms"):
+        if name not in values:
+            raise DroopError(f"no {name} line")
+    return values, windows
+
+
+def measure(values, windows):
+    """[(window_csa_mv, mV), (worst_window, k), (window_growth, ratio)]."""
+    if values["droop_end_ms"] < values["droop_tstop_ms"] - END_TOL_MS:
+        raise DroopError(f"the transient stopped at {values['droop_end_ms']:g} ms of "
+                         f"{values['droop_tstop_ms']:g} ms: its bound of time points was reached")
+    want = [k for _, ks in GROUPS for k in ks]
+    if sorted(windows) != want:
+        raise DroopError(f"windows {sorted(windows)}; want {want}")
+    residue = {}
+    for length, ks in GROUPS:
+        for k in ks:
+            if windows[k][0] != length:
+                raise DroopError(f"window {k} is {windows[k][0]:g} us; want {length:g} us")
+            residue[k] = (windows[k][1] - values["csa_ref_v"]) * 1e3
+    worst = max(want, key=lambda k: (abs(residue[k]), -k))
+    growth = 0.0
+    for _, (a, b, c, d) in GROUPS:
+        first = max(abs(residue[b] - residue[a]), GROWTH_FLOOR_MV)
+        growth = max(growth, abs(residue[d] - residue[c]) / first)
+    return [("window_csa_mv", abs(residue[worst])), ("worst_window", worst), ("window_growth", growth)]
+
+
+class _Parser(argparse.ArgumentParser):
+    def error(self, message):
+        raise DroopError(f"usage: {message}")
+
+
+def main(argv=None):
+    ap = _Parser(prog="python -m analysis.hold_droop", description=__doc__.splitlines()[0])
+    ap.add_argument("--dir", default=None, help="the bench's run folder (default $SIGNOFF_DIR)")
+    path = FILE
+    try:
+        a = ap.parse_args(sys.argv[1:] if argv is None else argv)
+        path, text = run_file(a.dir, FILE, errors="replace")
+        figures = measure(*read_log(text))
+    except ValueError as e:
+        path = getattr(e, "path", path)
+        print(f"hold_droop: {path}: {e}", file=sys.stderr)
+        return 1
+    for name, value in figures:
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

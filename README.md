@@ -10,7 +10,8 @@ fuku-tiles is two things on sky130A (fuku-tiles: architecture, introduction):
   The cell name is a pure function of the parameters (fuku-tiles: architecture, section 2).
 - **fuku_channel**, a detector read-out channel built only from those primitives: a
   charge-sensitive preamplifier, a CR-RC shaper with a 2-bit peaking trim, an output follower
-  and a gated baseline rebalance (fuku-tiles: architecture, section 3). Not built yet.
+  and a gated baseline rebalance (fuku-tiles: architecture, section 3). Its schematic and
+  benches are built; its layout is not yet.
 
 ## Set-up
 
@@ -20,8 +21,9 @@ fuku-tiles is two things on sky130A (fuku-tiles: architecture, introduction):
 Kit: `PDK_ROOT` (default `/opt/pdk`) must hold `sky130A`. Tools on PATH: magic, netgen,
 ngspice (with its vlnggen script), klayout, iverilog, verilator, a C++ compiler, signoff.
 
-Today `make channel` builds the primitives, says that fuku_channel is not built yet, and prints
-signoff/pending. `make test` runs the unit tests, the primitives and both sign-off runs.
+Today `make channel` builds the primitives and the netlist of fuku_channel, says that its layout
+is not built yet, and prints signoff/pending. `make test` runs the unit tests, the sequencer's
+benches, the primitives and the sign-off runs.
 CI runs `bash .ci/run`: it checks the tools and the kit, installs missing Debian packages,
 builds the venv, runs `make test` with an empty HOME, and prints signoff/pending last.
 
@@ -102,11 +104,19 @@ refused, and no netlist is written. signoff simulates that file. `make netlist` 
 design/netlist/fuku_channel.spice, the committed view; signoff's `rebuilt` check holds the two
 equal.
 
-fuku_channel's ports: in out rp trim0 trim1 buf_tail ea_tail vdd vss. R_P (64.3 kOhm from vdd
-to rp, Gola et al., section 4) is a bench element. The rebalance loop is not in the netlist yet:
-its two bias currents leave on buf_tail and ea_tail, which the benches tie to vdd. The nets that
-benches probe have names: csa_out (the CSA output) and out (the shaper output, the output
-follower's source).
+fuku_channel's ports:
+
+| port | use |
+|---|---|
+| in | the detector, 10 pF in the benches |
+| out | the shaped output |
+| rp | R_P, 64.3 kOhm from vdd (Gola et al., section 4), a bench element; I_P, the channel's reference |
+| trim0, trim1 | the peaking trim, code 2 trim1 + trim0 |
+| sample | the rebalance window, from the sequencer (rtl/); high closes the loop |
+| vdd, vss | 1.2 V supply |
+
+The nets that benches probe have names: csa_out (the CSA output), out (the shaper output, the
+output follower's source) and hold (the rebalance's hold capacitor).
 
 ## Step 4: the benches
 
@@ -131,6 +141,9 @@ the input, 1 pF at the output and R_P from vdd.
 - benches/supply.sp: idd_ua at the operating point, R_P's current included.
 - benches/psrr.sp: 1 V ac on vdd, R_P moving with it; psrr_1mhz_db at 1 MHz (a stretch row).
 
+These decks tie sample high, so the rebalance loop is closed and its error amplifier draws its
+tail. The loop's own benches are in "The rebalance loop" below.
+
 **The kit's res_xhigh_po has no thermal noise in .noise.** Its body is a resistor whose value
 follows V(t1, t2); ngspice runs it as a behavioural source, without noise, and counts only its two
 heads (about 112 Ohm each at 0.35 um, against 51 kOhm of body for 20 squares). The heads are in
@@ -143,27 +156,36 @@ the kit's equations.
 it. At trim code 1, tt, ngspice's operating point settled at sh_x = -65 V with the output stuck at
 1.12 V, and the trim search skipped that code. signoff/channel.toml's [spice] adds
 `rshunt=1e14` (1e-14 S from every node to ground); the real solution is then found at every code.
+With the rebalance loop closed, ngspice's first Newton solve fails at every corner, and the gmin
+stepping that followed started from its last iterate: at ss, code 3, it settled with the input at
+4 V and the shaper at 1e11 V, and the search chose code 2 (58.7 ns, 1.3 ns inside the row). The
+[spice] options also carry `noopiter`, which starts the gmin stepping from zero; it finds the real
+point at all four codes at tt, ss and ff. The trim search now stops the deck (exit 1) on an
+operating point with the output outside 0 to 1.3 V, so a spurious one fails the run.
 
-Figures on the schematic (`make signoff-channel` at 3bcd395; each row also holds on the extracted
+Figures on the schematic (`make signoff-channel` at PENDING; each row also holds on the extracted
 netlist, which step 5 brings):
 
 | row | limit | tt | ss | ff | least margin |
 |---|---|---|---|---|---|
 | trim code | nearest 50 ns | 1 | 3 | 0 | |
-| rise_ns | at most 15 ns | 8.03 | 10.36 | 6.30 | 4.6 ns (ss) |
-| peak_ns | 40 to 60 ns | 52.57 | 51.48 | 52.73 | 7.3 ns (ff) |
-| gain_mv_fc | 1.0 to 2.0 mV/fC | 1.496 | 1.281 | 1.718 | 0.28 mV/fC (ss, ff) |
-| inl_pct | at most 1.0 % | 0.56 | 0.79 | 0.44 | 0.21 % (ss) |
-| enc_e | at most 1200 e | 941 | 1149 | 752 | 51 e (ss) |
-| enc_0na_e | (datasheet) | 929 | 1141 | 735 | |
-| model_dev_pct | at most 30 % | 1.6 | 1.4 | 3.8 | 26 % (ff) |
-| idd_ua | at most 500 uA | 431 | 394 | 463 | 37 uA (ff) |
-| psrr_1mhz_db (stretch) | at least 40 dB | 24.6 | 23.7 | 24.9 | missed |
+| rise_ns | at most 15 ns | 8.07 | 10.34 | 6.34 | 4.7 ns (ss) |
+| peak_ns | 40 to 60 ns | 52.59 | 51.44 | 52.76 | 7.2 ns (ff) |
+| gain_mv_fc | 1.0 to 2.0 mV/fC | 1.451 | 1.228 | 1.677 | 0.23 mV/fC (ss) |
+| inl_pct | at most 1.0 % | 0.45 | 0.57 | 0.42 | 0.43 % (ss) |
+| enc_e | at most 1200 e | 933 | 1136 | 747 | 64 e (ss) |
+| enc_0na_e | (datasheet) | 921 | 1128 | 731 | |
+| model_dev_pct | at most 30 % | 0.4 | 3.0 | 2.9 | 27 % (ss) |
+| idd_ua | at most 500 uA | 427 | 390 | 458 | 42 uA (ff) |
+| shift_mv (baseline) | at most 30 mV | 1.00 | 1.33 | 0.81 | 28.7 mV (ss) |
+| psrr_1mhz_db (stretch) | at least 40 dB | 19.7 | 19.1 | 19.9 | missed |
+| baseline sigma (stretch) | at most 5 mV | 2.89 | | | 2.1 mV |
 
-The rebalance loop is not in the netlist yet: ENC lacks its correction source (98 e at tt by the
-step-1 model) and idd its error amplifier and buffer. The model's agreement at tt holds terms that
-offset: it counts that correction source, which the netlist lacks, and lacks the bias network's
-and the output follower's noise (bias p1 184 e, bias n2 146 e, the follower 117 e at tt).
+With the loop in the netlist, ENC gained its correction source (the noise bench's run before the
+loop gave 941 / 1149 / 752 e at 3bcd395) and idd its error amplifier and hold buffer. PSRR lost
+about 5 dB (24.6 / 23.7 / 24.9 dB before); its path is not found yet (signoff/pending). The model's
+agreement at tt holds terms that offset: it lacks the bias network's and the output follower's
+noise (bias p1 184 e, bias n2 146 e, the follower 117 e at tt, the run at 3bcd395).
 
 **What the noise bench changed.** The first run, on the netlist of step 3, gave 1398 e at tt
 (1227 e from ngspice alone). Its largest parts were the bias network's: V_cas (p1.d2, the V_cas
@@ -203,6 +225,7 @@ at ff after the trim search.
 ## The rebalance sequencer
 
     make rtl
+    make rtl-bench
     make cosim
 
 rtl/rebalance_seq.v gives the rebalance its windows: sample high for W cycles every P cycles,
@@ -211,7 +234,12 @@ with veto, en and rst_n as fuku-tiles: architecture, section 3 (Sequencer), rule
 time-scaled. Why that clock, and how en acts, is in the file's description.
 
 `make rtl` compiles it for ngspice's d_cosim with Verilator (`ngspice vlnggen`, into
-build/rtl/rebalance_seq.so), then runs its self-checking Icarus bench, rtl/tb_rebalance_seq.v:
+build/rtl/rebalance_seq.so). d_cosim takes the inputs in the order of Verilator's inputs.h, which
+follows the optimised logic rather than the port list (with sample stuck low, en comes before
+veto), so `make rtl` also writes the decks' d_cosim line from inputs.h, into
+build/rtl/rebalance_seq_ports.inc. benches/sequencer.inc includes it and names the model as
+$ROOT/build/rtl/rebalance_seq.so, so a copy of the project simulates its own build (DR-16).
+`make rtl-bench` runs the self-checking Icarus bench, rtl/tb_rebalance_seq.v:
 nine cases and a monitor of sample and veto at every time step. It prints each case's result
 and the count of checks; a failure exits 1. Three planted bugs of tests/faults/ (veto tested
 only at a window's start, a window of W - 1 cycles, a cut window that resumes its remainder) are
@@ -222,6 +250,64 @@ only at a window's start, a window of W - 1 cycles, a cut window that resumes it
 dac bridges at 1.2 V, and rtl/tb_seq_replay.v in Icarus, on one stimulus file,
 benches/seq_cosim.stim. analysis/edges.py compares sample's edges: the same count and
 direction, each within a tenth of the clock period (10 ns), or it fails.
+
+## The rebalance loop
+
+The loop follows Britton et al., section III. In a window (sample high) the error amplifier, a
+pair with a mirror load whose tail is switched by sample, compares the CSA output with V_bl and
+drives the hold capacitor through sw_a and sw_ap, then sw_b. Between windows sw_a and sw_ap open
+and sw_c lets the hold buffer, a unity-gain follower of the hold node, drive the middle node
+between the switches. sw_b then has no voltage across it, and its n-well sits on that middle node
+too. The hold is two 23 um MIM units (2.14 pF at tt). It sets the gate of the correction source,
+an nfet_01v8_lvt of 0.42 / 16 um degenerated by res_xhigh_po, which sinks the detector's leakage
+from the input.
+
+V_bl comes from the bias network: a replica V_GS times 1 + 17/20 (bias vbl and vbl_r). It sits
+about 40 mV over the CSA's own baseline, so the correction source always carries a standing
+current and stays working with no leakage. Sizing puts the loop's crossover x r_t Cf at
+0.31 / 0.28 / 0.33 at tt / ss / ff (DR-18 asks at most 0.5). The error amplifier's and the
+buffer's tails are I_P/100 each, from bias n3. docs/sizing.md, section 7, gives the hold's hand
+figures.
+
+In the benches the sequencer runs from a 10 MHz digital clock, W = 20 and P = 200: a 2 us window
+every 20 us. An analog pulse clock put about 270 time points a microsecond into the transient.
+
+| bench | what it runs | figures |
+|---|---|---|
+| benches/leakage.sp | the sequencer, 400 us without and with 50 nA (on from 1 to 2 us), trim code 0 | shift_mv (row baseline), csa_shift_mv (own row baseline_leak) |
+| benches/leak_linearity.sp | the loop settled with 50 nA, then the 8 charges of the linearity bench in the hold | inl_pct (own row baseline_leak_inl) |
+| benches/hold_droop.sp | no clock: sample from a source; a real 40 ms hold, then 4 windows of 10 us and 4 of 50 us, each after a 40 ms hold; at most 20000 time points | hold_csa_mv, hold_out_mv, window_csa_mv, window_growth, droop_mv, droop_hand_mv |
+| benches/veto_tail.sp | a 300 fC hit at 95 us, veto held 12 us, then the window that waited | veto_csa_mv, veto_out_mv |
+| benches/baseline.sp | the output at its operating point, sample high, 30 mismatch samples at tt | out_mv (stretch row baseline_sigma) |
+
+The 50 nA comes on after the operating point in every deck that carries it. An operating point
+with 50 nA at ss found the kit resistor's spurious solution (sh_x at 66 V) before `noopiter`.
+The row baseline passes with the loop dead (second review of the plan, case 1). The own rows
+hold the CSA output too, which a dead loop leaves 50 nA x r_t under its level.
+
+Figures on the schematic (`make signoff-channel` at PENDING):
+
+| row | limit | tt | ss | ff | least margin |
+|---|---|---|---|---|---|
+| baseline_leak | at most 30 mV | 6.36 | 8.47 | 5.11 | 21.5 mV (ss) |
+| baseline_leak_inl | at most 1.0 % | 0.33 | 0.48 | 0.33 | 0.52 % (ss) |
+| hold_droop_csa | at most 30 mV | 6.33 | 8.36 | 5.17 | 21.6 mV (ss) |
+| hold_droop_out | at most 30 mV | 1.00 | 1.32 | 0.82 | 28.7 mV (ss) |
+| hold_droop_windows | at most 30 mV | 6.36 | 8.12 | 5.09 | 21.9 mV (ss) |
+| hold_droop_growth | at most 1.0 | 0.01 | 0.01 | 0.01 | 0.99 |
+| veto_tail_csa | at most 30 mV | 0.18 | 0.20 | 0.10 | 29.8 mV (ss) |
+| veto_tail_out | at most 30 mV | 0.04 | 0.05 | 0.02 | 29.95 mV (ss) |
+
+The residues of 5 to 8.5 mV at the CSA output are the loop's own, with 50 nA on, and they are the
+same after a 40 ms hold and after each real window. The hold node falls 0.336 / 1.359 / 0.331 mV
+over 40 ms at tt / ss / ff. The deck's second calculation, the node's leakage at its operating
+point times 40 ms over the capacitance it sees, gives 0.339 / 1.391 / 0.333 mV (18.3 / 84.5 /
+15.9 fA on 2.16 / 2.43 / 1.91 pF). `make second` compares the two at tt. A growth of 0.01 is the
+post's floor: the residues moved less than 0.1 mV from window to window.
+
+**The fault stuck_sample** (tests/faults/stuck_sample.patch, sample tied low in rtl/, built with
+`make views rtl`) is caught by baseline_leak: 66.7 to 89.6 mV over the three corners. In the same
+run the row baseline reads 14.1 mV at ss and passes.
 
 ## Makefile targets
 
@@ -234,12 +320,12 @@ direction, each within a tenth of the clock period (10 ns), or it fails.
 | `venv` | build/venv from requirements.txt |
 | `tcltest` | the Tcl tests, in Magic |
 | `pytest` | the Python tests, in build/venv; they run `make model` into a temporary folder (and fail on a stale docs/model.md), the model's second simulation, and one corner and device of `make devices` against the committed devices.json |
-| `test` | `tcltest`, `pytest`, `rtl`, `cosim`, `prims`, `views`, `signoff`, `second`, `checks`, `sizes-diff`, `sizes-check`: CI's command |
+| `test` | `tcltest`, `pytest`, `rtl`, `rtl-bench`, `cosim`, `prims`, `views`, `signoff`, `second`, `checks`, `sizes-diff`, `sizes-check`: CI's command |
 | `second` | at tt, from the last `signoff-channel`: the pulse bench's gain, rise and trim code, idd, enc_check's sums and the model's three largest ENC terms against hand figures and a second run |
 | `checks` | the own checks of tests/: docs generator, GDS box, pair, mirror and MIM benches |
-| `signoff` | `signoff-prims`, then `signoff-channel` |
+| `signoff` | `signoff-prims`, `signoff-sweep`, then `signoff-channel` |
 | `signoff-prims` | `signoff run signoff/primitives.toml`, with its two faults (tests/faults/) |
-| `signoff-channel` | `signoff run signoff/channel.toml`: the pulse, linearity, noise, enc_check, supply and psrr benches on the schematic at tt, ss and ff, the netlist's rebuilt check, the faults shaper_third_squares and input_tenth_width and the sequencer's three faults (tests/faults/) |
+| `signoff-channel` | `views` and `rtl`, then `signoff run signoff/channel.toml`: every bench of step 4 and of the rebalance loop on the schematic at tt, ss and ff, the netlist's rebuilt check, and the faults of tests/faults/ (shaper_third_squares, input_tenth_width, stuck_sample and the sequencer's three) |
 | `kitarea` | the kit's own device generators for the same devices, into build/kit |
 | `docs` | docs/primitives.md from `kitarea` |
 | `devices` | design/model/devices.json: gm/ID, gate capacitance, gamma and 1/f of ten devices (device and L) at tt, ss and ff, from ngspice on the kit's models |
@@ -248,7 +334,7 @@ direction, each within a tenth of the clock period (10 ns), or it fails.
 | `sizes` | step 2: design/sizes.json and docs/sizing.md, from design/model/devices.json, one ngspice run a corner and every call drawn in Magic |
 | `sizes-check` | every part's call drawn in Magic from the committed design/sizes.json; a refused call or a changed area fails |
 | `sizes-diff` | `make sizes` into build/sizing/fresh; fails unless it equals the committed design/sizes.json, and docs/sizing.md but for its commit line |
-| `rtl` | the sequencer compiled for d_cosim (build/rtl/rebalance_seq.so), then `rtl-bench` |
+| `rtl` | the sequencer compiled for d_cosim (build/rtl/rebalance_seq.so) and the decks' d_cosim line (build/rtl/rebalance_seq_ports.inc) |
 | `rtl-bench` | the self-checking Icarus bench of the sequencer; a failed check exits 1 |
 | `cosim` | the d_cosim check: sample's edges in ngspice against Icarus on one stimulus, each within 10 ns |
 | `pending` | prints signoff/pending |
@@ -269,8 +355,8 @@ build/ and are never committed.
 | design/sizing/ | sizing code (step 2); writes design/sizes.json (generated, committed); sizes.tcl, its loader for the Tcl steps | Python; Tcl | used |
 | design/netlist/ | fuku_channel and its subcircuits (step 3), from sizes.json: netlist.tcl, wiring.tcl, the committed netlist | Magic Tcl, SPICE | used |
 | design/layout/ | the channel floorplan and wires (step 5) | Magic Tcl | not used yet |
-| benches/ | one ngspice deck a bench; shared .control includes; post scripts | ngspice, Python | used (pulse.sp, linearity.sp, trim_search.inc, seq_cosim.sp) |
-| analysis/ | the project's own measurements: INL fit, ENC from noise, hand model, plots | Python | used (inl.py, edges.py, pulse.py, linearity.py, second.py) |
+| benches/ | one ngspice deck a bench; shared .control includes; post scripts | ngspice, Python | used |
+| analysis/ | the project's own measurements: INL fit, ENC from noise, hand model, plots | Python | used |
 | checks/ | the project's own layout rule scripts (the input guard ring) | KLayout Python | not used yet |
 | rtl/ | the rebalance sequencer and its Icarus bench | Verilog | used |
 | signoff/ | primitives.toml, channel.toml, the locked limits, pending | TOML, text | used |

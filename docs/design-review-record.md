@@ -2,11 +2,11 @@
 
 The cases of "Cases from a second review of the plan" that held for the plan as written.
 Each was checked against the plan by its arithmetic, redone here
-("fuku-tiles: rules for the channel parts not built yet", section 5).
+("fuku-tiles: rules for the channel parts", section 5).
 Cases 4 and 3 run today: case 4 in the fit's test (`make pytest`), case 3 in the sequencer's
 Icarus bench (`make rtl`) and its faults (`make signoff-channel`).
-Cases 1 and 2 are not built yet: their rules are in the rules document,
-and their rows are on signoff/pending.
+Cases 1 and 2 run in `make signoff-channel`, on the schematic, as the own rows of
+signoff/channel.toml.
 
 ## Second review of the plan
 
@@ -17,20 +17,23 @@ peaking time: 10 mV at 1.5 mV/fC and 50 ns, 16 mV at 2.0 mV/fC and 60 ns.
 Both are under the 30 mV limit. The CSA output moves 250 mV through 5 MOhm, and at ss a
 300 fC pulse then runs into the load. No bench has leakage, and no fault kills the loop.
 
-- State: not built yet.
-- Rule: rules document, section 2 (own check: with 50 nA, after rebalance, the CSA output within
-  30 mV of its level without leakage, and INL within 1.0 %).
-- Pending: `fuku:checks:baseline_leak`, `fuku:faults:stuck_sample`.
+- State: covered on the schematic. The own rows baseline_leak (benches/leakage.sp, the CSA
+  output's shift after the sequencer's windows) and baseline_leak_inl (benches/leak_linearity.sp,
+  INL with 50 nA on) read 6.36 / 8.47 / 5.11 mV and 0.33 / 0.48 / 0.33 % at tt / ss / ff.
+- Fault: tests/faults/stuck_sample.patch, sample tied low in rtl/, fails baseline_leak (66.7 to
+  89.6 mV). The row baseline passes it (14.1 mV at ss), as the case says.
+- Rule: rules document, section 2.
 
 ### 2. Time-scaling the rebalance period hides hold-capacitor droop
 
 The bench holds about 20 us; the loop holds 40 ms. With 1 pF and 10 pA at 85 C, the droop is
 0.2 mV in the bench and 400 mV in use: enough to move a 50 nA source by decades.
 
-- State: not built yet.
-- Rule: rules document, section 3 (a run at each corner that holds one full 40 ms period with
-  50 nA of leakage; the 30 mV limit on output and CSA baselines at its end).
-- Pending: `fuku:benches:hold_droop`.
+- State: covered on the schematic. benches/hold_droop.sp holds a real 40 ms period with 50 nA
+  and no clock: the CSA output and the output end 6.33 / 8.36 / 5.17 mV and 1.00 / 1.32 / 0.82 mV
+  from their levels without leakage at tt / ss / ff. The hold is 2.14 pF behind a buffered switch,
+  and the correction source is degenerated, so 1.36 mV of droop at ss moves the CSA output little.
+- Rule: rules document, section 3.
 
 ### 3. Veto rising inside an open rebalance window
 
