@@ -163,7 +163,7 @@ stepping that followed started from its last iterate: at ss, code 3, it settled 
 point at all four codes at tt, ss and ff. The trim search now stops the deck (exit 1) on an
 operating point with the output outside 0 to 1.3 V, so a spurious one fails the run.
 
-Figures on the schematic (`make signoff-channel` at PENDING; each row also holds on the extracted
+Figures on the schematic (`make signoff-channel` at 0ff5d55; each row also holds on the extracted
 netlist, which step 5 brings):
 
 | row | limit | tt | ss | ff | least margin |
@@ -285,7 +285,7 @@ with 50 nA at ss found the kit resistor's spurious solution (sh_x at 66 V) befor
 The row baseline passes with the loop dead (second review of the plan, case 1). The own rows
 hold the CSA output too, which a dead loop leaves 50 nA x r_t under its level.
 
-Figures on the schematic (`make signoff-channel` at PENDING):
+Figures on the schematic (`make signoff-channel` at 0ff5d55):
 
 | row | limit | tt | ss | ff | least margin |
 |---|---|---|---|---|---|
