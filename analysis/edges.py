@@ -1,18 +1,4 @@
-"""The d_cosim check: sample's edges in ngspice against Icarus on the same stimulus.
-
-The rule ("fuku-tiles: architecture", section 3, Sequencer): every d_cosim run is compared edge
-by edge with the Icarus stand-alone run. Each edge must have the same direction and come within a
-tenth of a clock period of Icarus's edge.
-
-    python -m analysis.edges --spice SPICE_LOG --icarus ICARUS_LOG --period-ns 100
-
-Both logs hold `edges = N` once and `rise_K = T` or `fall_K = T` for K = 1 .. N, T in ns
-(benches/seq_cosim.sp and rtl/tb_seq_replay.v print them). Other lines are skipped, but a line
-that starts with rise_, fall_ or edges and does not read, an error, a fatal or a failed measure,
-no edge at all, a repeated or missing K, or a count that differs, fails.
-Prints a row an edge, then edges = N, worst_dev_ns = the largest |ngspice - Icarus| with its
-sign, and `edges: PASS` or `edges: FAIL: reason`. Exits 1 on FAIL.
-"""
+"""The d_cosim check: sample's edges in ngspice against Icarus on the same stimulus."""
 
 import argparse
 import math
@@ -21,10 +7,11 @@ import sys
 
 from analysis.post import number
 
-TOLERANCE_PERIODS = 0.1
+TOLERANCE_PERIODS = 0.1     # of a clock period, each edge against Icarus
 
 _EDGE = re.compile(r"^(rise|fall)_(\d+)\s*=\s*(\S+)\s*$")
 _COUNT = re.compile(r"^edges\s*=\s*(\S+)\s*$")
+# other lines are skipped, but one of ours that does not read fails
 _OURS = re.compile(r"^(rise_|fall_|edges\b)")
 _ERROR = re.compile(r"(^\s*(error|fatal)\b|failed!|cannot open shared library|failed to load)",
                           re.IGNORECASE)

@@ -1,27 +1,4 @@
-"""enc_check: the step-1 model against the .noise ENC at one corner, on signoff's netlist (DR-3).
-
-A command bench ("fuku-tiles: architecture", section 4; `signoff help spec`). signoff runs it from
-the project's root once a corner, with SIGNOFF_HEADER (the models, seed, temperature and vdd of the
-corner), SIGNOFF_NETLIST (the netlist of fuku_channel it holds: the schematic, or the extraction),
-SIGNOFF_DIR (its run folder), SIGNOFF_CORNER and SIGNOFF_TEMP set.
-
-    build/venv/bin/python -m analysis.enc_check
-
-1. It reads the netlist (analysis/spicenet.py) and finds every MOS whose gate is on the input net
-   `in` or one of its pieces `in__*`. Their count must equal the finger count of the input device
-   in design/sizes.json (csa.in, -nf); none, or another count, fails.
-2. It runs its own deck in SIGNOFF_DIR: the noise bench's (benches/noise.sp: the trim search, the
-   100 fC pulse, .noise), then an operating point that prints each of those devices' g_m, gate
-   capacitance (cgg with the overlaps cgso, cgdo, cgbo, as design/model/devices.py counts it) and
-   the first one's V_GS and V_DS.
-3. It measures the ENC as the noise bench's post does (analysis/noise.py: the res_xhigh_po bodies
-   added), and sums the input devices' g_m, gate capacitance and output noise.
-4. It evaluates the step-1 model for the committed sizes at this corner and at the code the search
-   chose, with the input device's g_m and gate capacitance from step 3 (design/sizing/sizing.py,
-   model_at), and prints model_dev_pct = 100 |model - .noise| / .noise.
-It writes enc_check.json in SIGNOFF_DIR: the model's terms and the .noise ENC of each part (its
-resistors' bodies included), for the second calculation (analysis/second.py). Any failure exits 1 with one line on stderr.
-"""
+"""The step-1 ENC model against the .noise ENC at one corner, on signoff's netlist (DR-3)."""
 
 import json
 import math
@@ -79,6 +56,7 @@ def instance(leaf, dut=DUT):
     return f"m.{dut}.{leaf.path}.m{leaf.cell}"
 
 
+# gate capacitance is cgg with the overlaps, as design/model/devices.py counts it
 OP_FIELDS = ("gm", "cgg", "cgso", "cgdo", "cgbo")
 
 
@@ -189,6 +167,8 @@ def run(env=os.environ):
     except Exception as e:      # sizing's and kit's errors, and a corner sizing does not know
         raise CheckError(f"model: {e.__class__.__name__}: {e}") from None
     dev = deviation_pct(model_e, enc_e)
+
+    # the terms and parts for analysis/second.py
     (folder / "enc_check.json").write_text(json.dumps({
         "corner": corner, "code": code, "enc_e": enc_e, "model_enc_e": model_e, "gain_v_e": gain,
         "gates": len(gates), "gm_in_s": gm, "c_gate_f": cgg, "vgs_v": vgs, "vds_v": vds,

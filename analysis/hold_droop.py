@@ -1,23 +1,4 @@
-"""The real windows of the bench `hold_droop`: its post script.
-
-The deck (benches/hold_droop.sp) prints `csa_ref_v = X` (the CSA output without leakage),
-`droop_tstop_ms = T` and `droop_end_ms = E` (the time its transient was to reach and the time it
-reached under its bound of time points), and a line `droop_window K US V` a window: the CSA output
-8 us after window K, US long, closed. The windows are 1 to 8, four of 10 us and then four of 50 us.
-
-    build/venv/bin/python -m analysis.hold_droop [--dir DIR]
-
-DIR defaults to $SIGNOFF_DIR. Prints:
-  window_csa_mv   the largest |V - csa_ref_v| over the eight windows, mV
-  worst_window    the window where it is
-  window_growth   the change of the residue after a group's last window over its change after
-                  its first (|r4 - r3| / |r2 - r1|), the greater of the two groups. The first change
-                  counts as at least GROWTH_FLOOR_MV, so that a residue that no longer moves reads
-                  as not growing. Under 1 the residues settle; a loop that grows a window (DR-18)
-                  reads over 1.
-Anything missing, garbled, repeated or out of order, or a transient that stopped short, exits 1
-with one line on stderr and prints no figure.
-"""
+"""Post of the bench hold_droop: the CSA output after its real windows."""
 
 import argparse
 import re
@@ -27,7 +8,7 @@ from analysis.post import number, run_file
 
 FILE = "run.log"
 GROUPS = ((10.0, (1, 2, 3, 4)), (50.0, (5, 6, 7, 8)))
-GROWTH_FLOOR_MV = 0.1
+GROWTH_FLOOR_MV = 0.1   # least first change, to avoid reading a settled residue as growing
 END_TOL_MS = 1e-6
 
 _OURS = re.compile(r"^(droop_window|csa_ref_v|droop_tstop_ms|droop_end_ms)\b")

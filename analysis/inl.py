@@ -1,17 +1,4 @@
-"""INL of the shaped peak over 0 to 300 fC, the figure of the row `inl`.
-
-Definition (architecture, section 4, bench definitions, with case 4 of
-"Cases from a second review of the plan" applied): the signal is
-peak - baseline at each charge. INL is the largest distance of the signal from the least-squares line through the
-points, divided by the signal at 300 fC, times 100. The baseline is not in
-the divisor.
-
-    python -m analysis.inl FILE
-
-FILE holds one line `baseline_v = X` and lines `charge_fc peak_v`; blank
-lines and lines starting with '#' are skipped. Prints `inl_pct = number`.
-Any other line, or bad data, exits non-zero.
-"""
+"""INL of the shaped peak over 0 to 300 fC, the figure of the row inl."""
 
 import re
 import sys
@@ -47,6 +34,7 @@ def inl_pct(charges_fc, peaks_v, baseline_v):
     if abs(q.max() - FULL_SCALE_FC) > TOL_FC:
         raise ValueError(f"largest charge {q.max()} fC; must be {FULL_SCALE_FC:g} fC")
 
+    # the baseline is taken off every point, and stays out of the divisor
     signal = v - base
     full_scale = float(signal[np.argmax(q)])
     if not full_scale > 0.0:

@@ -1,16 +1,4 @@
-"""INL over 0 to 300 fC from the bench `linearity`: its post script.
-
-The deck's ngspice output, run.log, holds among other text one line `lin_baseline_v = X` and a
-line `lin_point CHARGE_FC PEAK_V` a charge. The fit is analysis.inl.inl_pct.
-
-    build/venv/bin/python -m analysis.linearity [--dir DIR]
-
-DIR defaults to $SIGNOFF_DIR; neither given is an error. Prints `inl_pct = X` and
-`lin_signal_300_mv = Y` (peak - baseline at 300 fC). Other lines are skipped, but a line that
-starts with lin_point or lin_baseline and does not read, no baseline or two, a repeated charge,
-fewer than 7 points, or anything inl_pct refuses exits 1 with one line on stderr and prints no
-figure.
-"""
+"""Post of the bench linearity: INL over 0 to 300 fC."""
 
 import argparse
 import re

@@ -1,42 +1,4 @@
-"""ENC of fuku_channel from .noise and the transient's gain: the post of the bench `noise`.
-
-The bench (benches/noise.sp) runs the shared trim search, then at the chosen code the 100 fC pulse
-(it prints noise_base_v and noise_peak_v, the output before the pulse and at its peak) and .noise
-at the output from 1 kHz to 10 GHz. It writes every device's integrated output noise, rms V, to
-noise_totals.txt (`print all` of ngspice's noise2 plot).
-
-    build/venv/bin/python -m analysis.noise [--dir DIR] [--charge-fc 100] [--top 6]
-
-DIR defaults to $SIGNOFF_DIR. The post reads there noise_totals.txt, run.log (the two levels),
-cells.spice (the netlist signoff gave the run) and run.sp (the deck signoff ran: its header, the
-lines before `.include cells.spice`, gives the models and the temperature).
-
-res_xhigh_po. The kit's model is a subcircuit: a head resistor rend1, a body, a head rend2, in
-series. The body is a resistor whose value follows V(t1, t2); ngspice runs it as a behavioural
-source, which has no noise, so .noise counts only the heads (about 112 Ohm each at 0.35 um) and not
-the body (51 kOhm for 20 squares at 0.35 um; a scratch run at tt). The three are one branch, so the
-body's output noise is the heads' times R_body / (R_rend1 + R_rend2). The post finds each
-resistor's width and length in cells.spice (analysis/spicenet.py), measures R_body / R_head of
-each geometry in a replica deck with the run's own header (one ngspice run in DIR/replica: 10 mV
-across one resistor, V(t1, t2) / V(r0, t1)), and adds the bodies' noise.
-
-The detector's 50 nA: rshot's thermal noise drives the input so that it equals 2 q I at
-T0 = 300.15 K; rshot sits at the run's temperature T, so its share is scaled by T0 / T.
-
-Prints, in this order (V/e is the gain, (peak - base) / charge, in electrons):
-  enc_e          sqrt(total^2 + bodies^2) / gain, the total with rshot's share at T0
-  enc_0na_e      the same without rshot's share (no leakage)
-  enc_kit_e      without the bodies: ngspice's onoise_total, rshot's share at T0
-  enc_bodies_e   the res_xhigh_po bodies alone
-  noise_gain_uv_e   the gain, uV per electron
-  contrib_<part>_e  the largest parts, each with its resistors' bodies, by instance of the
-                    channel (csa_in, csa_load, ...) or bench element (rshot, rp), `--top` of them
-Any failure exits 1 with one line on stderr and prints no figure: a file missing or garbled, a
-value that is not a finite number or is negative (the kit's trap: a fully-on nfet_g5v0d10v5 gives
-negative thermal noise, `signoff help spec`), device totals whose squares do not add up to
-onoise_total, a resistor head without its twin or without a geometry in cells.spice, a replica
-that does not run, no rshot.
-"""
+"""Post of the bench noise: ENC of fuku_channel from .noise and the transient's gain."""
 
 import argparse
 import math
@@ -85,6 +47,7 @@ def read_totals(text):
         if not m:
             raise NoiseError(f"{TOTALS} line {k}: not `name = number`: {line.strip()!r}")
         name, x = m[1].lower(), _value(m[2], f"{TOTALS} line {k} ({m[1]})")
+        # the kit's model gives a fully-on nfet_g5v0d10v5 negative thermal noise
         if x < 0:
             raise NoiseError(f"{TOTALS} line {k}: {m[1]} is negative ({x:g}): a device with negative noise")
         if name in out:
@@ -227,6 +190,7 @@ def parts_e2(devices, head_pairs, ratios_by_path, temp_c, shot=SHOT):
     ngspice's total^2 with rshot's share at T0, the bodies' total^2, rshot's share^2)."""
     if shot not in devices:
         raise NoiseError(f"{TOTALS}: no {shot}: the bench's leakage source")
+    # rshot sits at the run's temperature, but it stands for the shot noise 2 q I
     scale = T0 / (temp_c + 273.15)
     parts = {}
     for name, v in devices.items():
@@ -234,6 +198,9 @@ def parts_e2(devices, head_pairs, ratios_by_path, temp_c, shot=SHOT):
         parts[p] = parts.get(p, 0.0) + v * v * (scale if name == shot else 1.0)
     kit2 = sum(parts.values())
     shot2 = parts[part_of(shot)]
+    # ngspice runs a res_xhigh_po body as a behavioural source, which has no noise, so .noise
+    # counts only its two heads. Body and heads are one series branch, so we scale the heads'
+    # noise by R_body / R_head.
     body2 = 0.0
     for path, (h1, h2) in head_pairs.items():
         b2 = (h1 * h1 + h2 * h2) * ratios_by_path[path] / 2.0

@@ -1,9 +1,4 @@
-"""What the posts of signoff's benches share: the run folder and the file the deck wrote there, and
-the reading of a number.
-
-signoff runs a bench's post from the project's root with SIGNOFF_DIR set to the run's folder
-(`signoff help spec`); `--dir DIR` stands in for it when a post is run by hand.
-"""
+"""What the posts of signoff's benches share: the run folder, its files and number reading."""
 
 import math
 import os

@@ -1,27 +1,4 @@
-"""Rise, peaking time and gain of fuku_channel at 100 fC: the post of the bench `pulse`.
-
-The bench (benches/pulse.sp) puts a 1 ns current pulse of 100 fC into the input at t0 = 10 ns.
-Positive charge: the CSA output falls by a step, the shaped output rises to a peak and falls back.
-The deck writes pulse.txt with `wrdata` (wr_singlescale, wr_vecnames): a header line
-`time v(out) v(xdut.csa_out)`, then rows of three numbers. Time in s, voltages in V.
-
-    build/venv/bin/python -m analysis.pulse [--dir DIR] [--t0-ns 10] [--end-ns 150]
-                                            [--charge-fc 100] [--may-fail NAME,...]
-
-DIR defaults to $SIGNOFF_DIR; neither given is an error. Prints, in this order:
-rise_ns (10-90 % of the CSA output's falling step), peak_ns (output peak time from t0),
-gain_mv_fc ((output peak - output baseline) / charge), out_baseline_v, csa_step_mv.
-The baseline is the mean over [t0 - 5 ns, t0).
-
-Each figure is measured on its own. `--may-fail rise_ns,peak_ns` names the figures that a faulted
-run may miss (the bench's may_fail, "fuku-tiles: architecture", section 4; DR-5): a figure
-named there that cannot be measured is left out, with one line on stderr, and the others are
-printed. Where the output has no peak inside the window, gain_mv_fc is then taken at the
-window's greatest sample, so that it is still printed. Any other failure (a file that can't be
-read, a figure not named in --may-fail) exits 1 with one line on stderr and prints no figure.
-
-The functions take and return seconds and volts.
-"""
+"""Post of the bench pulse: rise, peaking time and gain of fuku_channel at 100 fC."""
 
 import argparse
 import math
@@ -225,6 +202,7 @@ def measure(wave, t0_ns=10.0, end_ns=150.0, charge_fc=100.0):
         except ValueError as e:
             missed.append((name, str(e)))
 
+    # positive charge: the CSA output falls by a step, the shaped output rises to a peak
     attempt("rise_ns", lambda: rise_10_90(t, csa, t0, t_end, sense=-1) * 1e9)
     attempt("csa_step_mv", lambda: step(t, csa, t0, t_end, sense=-1)[2] * 1e3)
     attempt("out_baseline_v", lambda: baseline(t, out, t0))
@@ -235,6 +213,7 @@ def measure(wave, t0_ns=10.0, end_ns=150.0, charge_fc=100.0):
             got["peak_ns"] = t_peak * 1e9
         except ValueError as e:
             missed.append(("peak_ns", str(e)))
+            # with no peak in a faulted run, the gain is taken at the window's greatest sample
             idx = _window(t, t0, t_end)
             v_peak = float(np.max(out[idx]))
         if v_peak > out_base:

@@ -1,38 +1,4 @@
-"""Second calculations of the pulse bench's figures at tt (issue: step 3 and the first benches of
-step 4): each simulated figure against a hand calculation from step-2 sizing, tightly enough to
-catch a factor of 2 or a swapped edge.
-
-    build/venv/bin/python -m analysis.second [--spec build/signoff/channel/spec] [--sizes design/sizes.json]
-
-Reads signoff's spec/values.csv (rows gain and rise, corner tt, netlist schematic), the trim_code
-lines of the pulse and linearity runs' logs (spec/pulse/CORNER/run.log,
-spec/linearity/CORNER/run.log), and the predictions in design/sizes.json (make sizes):
-- gain: measured gain_mv_fc against Q/Cf x the charge kept on Cf x C1/C2 x the band-pass's peak
-  (pole-zero included), within 30 %;
-- rise: the measured 10-90 % of the CSA output against the root sum of squares of its closed
-  loop's bandwidth-limited rise and the follower's slew-limited rise, within 30 %. The root sum
-  of squares was chosen after the first bench run (issue: the netlist of step 3, its pulse and linearity): the larger of the two alone, the
-  earlier hand figure, was 26 to 37 % under the measured rise at tt, ss and ff;
-- trim code: the code that the trim search chose, in both benches, equals sizing's code at tt.
-  The codes at ss and ff are printed beside sizing's, and gate nothing.
-And of the noise and supply benches (issue: step 4, noise and supply), at tt:
-- idd: the supply bench's idd_ua against the sum of sizing's branch currents, within 10 %;
-- enc_check's sums: its g_m and gate capacitance summed over the devices on the input net
-  (spec/enc_check/tt/enc_check.json) against one nfet_01v8_lvt instance of their whole width and
-  finger count (w = 560 um, nf = 112) at the same V_GS and V_DS, in its own ngspice run
-  (design/model/kit.py's header at tt), within 5 % each. One instance of w = 560 um in one finger
-  gave 9.0 % more g_m than the 112 fingers of 5 um (the kit's width terms; a run of this
-  comparison at tt): the fingers' width is kept;
-- the step-1 model's term table against the .noise ENC of the parts each term stands for, both from
-  enc_check.json at the same operating point, for the model's three largest terms, within 30 % each
-  (TERM_PARTS names the parts of each term).
-And of the hold_droop bench (issue: the gated rebalance loop), at tt:
-- the hold node's fall over the first 40 ms hold (droop_mv) against leak_fa x 40 ms / c_hold_pf,
-  the current that node draws and the capacitance it sees at its operating point, from the same
-  deck's second simulation (spec/hold_droop/tt/run.log), within 25 %, with the same sign.
-Prints one line a comparison and `second: N of 9 agree`. Exits 1 when one does not agree, or when
-an input is missing or garbled.
-"""
+"""Second calculations: the benches' figures at tt against hand figures from step-2 sizing."""
 
 import argparse
 import csv
@@ -135,6 +101,7 @@ def hand_rise(p):
     slew = _number(p.get("rise_slew_ns"), f"sizes.json predicted.{CORNER}.rise_slew_ns")
     if bw <= 0 or slew < 0:
         raise SecondError(f"rise parts {bw} ns and {slew} ns: the first must be positive, the second not negative")
+    # The larger of the two alone was 26 to 37 % under the measured rise at tt, ss and ff.
     return math.hypot(bw, slew), bw, slew
 
 
@@ -331,6 +298,8 @@ def main(argv=None):
         opts = sizes["blocks"]["csa"]["parts"]["in"]["opts"]
         nf = _number(opts.get("-nf"), "sizes.json csa.in -nf")
         width = _number(opts.get("-w"), "sizes.json csa.in -w") * nf
+        # The single device keeps the fingers, because one instance of the whole width in one
+        # finger gave 9 % more g_m than 112 fingers of 5 um (the kit's width terms).
         one = single_device(width, _number(opts.get("-l"), "sizes.json csa.in -l"), check["vgs_v"], check["vds_v"],
                             ROOT / "build" / "second", int(nf))
         more += compare_sums(check, *one)

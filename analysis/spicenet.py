@@ -1,38 +1,4 @@
-"""A small SPICE netlist walker: subcircuits, their leaf devices, gates on a net, resistor sizes.
-
-    subckts = parse(text)
-    found = leaves(subckts, "fuku_channel")
-    gates_on(found, "in")        # MOS leaves whose gate is `in` or a piece `in__*`
-    resistors(found)             # (path, width_um, length_um) of each res_xhigh_po leaf
-
-What it does:
-- reads `*` comment lines, `$` comments (at the line start or after a blank), `;` comments,
-  `+` continuation lines, and `k = v` with blanks round the `=`. A `{...}`, `'...'` or `(...)`
-  group is one token. Everything is lower-cased, as ngspice does.
-- keeps `.subckt NAME ports... [params:] [k=v ...]` to `.ends [NAME]`, and inside it X, M, R and C
-  lines. `.param` and `.model` lines inside a subckt are skipped. `.global` names nets that are
-  never renamed; `0` and `gnd` are always global.
-- walks X instances of defined subckts from a top cell. A leaf is an X instance of a cell the text
-  does not define (the kit's devices are subckts defined elsewhere) or an M, R or C element.
-- names a leaf's nets as seen from the top: a top-cell net or a net that reaches a top port keeps
-  its top name; a net local to a deeper subckt is named `path.net`, e.g. `xshaper_r1.a_1`.
-- puts an instance's parameters in place of a leaf parameter whose value is exactly the name of a
-  parameter of its subckt (`l=l`, `l={l}`); nothing else is evaluated.
-
-What it does not do:
-- no `.include` or `.lib` is followed, no expression is evaluated, no `.param` outside a subckt is
-  used, and the first line is not taken as a title: pass a library or netlist, not a deck.
-- element lines outside any subckt are skipped: the walk starts at a named subckt, so they can't
-  reach a leaf.
-- no other element kind (V, I, D, L, E, G, Q, K ...) is read inside a subckt: it raises.
-- no nested `.subckt` definition: it raises.
-- an X instance of a cell missing from the text is taken as a leaf; a subckt that was meant to be
-  included but wasn't is not noticed here.
-- gates_on takes only `NET__*` as a piece of NET. Magic 8.3.629 extresist names pieces `NET.tN`
-  and `NET.nN` (seen by hand on one nfet in sky130A); those are not counted (a listed miss).
-
-A dot line, or a line inside a subckt, that it can't read raises NetlistError with its line number.
-"""
+"""A small SPICE netlist walker: subcircuits, leaf devices, gates on a net, resistor sizes."""
 
 import re
 from collections import namedtuple
@@ -80,7 +46,7 @@ def _logical_lines(text):
         body = _strip_comment(body).strip()
         if body:
             out.append([number, body])
-    return [(n, s.lower()) for n, s in out]
+    return [(n, s.lower()) for n, s in out]     # as ngspice does
 
 
 def _tokens(statement, number):
@@ -183,6 +149,8 @@ class Netlist(dict):
         self.globals = set(GLOBAL_NETS)
 
 
+# No .include or .lib is followed and the first line is not a title, so pass a library or a
+# netlist, not a deck.
 def parse(text):
     """A dict of subckts by lower-case name, each with .ports, .params and .elements."""
     result = Netlist()
@@ -190,7 +158,7 @@ def parse(text):
     for number, statement in _logical_lines(text):
         head = statement.split()[0]
         if current is None and not head.startswith("."):
-            continue
+            continue        # no walk reaches it
         tokens = _tokens(statement, number)
         head = tokens[0]
         if head == ".subckt":
@@ -271,6 +239,7 @@ def leaves(subckts, top):
                 walk(target, path + ".", dict(zip(child.ports, here)), inner,
                      stack + (target,))
             else:
+                # also a cell the text does not define: a kit device, or an include that is missing
                 found.append(Leaf(path, target, here, values))
 
     walk(top, "", {p: p for p in subckts[top].ports}, dict(subckts[top].params), (top,))
@@ -284,6 +253,7 @@ def _is_mos(leaf):
 
 def gates_on(leaf_list, net):
     """MOS leaves whose gate (second node) is `net` or a piece of it, `net__*`."""
+    # Magic 8.3.629 extresist also names pieces NET.tN and NET.nN, which are not counted.
     net = net.lower()
     return [leaf for leaf in leaf_list
             if _is_mos(leaf) and len(leaf.nodes) >= 2

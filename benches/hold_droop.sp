@@ -7,6 +7,8 @@
 * after a 40 ms hold. The leakage is switched on after the operating point because at ss an
 * operating point with 50 nA and the loop closed found the kit resistor's spurious solution
 * (sh_x at 66 V, the CSA output at 4.3 V; scratch runs).
+* Sample's edges take 100 ns: with 10 ns the transient on the temperature-true netlist at ff
+* stopped at the first one (timestep too small; the crossings study).
 * The run is bounded by a count of time points (stop after 20000; some 710 are used). It prints
 * droop_tstop_ms, the time it is to reach, and droop_end_ms, the time it reached; the post fails a
 * run that stopped short.
@@ -23,6 +25,9 @@
 * leak_fa is positive for a current out of the node, the sense in which droop_mv is positive.
 * That operating point with 50 nA found the real solution at tt, ss and ff: the hold node is held
 * there.
+* An operating point with the output outside 0 to 1.3 V or the CSA output outside 0.3 to 1.2 V is
+* one of the kit resistor's spurious DC solutions (signoff/channel.toml, [spice]): the deck exits 1,
+* as it does when either cannot be read.
 .param pin=0 pin_v=0
 vdd vdd 0 {vdd}
 rp vdd rp 64.3k
@@ -31,15 +36,15 @@ cload out 0 1p
 vtrim0 trim0 0 0
 vtrim1 trim1 0 0
 ileak 0 in pwl(0 {pin*50n} 1u {pin*50n} 2u 50n)
-vsample sample 0 pwl(0 {vdd*(1-pin)} 100u {vdd*(1-pin)} 100.01u 0
-+ 40.1m 0 40.10001m {vdd} 40.11m {vdd} 40.11001m 0
-+ 80.11m 0 80.11001m {vdd} 80.12m {vdd} 80.12001m 0
-+ 120.12m 0 120.12001m {vdd} 120.13m {vdd} 120.13001m 0
-+ 160.13m 0 160.13001m {vdd} 160.14m {vdd} 160.14001m 0
-+ 200.14m 0 200.14001m {vdd} 200.19m {vdd} 200.19001m 0
-+ 240.19m 0 240.19001m {vdd} 240.24m {vdd} 240.24001m 0
-+ 280.24m 0 280.24001m {vdd} 280.29m {vdd} 280.29001m 0
-+ 320.29m 0 320.29001m {vdd} 320.34m {vdd} 320.34001m 0)
+vsample sample 0 pwl(0 {vdd*(1-pin)} 100u {vdd*(1-pin)} 100.1u 0
++ 40.1m 0 40.1001m {vdd} 40.11m {vdd} 40.1101m 0
++ 80.11m 0 80.1101m {vdd} 80.12m {vdd} 80.1201m 0
++ 120.12m 0 120.1201m {vdd} 120.13m {vdd} 120.1301m 0
++ 160.13m 0 160.1301m {vdd} 160.14m {vdd} 160.1401m 0
++ 200.14m 0 200.1401m {vdd} 200.19m {vdd} 200.1901m 0
++ 240.19m 0 240.1901m {vdd} 240.24m {vdd} 240.2401m 0
++ 280.24m 0 280.2401m {vdd} 280.29m {vdd} 280.2901m 0
++ 320.29m 0 320.2901m {vdd} 320.34m {vdd} 320.3401m 0)
 xdut in out rp trim0 trim1 sample vdd 0 fuku_channel
 epin pin_e 0 xdut.hold 0 {1-pin}
 vpin pin_n pin_e dc {pin*pin_v} ac {pin}
@@ -49,6 +54,16 @@ vpin_shunt pin_shunt 0 dc {pin*pin_v}
 .control
 stop after 20000
 tran 1m 320.35m 0 1m
+let op_ok = 0
+let op_out = v(out)[0]
+let op_csa = v(xdut.csa_out)[0]
+if op_out >= 0 and op_out <= 1.3 and op_csa >= 0.3 and op_csa <= 1.2
+  let op_ok = 1
+end
+if op_ok < 0.5
+  echo "hold_droop: a spurious operating point, or none: the output at $&op_out V, the CSA output at $&op_csa V"
+  quit 1
+end
 echo "droop_tstop_ms = 320.35"
 let droop_n = length(time)
 let droop_end_ms = time[droop_n - 1] * 1e3
@@ -56,7 +71,7 @@ echo "droop_points = $&droop_n"
 echo "droop_end_ms = $&droop_end_ms"
 meas tran droop_cref find v(xdut.csa_out) at=0.9u
 meas tran droop_oref find v(out) at=0.9u
-meas tran droop_h0 find v(xdut.hold) at=101.01u
+meas tran droop_h0 find v(xdut.hold) at=101.1u
 meas tran droop_h1 find v(xdut.hold) at=40.099m
 meas tran droop_c1 find v(xdut.csa_out) at=40.099m
 meas tran droop_o1 find v(out) at=40.099m

@@ -12,6 +12,9 @@
 * charge has 10 us, over five times r_t Cf, to decay before the next. The steps grow to 1 us in the
 * hold, so each vgrid source puts time points 0.4 ns apart or less from 35 to 70 ns after its charge,
 * where the peak is (the trim search keeps it within 40 to 60 ns).
+* An operating point with the output outside 0 to 1.3 V or the CSA output outside 0.3 to 1.2 V is
+* one of the kit resistor's spurious DC solutions (signoff/channel.toml, [spice]): the deck exits 1,
+* as it does when either cannot be read.
 .param trim_code=0 q_fc=100 train=0
 vdd vdd 0 {vdd}
 rp vdd rp 64.3k
@@ -46,12 +49,22 @@ vgrid7 grid7 0 pulse(0 1 180.035u 0.1n 0.1n 0.4n 1n 35)
 rgrid7 grid7 0 1k
 vsample sample 0 pwl(0 {vdd} 100u {vdd} 100.01u 0)
 xdut in out rp trim0 trim1 sample vdd 0 fuku_channel
-.save v(out)
+.save v(out) v(xdut.csa_out)
 .include $ROOT/benches/trim_search.inc
 .control
 alterparam train = 1
 reset
 tran 1n 190u 0 1u
+let op_ok = 0
+let op_out = v(out)[0]
+let op_csa = v(xdut.csa_out)[0]
+if op_out >= 0 and op_out <= 1.3 and op_csa >= 0.3 and op_csa <= 1.2
+  let op_ok = 1
+end
+if op_ok < 0.5
+  echo "leak_linearity: a spurious operating point, or none: the output at $&op_out V, the CSA output at $&op_csa V"
+  quit 1
+end
 let leak_points = length(time)
 echo "leak_points = $&leak_points"
 meas tran lin_b0 find v(out) at=109.999u

@@ -12,6 +12,9 @@
 * The trim is held at code 0 (trim0 and trim1 low), with no trim search. The output follows the CSA
 * output's DC level through R_pz, R1 and R2, as R2 / (R_pz + R1); that ratio is largest at code 0,
 * so the output's shift is largest there.
+* An operating point with the output outside 0 to 1.3 V or the CSA output outside 0.3 to 1.2 V is
+* one of the kit resistor's spurious DC solutions (signoff/channel.toml, [spice]): the deck exits 1,
+* as it does when either cannot be read.
 .param ileak_na=0
 vdd vdd 0 {vdd}
 rp vdd rp 64.3k
@@ -33,6 +36,16 @@ foreach leak_na 0 50
   alterparam ileak_na = $leak_na
   reset
   tran 1u 400u 0 1u
+  let op_ok = 0
+  let op_out = v(out)[0]
+  let op_csa = v(xdut.csa_out)[0]
+  if op_out >= 0 and op_out <= 1.3 and op_csa >= 0.3 and op_csa <= 1.2
+    let op_ok = 1
+  end
+  if op_ok < 0.5
+    echo "leakage: a spurious operating point, or none: the output at $&op_out V, the CSA output at $&op_csa V"
+    quit 1
+  end
   meas tran leak_out avg v(out) from=390u to=399u
   meas tran leak_csa avg v(xdut.csa_out) from=390u to=399u
   meas tran leak_csa_prev avg v(xdut.csa_out) from=370u to=379u

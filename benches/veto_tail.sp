@@ -11,6 +11,9 @@
 * 90 to 94.9 us (before the hit).
 * The trim is held at code 0, where the output follows the CSA output's DC level most (as in
 * benches/leakage.sp).
+* An operating point with the output outside 0 to 1.3 V or the CSA output outside 0.3 to 1.2 V is
+* one of the kit resistor's spurious DC solutions (signoff/channel.toml, [spice]): the deck exits 1,
+* as it does when either cannot be read.
 vdd vdd 0 {vdd}
 rp vdd rp 64.3k
 cdet in 0 10p
@@ -34,6 +37,16 @@ aveto_dac [d_sample] [sample] veto_dac
 .save v(out) v(xdut.csa_out) v(sample)
 .control
 tran 1u 120u 0 1u
+let op_ok = 0
+let op_out = v(out)[0]
+let op_csa = v(xdut.csa_out)[0]
+if op_out >= 0 and op_out <= 1.3 and op_csa >= 0.3 and op_csa <= 1.2
+  let op_ok = 1
+end
+if op_ok < 0.5
+  echo "veto_tail: a spurious operating point, or none: the output at $&op_out V, the CSA output at $&op_csa V"
+  quit 1
+end
 meas tran veto_rise when v(sample)=0.5 rise=3
 meas tran veto_csa0 avg v(xdut.csa_out) from=90u to=94.9u
 meas tran veto_out0 avg v(out) from=90u to=94.9u

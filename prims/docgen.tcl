@@ -1,6 +1,6 @@
-# prims/docgen.tcl: prints docs/primitives.md, our cells' areas beside the kit generator's.
+# prims/docgen.tcl: prints doc/primitives.md, our cells' areas beside the kit generator's.
 #
-#   tclsh prims/docgen.tcl ?-report FILE? ?-kit FILE? ?-catalog FILE? ?-commit TEXT? > docs/primitives.md
+#   tclsh prims/docgen.tcl ?-report FILE? ?-kit FILE? ?-catalog FILE? ?-commit TEXT? > doc/primitives.md
 #
 # -report  signoff's report (default build/signoff/primitives/report.json); its figures hold
 #          <cell>.area_um2 from the lvs check.
@@ -224,8 +224,8 @@ proc docgen::commit {} {
     if {[catch {exec git rev-parse --short HEAD 2>@1} hash]} {
         return "none yet"
     }
-    # `make docs` has already emptied docs/primitives.md; that change does not count.
-    if {![catch {exec git status --porcelain --untracked-files=no -- . :!docs/primitives.md} st]
+    # `make docs` has already emptied doc/primitives.md; that change does not count.
+    if {![catch {exec git status --porcelain --untracked-files=no -- . :!doc/primitives.md} st]
         && [string trim $st] ne ""} {
         append hash " with uncommitted changes"
     }

@@ -101,7 +101,7 @@ def test_eq3_independent_of_leakage():
 
 
 def test_paper_examples_near_the_paper():
-    """The printed example lands within 10 % of each of the paper's figures (values in docs/model.md)."""
+    """The printed example lands within 10 % of each of the paper's figures (values in doc/model.md)."""
     for what, value, theirs, _ in paper.examples():
         assert abs(value - theirs) / theirs < 0.10, what
 

@@ -1,5 +1,5 @@
 """`make model` as a whole (design/model/model.py): it runs on the committed devices.json, its
-report matches the committed docs/model.md (all but the line naming the commit), and a bad
+report matches the committed doc/model.md (all but the line naming the commit), and a bad
 devices file stops it with a message and exit 1."""
 import subprocess
 import sys
@@ -23,8 +23,8 @@ def test_report_matches_the_committed_doc(tmp_path):
     doc, png = tmp_path / "model.md", tmp_path / "model.png"
     assert model.main(["--doc", str(doc), "--png", str(png)]) == 0
     assert png.stat().st_size > 10000
-    fresh, committed = body(doc.read_text()), body((ROOT / "docs" / "model.md").read_text())
-    assert fresh == committed, "docs/model.md is stale: run make model"
+    fresh, committed = body(doc.read_text()), body((ROOT / "doc" / "model.md").read_text())
+    assert fresh == committed, "doc/model.md is stale: run make model"
 
 
 def test_report_has_every_section(tmp_path):

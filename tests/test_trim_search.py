@@ -1,7 +1,8 @@
 """Tests of benches/trim_search.inc, the shared trim search, in ngspice: a stand-in circuit whose
 output is a double RC pulse, t exp(-t / tau), peaking about tau after the pulse, with tau set by
 trim_code. The search must keep the code whose peak is nearest 50 ns, in either order of the
-codes, and just past a tie; an operating point with the output outside 0 to 1.3 V stops it."""
+codes, and just past a tie; a code whose operating point puts the output outside 0 to 1.3 V is
+skipped, and the deck exits 1 when every code is."""
 
 import re
 import shutil
@@ -45,7 +46,8 @@ def search(tmp_path, taus, off=0):
     assert rc == 0, out[-2000:]
     codes = re.findall(r"^trim_code = (\S+)$", out, re.M)
     peaks = [float(x) for x in re.findall(r"^trim_peak_ns_\d = (\S+)$", out, re.M)]
-    assert len(codes) == 1 and len(peaks) == 4, out[-2000:]
+    skipped = re.findall(r"^trim_skipped = (\S+)$", out, re.M)
+    assert len(codes) == 1 and len(skipped) == 1 and len(peaks) == 4 - int(float(skipped[0])), out[-2000:]
     return int(float(codes[0])), peaks
 
 
@@ -78,9 +80,19 @@ def test_baseline_inside(tmp_path, off):
 
 
 @pytest.mark.parametrize("off", [1.31, -0.01])
-def test_baseline_outside_stops(tmp_path, off):
-    """A spurious operating point: the deck exits 1 at the first code, with no trim_code."""
+def test_every_code_outside_stops(tmp_path, off):
+    """Spurious operating points at every code: the deck exits 1, with no trim_code."""
     rc, out = run(tmp_path, (70, 52, 45, 38), off)
     assert rc == 1
-    assert "trim_search: code 0 has its output at" in out
+    assert out.count("skipped, its output at") == 4
+    assert "every code has a spurious operating point" in out
     assert not re.search(r"^trim_code = ", out, re.M)
+
+
+@pytest.mark.parametrize("off, code", [("{trim_code==1 ? 1.31 : 0}", 2),   # the best code skipped
+                                       ("{trim_code==2 ? -0.01 : 0}", 1)])  # another code skipped
+def test_one_code_outside_is_skipped(tmp_path, off, code):
+    rc, out = run(tmp_path, (70, 52, 49, 38), off)
+    assert rc == 0, out[-2000:]
+    assert re.findall(r"^trim_code = (\S+)$", out, re.M) == [str(code)]
+    assert re.findall(r"^trim_skipped = (\S+)$", out, re.M) == ["1"]

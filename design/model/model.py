@@ -1,6 +1,6 @@
 """`make model`: step 1, the ENC and optimum-split model ("fuku-tiles: architecture", sections 3 and 9).
 
-Prints the report and writes it to docs/model.md, with docs/model-enc-width.png. Reads the kit's
+Prints the report and writes it to doc/model.md, with doc/model-enc-width.png. Reads the kit's
 device figures from design/model/devices.json (written by `make devices`) and the limit of the
 row enc from signoff/channel.limits.toml.
 """
@@ -70,8 +70,8 @@ def fmt(value, digits=0):
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--devices", default=str(ROOT / "design/model/devices.json"))
-    parser.add_argument("--doc", default=str(ROOT / "docs/model.md"))
-    parser.add_argument("--png", default=str(ROOT / "docs/model-enc-width.png"))
+    parser.add_argument("--doc", default=str(ROOT / "doc/model.md"))
+    parser.add_argument("--png", default=str(ROOT / "doc/model-enc-width.png"))
     args = parser.parse_args(argv)
     try:
         data = devices.load(args.devices)

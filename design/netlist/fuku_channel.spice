@@ -691,6 +691,11 @@ XM1 d g s b sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35
 XM1 d g s b sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35
 .ends
 
+* fuku_mos_pfet_01v8_lvt_w0p42_l2_nf1: written by fuku::mos from its parameters (not extracted)
+.subckt fuku_mos_pfet_01v8_lvt_w0p42_l2_nf1 d g s b
+XM1 d g s b sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2
+.ends
+
 * fuku_mimarray_u23_n2: written by fuku::mimarray from its parameters (not extracted)
 .subckt fuku_mimarray_u23_n2 t b
 XC1 t b sky130_fd_pr__cap_mim_m3_1 w=23 l=23
@@ -784,7 +789,7 @@ xrebalance_ea_load ea_dd ea_out ea_dd vdd vdd fuku_mirror_pfet_01v8_lvt_w1_l2_r1
 xrebalance_ea_gate ea_s sample ea_tail vss fuku_mos_nfet_01v8_lvt_w1_l0p35_nf1
 xrebalance_sw_a ea_out sample mid vss fuku_mos_nfet_01v8_lvt_w0p42_l0p35_nf1
 xrebalance_sw_ap ea_out sample_b mid vdd fuku_mos_pfet_01v8_lvt_w0p42_l0p35_nf1
-xrebalance_sw_b hold sample_b mid mid fuku_mos_pfet_01v8_lvt_w0p42_l0p35_nf1
+xrebalance_sw_b hold sample_b mid mid fuku_mos_pfet_01v8_lvt_w0p42_l2_nf1
 xrebalance_sw_c buf_out sample mid vdd fuku_mos_pfet_01v8_lvt_w0p42_l0p35_nf1
 xrebalance_inv_n sample_b sample vss vss fuku_mos_nfet_01v8_lvt_w0p42_l0p35_nf1
 xrebalance_inv_p sample_b sample vdd vdd fuku_mos_pfet_01v8_lvt_w0p42_l0p35_nf1

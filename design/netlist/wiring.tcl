@@ -1,7 +1,7 @@
 # design/netlist/wiring.tcl: how the parts of design/sizes.json join into fuku_channel.
 # One line a part: block, part, then each port of the part's subcircuit and its net. The netlist
 # of step 3 (design/netlist/netlist.tcl) and the floorplan of step 5 read this one table (DR-1).
-# The circuit is described in design/sizing/sizing.py; the nets named here are its nodes:
+# The circuit is described in the README (step 2, the circuit); the nets named here are its nodes:
 #   in        the CSA input: detector, Cf, r_b; the gate of csa_in
 #   csa_out   the CSA output (the follower's source), probed by the benches (DR-5)
 #   csa_hi    the cascode's drain, the CSA's high-impedance node

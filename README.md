@@ -60,7 +60,7 @@ closure check's to say (fuku::guardring), not lvs's: a ring cut on one side is s
 
     make model
 
-It prints "fuku_channel: the step-1 ENC model" and writes it to docs/model.md: Gola et al.'s
+It prints "fuku_channel: the step-1 ENC model" and writes it to doc/model.md: Gola et al.'s
 eq. (2) and (3) on the paper's own example, the MOS form term by term at tt, ss and ff, the
 input device's optimum width and current, N_opt, and the input device at a tenth of its width
 (DR-12). Device figures come from design/model/devices.json, which `make devices` writes from
@@ -76,13 +76,63 @@ architecture, section 3; each value the plan does not give is printed as an assu
 It writes design/sizes.json, the single source of the netlist (step 3) and the layout (step 5)
 (DR-1): every part of every block of fuku_channel, with the options of the fuku:: call that draws
 it. Its first field names the command; a second run gives the same bytes. It prints "fuku_channel:
-step-2 sizing and its predictions" and writes it to docs/sizing.md: each row it can predict (ENC,
+step-2 sizing and its predictions" and writes it to doc/sizing.md: each row it can predict (ENC,
 idd, gain, peaking, rise, area) at tt, ss and ff with its limit and margin, every branch current,
 the ENC term by term (the step-1 model's terms on these sizes, and the terms it lacks for this
 circuit), the peaking time of each trim code and the code nearest 50 ns at each corner, the
 CSA's headroom, the hold over a real 40 ms period, and each primitive's area from its generator.
-These are hand predictions; the benches of step 4 decide. The circuit and where it departs from
-fuku-tiles: architecture, section 3, are in design/sizing/sizing.py's description.
+These are hand predictions; the benches of step 4 decide.
+
+### The circuit
+
+The channel is a CSA, one band-pass shaper stage, an output follower, a bias network and the
+rebalance loop. It follows fuku-tiles: architecture, section 3, except where noted here.
+
+The CSA's input device (csa_in) sits in a psub guard ring, under a cascode and a pfet load
+mirror. The load's reference is on a split gate behind an RC filter (DR-8). A native follower
+inside the loop closes the capacitive feedback (Gola et al., section 4), so the CSA output drives
+the shaper's low input resistance linearly. Cf is four 10 um MIM units. The DC feedback is a
+T-network of res_xhigh_po: r_a from the output to a node m, r_b from m to the input and r_c from
+m to ground. It puts the output's baseline at V_GS(input) x (1 + r_a / r_c), about 0.85 V, so
+the output swings down. We take the charge as positive (current into the input), which is the
+polarity the shaper needs.
+
+The shaper is one inverting band-pass stage. C1 and R1 in series lead from the CSA output into
+the amplifier's input, R_pz across C1 cancels the CSA's decay, and R2 with C2 feeds back from the
+output. The peak gain is C1/C2 over the ideal CR-RC's 1/e. R1 and R2 each have a fixed branch and
+two trimmed branches in parallel. The nfet switches of trim[1:0] are placed at the amplifier's
+input, where the signal does not swing (DR-6). The amplifier has the CSA's form (nfet input,
+cascode, pfet current-source load and a native follower inside its loop), and that follower is
+the output follower, which drives the output and its 1 pF load. A MIM from the output to ground
+(C_out, DR-11) filters the noise of the output follower and its sink, which no shaper pole does.
+
+In the bias network the external R_P sets I_P into an nfet diode (Gola et al., section 4, DR-7),
+and every branch mirrors I_P by a ratio of equal fingers. The pfet master (p1) has a split,
+filtered gate like the CSA load's and feeds the shaper amplifier. The nfet master's outputs and n2
+sit on n1_g behind nf_r and nf_c, to keep the noise of the R_P diode and of R_P out of every
+branch. V_cas (both cascode gates) comes from a cascode replica on a resistor, with a MIM to
+ground.
+
+V_bl, the rebalance target, is a V_GS multiplier on a replica of one input-device finger. The
+devices table holds V_DS = 0.4 V only, so it cannot show that the replica (at V_DS = V_bl, about
+0.85 V) has about 20 mV less V_GS than the input device (at about 0.2 V). With r_top : r_bot at
+15 : 20, scratch operating points of the wired loop put V_bl 8 to 10 mV under the CSA's baseline,
+and with no leakage the loop ran into its floor. At 17 : 20 V_bl sits about 40 mV over the
+baseline at every corner, and in those runs the settled loop held the CSA output within 4 mV of
+V_bl, with and without 50 nA. The predictions subtract the measured difference (REPLICA_DIBL) times
+1 + r_top / r_bot, and the standing correction current is that offset over r_t (about 1.59 MOhm
+at tt).
+
+The rebalance loop follows Britton et al., section III, and is described in "The rebalance loop".
+Five choices in it came from scratch runs:
+
+| choice | reason |
+|---|---|
+| sw_a and sw_ap as a transmission gate, sw_b a pfet | at ss an nfet switch could not pass a hold level of 0.875 V with 1.14 V on its gate |
+| sw_b's n-well on the middle node | the hold node's only junction is then p+ in that well, with the buffer's few mV across it between windows |
+| sw_b at L 2 um | at ff, 85 C and 1.14 V (the crossings) the buffer's 10.6 mV across a 0.35 um switch leaked 10.9 pA into the hold, and the CSA moved 56 mV over 40 ms; at 2 um the leak is 37 fA |
+| correction source at L 16 um | the hold level stays between 0.6 and 0.9 V, where the error amplifier's output and the hold buffer's input work (0.615 / 0.596 / 0.634 V with no leakage, 0.852 / 0.876 / 0.829 V with 50 nA, at tt / ss / ff) |
+| hold buffer's tail from n3.d2 (I_P/100) | at I_P/4 from n2 the tail device had only 5 to 60 mV of V_DS at those levels |
 
     make sizes-check
 
@@ -125,24 +175,71 @@ code of trim[1:0], and the code whose output peak, from the pulse's start, is ne
 deck prints each code's peak and trim_code, then runs at that code. Each has the 10 pF detector at
 the input, 1 pF at the output and R_P from vdd.
 
-- benches/pulse.sp: 100 fC in 1 ns into the input. Its post, analysis/pulse.py, prints rise_ns
-  (10-90 % of the CSA output's step), peak_ns (from the pulse's start to the output's peak) and
-  gain_mv_fc ((peak - baseline) / charge). `--may-fail` names the figures a faulted run may miss,
-  so that gain is still printed (DR-5).
-- benches/linearity.sp: 8 charges from 0 to 300 fC. Its post, analysis/linearity.py, fits them
-  with analysis/inl.py and prints inl_pct.
+signoff runs each bench's post from the project's root with SIGNOFF_DIR set to the run's folder.
+To run a post by hand, give it the folder with `--dir DIR`. A post prints its figures as
+`name = value`. On any failure (a missing or garbled file, a value that is not a finite number) it
+exits 1 with one line on stderr and prints no figure.
+
+- benches/pulse.sp: 100 fC in 1 ns into the input at t0 = 10 ns. The deck writes pulse.txt with
+  wrdata (columns time, v(out), v(xdut.csa_out)). Its post runs as
+
+      build/venv/bin/python -m analysis.pulse [--dir DIR] [--t0-ns 10] [--end-ns 150] [--charge-fc 100] [--may-fail NAME,...]
+
+  and prints, in this order:
+
+  | figure | meaning |
+  |---|---|
+  | rise_ns | 10-90 % of the CSA output's falling step |
+  | peak_ns | the output's peak, from t0 |
+  | gain_mv_fc | (output peak - output baseline) / charge |
+  | out_baseline_v | the output's mean over the 5 ns before t0 |
+  | csa_step_mv | the CSA output's step |
+
+  `--may-fail` names the figures a faulted run may miss (DR-5). Such a figure is left out with one
+  line on stderr, and the others are printed. With no peak in the window, gain_mv_fc is taken at
+  the window's greatest sample.
+- benches/linearity.sp: 8 charges from 0 to 300 fC. The deck prints `lin_baseline_v = X` and a
+  line `lin_point CHARGE_FC PEAK_V` a charge. Its post, `build/venv/bin/python -m
+  analysis.linearity [--dir DIR]`, prints inl_pct and lin_signal_300_mv (peak - baseline at
+  300 fC). It needs at least 7 points. The INL is the largest distance of the signal (peak -
+  baseline) from its least-squares line, over the signal at 300 fC, in %. The baseline is not in
+  the divisor. The same fit runs by hand as `python -m analysis.inl FILE`, where FILE holds one
+  line `baseline_v = X` and lines `charge_fc peak_v` (blank lines and `#` lines are skipped).
 - benches/noise.sp: the gain at 100 fC, then .noise at the output from 1 kHz to 10 GHz. The
-  detector's 50 nA is shot noise only, with no DC current. Its post, analysis/noise.py, prints
-  enc_e, enc_0na_e (no leakage) and the largest parts.
+  detector's 50 nA is shot noise only, with no DC current. The deck writes every device's integrated output noise (rms V) to noise_totals.txt. Its post,
+  `build/venv/bin/python -m analysis.noise [--dir DIR] [--charge-fc 100] [--top 6]`, also reads
+  run.log, cells.spice and run.sp in the run folder, and prints:
+
+  | figure | meaning |
+  |---|---|
+  | enc_e | the ENC, res_xhigh_po bodies included |
+  | enc_0na_e | the same without rshot (no leakage) |
+  | enc_kit_e | ngspice's total alone, without the bodies |
+  | enc_bodies_e | the res_xhigh_po bodies alone |
+  | noise_gain_uv_e | the gain, (peak - base) / charge, in uV per electron |
+  | contrib_<part>_e | the `--top` largest parts (csa_in, csa_load, rshot ...), each with its resistors' bodies |
+
+  The detector's 50 nA is the thermal noise of rshot, which equals 2 q I at 300.15 K. rshot sits
+  at the run's temperature T, so the post scales its share by 300.15 K / T.
 - analysis/enc_check.py, a command bench on signoff's netlist (DR-3): it counts the devices whose
   gate is on `in` or a piece `in__*` (their count must be csa.in's 112 fingers), runs the noise
   bench's deck and their operating point, and evaluates the step-1 model there with their summed
-  g_m and gate capacitance. It prints model_dev_pct.
+  g_m and gate capacitance. It prints model_dev_pct. signoff runs it once a corner as `build/venv/bin/python -m analysis.enc_check`, with
+  SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR, SIGNOFF_CORNER and SIGNOFF_TEMP set. It also
+  prints enc_e, model_enc_e and the input devices' count, summed g_m and gate capacitance, noise,
+  V_GS and V_DS. It writes enc_check.json in the run folder with the model's terms and the .noise
+  ENC of each part, for `make second`.
 - benches/supply.sp: idd_ua at the operating point, R_P's current included.
 - benches/psrr.sp: 1 V ac on vdd, R_P moving with it; psrr_1mhz_db at 1 MHz (a stretch row).
 
 These decks tie sample high, so the rebalance loop is closed and its error amplifier draws its
 tail. The loop's own benches are in "The rebalance loop" below.
+
+The noise post and enc_check read the netlist with analysis/spicenet.py. It walks the subcircuits
+from a top cell down to their M, R and C elements and the kit's devices. It follows no `.include`,
+evaluates no expression and takes no title line, so it must be given a netlist, not a deck. A
+piece of a net is named `NET__*`. Magic's extresist names pieces NET.tN and NET.nN, which are not
+counted yet.
 
 **The kit's res_xhigh_po has no thermal noise in .noise.** Its body is a resistor whose value
 follows V(t1, t2); ngspice runs it as a behavioural source, without noise, and counts only its two
@@ -152,6 +249,13 @@ for each geometry in a replica deck with the run's own header. At tt the bodies 
 quadrature (enc_kit_e 825 e, enc_e 941 e). tests/test_noise.py checks the replica's ratio against
 the kit's equations.
 
+**Nor its temperature coefficient.** The same behavioural body drops the card's tc1 and tc2
+(DR-20). A 0.35 x 20 um resistor at tt reads 147.3 kOhm at -40, 25 and 85 C, where the card gives
+172.6 and 126.9 kOhm. So ss (res high, 85 C) and ff (res low, -40 C) hold the resistors 15 % off
+where silicon sits near typical, and res low hot (-28 %) or res high cold (+33 %) are never
+simulated. `make crossings` runs the benches a second time with every body at its true value
+(see "The crossings").
+
 **A spurious DC solution.** The same body turns to a negative resistance past about 28 V across
 it. At trim code 1, tt, ngspice's operating point settled at sh_x = -65 V with the output stuck at
 1.12 V, and the trim search skipped that code. signoff/channel.toml's [spice] adds
@@ -160,10 +264,12 @@ With the rebalance loop closed, ngspice's first Newton solve fails at every corn
 stepping that followed started from its last iterate: at ss, code 3, it settled with the input at
 4 V and the shaper at 1e11 V, and the search chose code 2 (58.7 ns, 1.3 ns inside the row). The
 [spice] options also carry `noopiter`, which starts the gmin stepping from zero; it finds the real
-point at all four codes at tt, ss and ff. The trim search now stops the deck (exit 1) on an
-operating point with the output outside 0 to 1.3 V, so a spurious one fails the run.
+point at all four codes at tt, ss and ff. It does not for every faulted circuit: with the fault
+shaper_third_squares at ss, code 3 still settled with the output at 8.5 V. So the trim search
+skips a code whose operating point puts the output outside 0 to 1.3 V, names it, and prints
+trim_skipped; with every code skipped the deck exits 1.
 
-Figures on the schematic (`make signoff-channel` at 0ff5d55; each row also holds on the extracted
+Figures on the schematic (`make signoff-channel` at RUNC; each row also holds on the extracted
 netlist, which step 5 brings):
 
 | row | limit | tt | ss | ff | least margin |
@@ -177,7 +283,7 @@ netlist, which step 5 brings):
 | enc_0na_e | (datasheet) | 921 | 1128 | 731 | |
 | model_dev_pct | at most 30 % | 0.4 | 3.0 | 2.9 | 27 % (ss) |
 | idd_ua | at most 500 uA | 427 | 390 | 458 | 42 uA (ff) |
-| shift_mv (baseline) | at most 30 mV | 1.00 | 1.33 | 0.81 | 28.7 mV (ss) |
+| shift_mv (baseline) | at most 30 mV | 1.02 | 1.35 | 0.81 | 28.7 mV (ss) |
 | psrr_1mhz_db (stretch) | at least 40 dB | 19.7 | 19.1 | 19.9 | missed |
 | baseline sigma (stretch) | at most 5 mV | 2.89 | | | 2.1 mV |
 
@@ -215,12 +321,22 @@ V_DSsat of 0.25 V, the CSA's open-loop gain falls, and the gain falls to a quart
 shaper_third_squares (R2's part at 7 of its 20 squares a unit) is caught by spec:peaking: 32.5 ns
 at ff after the trim search.
 
-- `make second` (analysis/second.py) compares, at tt: the gain with Q/Cf x the charge kept x
-  C1/C2 x the band-pass's peak; the rise with the root sum of squares of the CSA's bandwidth- and
-  slew-limited rise; the trim code with sizing's; idd with the sum of sizing's branches (within
-  10 %); enc_check's summed g_m and gate capacitance with one instance of the input device's whole
-  width and fingers in its own run (within 5 %); and the step-1 model's three largest terms with
-  the .noise of the parts they stand for (within 30 %).
+`make second` (analysis/second.py) checks the figures at tt against hand figures from the sizing.
+It reads signoff's spec/values.csv, the pulse, linearity and hold_droop run logs, enc_check.json
+and design/sizes.json (`--spec` and `--sizes` change the folders).
+
+| comparison | hand figure | within |
+|---|---|---|
+| gain | Q/Cf x the charge kept on Cf x C1/C2 x the band-pass's peak | 30 % |
+| rise | root sum of squares of the CSA's bandwidth- and slew-limited rise | 30 % |
+| trim code | sizing's code, in the pulse and linearity runs | equal |
+| idd | the sum of sizing's branch currents | 10 % |
+| enc_check's g_m and gate capacitance | one nfet_01v8_lvt of the input device's whole width and fingers, in its own run | 5 % each |
+| the model's three largest ENC terms | the .noise of the parts each term stands for | 30 % each |
+| the hold node's droop over 40 ms | its leakage x 40 ms over the capacitance it sees | 25 %, same sign |
+
+It prints one line a comparison, the codes at ss and ff (which gate nothing), and `second: N of M
+agree`. It exits 1 when one does not agree or an input is missing.
 
 ## The rebalance sequencer
 
@@ -231,7 +347,25 @@ at ff after the trim search.
 rtl/rebalance_seq.v gives the rebalance its windows: sample high for W cycles every P cycles,
 with veto, en and rst_n as fuku-tiles: architecture, section 3 (Sequencer), rules. Its clock is
 10 MHz; W = 20 and P = 200 give 2 us every 20 us, Britton et al.'s 10 to 50 us every 40 ms,
-time-scaled. Why that clock, and how en acts, is in the file's description.
+time-scaled. 
+| port | direction | behaviour |
+|---|---|---|
+| clk | in | 10 MHz in the benches |
+| rst_n | in | asynchronous. Low clears the window, the pending window and both counts. The first window starts at the first clock edge after it rises. |
+| en | in | synchronous. Low at a clock edge ends the window, clears the pending one and skips those due. The period count runs on, so the windows keep their schedule when en rises. |
+| veto | in | asynchronous. High forces sample low at once. It must not change at clk's rising edge. |
+| sample | out | high for the window |
+
+W (default 20) and P (default 200) are in clock cycles, and P must exceed W or the build stops. A
+window that veto cuts, or that falls due while veto is high, waits and then runs in full from the
+first clock edge with veto low. The period count restarts when a window starts. At most one window
+waits, however long the veto, and a veto that rises and falls between two clock edges also cuts
+the window.
+
+At 100 ns a cycle the window is set in 5 % steps, veto's 0.5 us is 5 cycles, and a real window
+(100 to 500 cycles) and a real period (400000 cycles) fit counters of 9 and 19 bits. A 1 MHz clock
+would leave a 2-cycle window. A faster one would only add clock events to every deck that runs
+the sequencer, because veto acts at once and not at the clock.
 
 `make rtl` compiles it for ngspice's d_cosim with Verilator (`ngspice vlnggen`, into
 build/rtl/rebalance_seq.so). d_cosim takes the inputs in the order of Verilator's inputs.h, which
@@ -251,14 +385,21 @@ dac bridges at 1.2 V, and rtl/tb_seq_replay.v in Icarus, on one stimulus file,
 benches/seq_cosim.stim. analysis/edges.py compares sample's edges: the same count and
 direction, each within a tenth of the clock period (10 ns), or it fails.
 
+The comparison runs as
+`build/venv/bin/python -m analysis.edges --spice SPICE_LOG --icarus ICARUS_LOG --period-ns 100`.
+Both logs hold `edges = N` once and `rise_K = T` or `fall_K = T` for K = 1 to N, in ns. It prints
+a row an edge, then edges, worst_dev_ns, tolerance_ns and `edges: PASS` or `edges: FAIL: reason`,
+and exits 1 on a failure. An error in either log, no edge, a repeated or missing K, or counts that
+differ also fail.
+
 ## The rebalance loop
 
 The loop follows Britton et al., section III. In a window (sample high) the error amplifier, a
 pair with a mirror load whose tail is switched by sample, compares the CSA output with V_bl and
 drives the hold capacitor through sw_a and sw_ap, then sw_b. Between windows sw_a and sw_ap open
 and sw_c lets the hold buffer, a unity-gain follower of the hold node, drive the middle node
-between the switches. sw_b then has no voltage across it, and its n-well sits on that middle node
-too. The hold is two 23 um MIM units (2.14 pF at tt). It sets the gate of the correction source,
+between the switches. sw_b then has only the buffer's offset across it, and its n-well sits on
+that middle node too. The hold is two 23 um MIM units (2.14 pF at tt). It sets the gate of the correction source,
 an nfet_01v8_lvt of 0.42 / 16 um degenerated by res_xhigh_po, which sinks the detector's leakage
 from the input.
 
@@ -266,7 +407,7 @@ V_bl comes from the bias network: a replica V_GS times 1 + 17/20 (bias vbl and v
 about 40 mV over the CSA's own baseline, so the correction source always carries a standing
 current and stays working with no leakage. Sizing puts the loop's crossover x r_t Cf at
 0.31 / 0.28 / 0.33 at tt / ss / ff (DR-18 asks at most 0.5). The error amplifier's and the
-buffer's tails are I_P/100 each, from bias n3. docs/sizing.md, section 7, gives the hold's hand
+buffer's tails are I_P/100 each, from bias n3. doc/sizing.md, section 7, gives the hold's hand
 figures.
 
 In the benches the sequencer runs from a 10 MHz digital clock, W = 20 and P = 200: a 2 us window
@@ -280,34 +421,106 @@ every 20 us. An analog pulse clock put about 270 time points a microsecond into 
 | benches/veto_tail.sp | a 300 fC hit at 95 us, veto held 12 us, then the window that waited | veto_csa_mv, veto_out_mv |
 | benches/baseline.sp | the output at its operating point, sample high, 30 mismatch samples at tt | out_mv (stretch row baseline_sigma) |
 
+The hold_droop deck prints the CSA output without leakage (csa_ref_v) and the output 8 us after
+each real window closes: four windows of 10 us, then four of 50 us. Its post,
+`build/venv/bin/python -m analysis.hold_droop [--dir DIR]`, prints window_csa_mv (the largest
+residue from csa_ref_v), worst_window and window_growth. For each group of four, window_growth is
+|r4 - r3| / |r2 - r1|, with the first change counted as at least 0.1 mV, and the greater of the
+two groups is printed. It stays under 1 while the residues settle, and a loop that grows a window
+(DR-18) reads over 1. A transient that stops short at its bound of time points fails the post.
+
 The 50 nA comes on after the operating point in every deck that carries it. An operating point
 with 50 nA at ss found the kit resistor's spurious solution (sh_x at 66 V) before `noopiter`.
 The row baseline passes with the loop dead (second review of the plan, case 1). The own rows
 hold the CSA output too, which a dead loop leaves 50 nA x r_t under its level.
 
-Figures on the schematic (`make signoff-channel` at 0ff5d55):
+Figures on the schematic (`make signoff-channel` at RUNC):
 
 | row | limit | tt | ss | ff | least margin |
 |---|---|---|---|---|---|
-| baseline_leak | at most 30 mV | 6.36 | 8.47 | 5.11 | 21.5 mV (ss) |
+| baseline_leak | at most 30 mV | 6.48 | 8.59 | 5.12 | 21.4 mV (ss) |
 | baseline_leak_inl | at most 1.0 % | 0.33 | 0.48 | 0.33 | 0.52 % (ss) |
-| hold_droop_csa | at most 30 mV | 6.33 | 8.36 | 5.17 | 21.6 mV (ss) |
-| hold_droop_out | at most 30 mV | 1.00 | 1.32 | 0.82 | 28.7 mV (ss) |
-| hold_droop_windows | at most 30 mV | 6.36 | 8.12 | 5.09 | 21.9 mV (ss) |
-| hold_droop_growth | at most 1.0 | 0.01 | 0.01 | 0.01 | 0.99 |
-| veto_tail_csa | at most 30 mV | 0.18 | 0.20 | 0.10 | 29.8 mV (ss) |
-| veto_tail_out | at most 30 mV | 0.04 | 0.05 | 0.02 | 29.95 mV (ss) |
+| hold_droop_csa | at most 30 mV | 6.21 | 7.91 | 5.02 | 22.1 mV (ss) |
+| hold_droop_out | at most 30 mV | 0.98 | 1.24 | 0.80 | 28.8 mV (ss) |
+| hold_droop_windows | at most 30 mV | 6.19 | 8.05 | 4.91 | 22.0 mV (ss) |
+| hold_droop_growth | at most 1.0 | 0.15 | 0.11 | 0.00 | 0.85 (tt) |
+| veto_tail_csa | at most 30 mV | 0.29 | 0.32 | 0.18 | 29.7 mV (ss) |
+| veto_tail_out | at most 30 mV | 0.06 | 0.07 | 0.04 | 29.9 mV (ss) |
 
 The residues of 5 to 8.5 mV at the CSA output are the loop's own, with 50 nA on, and they are the
-same after a 40 ms hold and after each real window. The hold node falls 0.336 / 1.359 / 0.331 mV
+same after a 40 ms hold and after each real window. The hold node falls 0.327 / 0.354 / 0.329 mV
 over 40 ms at tt / ss / ff. The deck's second calculation, the node's leakage at its operating
-point times 40 ms over the capacitance it sees, gives 0.339 / 1.391 / 0.333 mV (18.3 / 84.5 /
-15.9 fA on 2.16 / 2.43 / 1.91 pF). `make second` compares the two at tt. A growth of 0.01 is the
-post's floor: the residues moved less than 0.1 mV from window to window.
+point times 40 ms over the capacitance it sees, gives 0.331 / 0.362 / 0.333 mV (17.9 / 22.0 /
+15.9 fA on 2.16 / 2.43 / 1.91 pF). `make second` compares the two at tt. The growth figure counts the first
+change as at least 0.1 mV, so residues that move less than that read near 0.
 
 **The fault stuck_sample** (tests/faults/stuck_sample.patch, sample tied low in rtl/, built with
 `make views rtl`) is caught by baseline_leak: 66.7 to 89.6 mV over the three corners. In the same
-run the row baseline reads 14.1 mV at ss and passes.
+run the row baseline reads 10.6 / 14.1 / 12.4 mV at tt / ss / ff and passes.
+
+## The crossings
+
+    make crossings
+
+The specification's ranges (1.14 to 1.26 V, -40 to 85 C, the kit's process and passive corners)
+cross in places that tt, ss and ff never reach. signoff/crossings.toml adds six corners, and
+`make crossings` runs the pulse (with its trim search), noise, linearity, supply, hold_droop and
+veto_tail benches at all nine, twice: with the kit's resistors, and with every res_xhigh_po body
+at its temperature-true value. It is a study and CI does not run it. doc/crossings.md holds every
+figure and the run that made it.
+
+| corner | process | vdd V | temp C | res and cap |
+|---|---|---|---|---|
+| slow_cold | ss | 1.14 | -40 | high |
+| fast_hot_low | ff | 1.14 | 85 | low |
+| ss_rlow_cold | ss | 1.14 | -40 | low |
+| ss_rlow_hot | ss | 1.14 | 85 | low |
+| ff_rhigh_cold | ff | 1.26 | -40 | high |
+| ff_rhigh_hot | ff | 1.26 | 85 | high |
+
+**Temperature-true resistors.** analysis/restemp.py takes the card's body coefficients (tc1 =
+-1.47e-3 - 5e-7 R_s, tc2 = 2.7e-6, tnom 25 C) and writes a copy of the netlist in which each
+res_xhigh_po's length gives its body that value at the corner's temperature:
+l' = 0.0592 + k (l - 0.0592) um. The heads keep their own coefficients, which ngspice applies.
+A 0.35 x 20 um resistor at tt then reads 172.59 kOhm at -40 C and 126.92 kOhm at 85 C in ngspice,
+and the card gives the same by hand (tests/test_restemp.py). Note that the longer body also
+carries the card's parasitic capacitance to substrate over its new length, about 16 % more at the
+cold end. We tried to override the kit's sheet resistance with a .param after its files instead,
+but ngspice kept the kit's value.
+
+Results (`make crossings` at RUNC). With the kit's resistors, tt, ss, ff and ff_rhigh_cold meet
+every row. The misses have four causes:
+
+| cause | where | figures, kit's resistors |
+|---|---|---|
+| the CSA load out of saturation at ss and -40 C | slow_cold, ss_rlow_cold | gain 0.22 / 0.28 mV/fC, ENC 2916 / 2622 e, INL 13.7 / 16.2 %; peaking 72.6 ns at slow_cold |
+| the CSA's large-signal limit at 85 C | fast_hot_low, ss_rlow_hot, ff_rhigh_hot | INL 5.47 / 1.41 / 1.47 % |
+| I_P from the external R_P rising with vdd and temperature | ff_rhigh_hot | idd 521.7 uA |
+| a spurious operating point | ff, temperature-true | the hold_droop deck stops; the trim search skipped code 0 |
+
+At slow_cold the loop holds the CSA output at V_bl, 0.995 V (1.85 times the replica's V_GS of
+0.553 V), so the CSA's high-impedance node sits at 1.063 V and the load keeps 77 mV of V_SD at
+0.88 V of V_SG. A CSA baseline that follows V_GS x 1.7 moves 0.17 V over the ranges, and the
+CSA's window from its floor at ss and 85 C to its top at ss and -40 C is narrower than that plus
+the 300 fC step. A scratch attempt with r_a : r_c at 5 : 10 and V_bl at 13 : 20 brought the gain
+back at slow_cold (1.04 mV/fC, 748 e) but left its peaking at 73.9 ns and INL at 4.6 %, and moved
+INL at ss to 1.29 %, so it was not taken. At fast_hot_low a 300 fC charge takes the CSA's
+high-impedance node down to 0.17 V (0.39 V at tt) and the input device's drain to 68 mV while the
+CSA output slews.
+
+One case was mended. At ff and 85 C the hold buffer's 10.6 mV offset across sw_b leaked 10.9 pA
+into the hold, and the CSA output moved 56.2 mV over 40 ms at fast_hot_low (45.0 mV at
+ff_rhigh_hot). sw_b is now at L 2 um and both read under 7 mV.
+
+With temperature-true resistors tt and ss still meet every row, but ss comes closer: ENC 1181 e
+(19 e of margin, 1136 e with the kit's) and gain 1.13 mV/fC. At ff the hold_droop deck stops at a
+spurious operating point (the output at 1.385 V, the CSA output at 0.150 V), and the trim search
+skipped code 0 for the same reason and chose code 1, at 41.4 ns. Before the decks checked their
+operating point, that hold_droop run passed on it with 0.002 mV.
+
+The cases that are not mended stay on signoff/pending with their figures. They are not corners of
+signoff/channel.toml because signoff judges a row as one item over all its corners, so a failing
+crossing would need a pending row over the whole row and would hide a regression at tt, ss or ff.
 
 ## Makefile targets
 
@@ -319,21 +532,22 @@ run the row baseline reads 14.1 mV at ss and passes.
 | `netlist` | `views`, then the fresh netlist becomes the committed design/netlist/fuku_channel.spice |
 | `venv` | build/venv from requirements.txt |
 | `tcltest` | the Tcl tests, in Magic |
-| `pytest` | the Python tests, in build/venv; they run `make model` into a temporary folder (and fail on a stale docs/model.md), the model's second simulation, and one corner and device of `make devices` against the committed devices.json |
+| `pytest` | the Python tests, in build/venv; they run `make model` into a temporary folder (and fail on a stale doc/model.md), the model's second simulation, and one corner and device of `make devices` against the committed devices.json |
 | `test` | `tcltest`, `pytest`, `rtl`, `rtl-bench`, `cosim`, `prims`, `views`, `signoff`, `second`, `checks`, `sizes-diff`, `sizes-check`: CI's command |
 | `second` | at tt, from the last `signoff-channel`: the pulse bench's gain, rise and trim code, idd, enc_check's sums and the model's three largest ENC terms against hand figures and a second run |
 | `checks` | the own checks of tests/: docs generator, GDS box, pair, mirror and MIM benches |
 | `signoff` | `signoff-prims`, `signoff-sweep`, then `signoff-channel` |
 | `signoff-prims` | `signoff run signoff/primitives.toml`, with its two faults (tests/faults/) |
 | `signoff-channel` | `views` and `rtl`, then `signoff run signoff/channel.toml`: every bench of step 4 and of the rebalance loop on the schematic at tt, ss and ff, the netlist's rebuilt check, and the faults of tests/faults/ (shaper_third_squares, input_tenth_width, stuck_sample and the sequencer's three) |
+| `crossings` | the crossings study (signoff/crossings.toml, not in CI): pulse, noise, linearity, supply, hold_droop and veto_tail at nine corners, with the kit's and with temperature-true resistors; writes doc/crossings.md |
 | `kitarea` | the kit's own device generators for the same devices, into build/kit |
-| `docs` | docs/primitives.md from `kitarea` |
+| `docs` | doc/primitives.md from `kitarea` |
 | `devices` | design/model/devices.json: gm/ID, gate capacitance, gamma and 1/f of ten devices (device and L) at tt, ss and ff, from ngspice on the kit's models |
-| `model` | the step-1 ENC model: prints it and writes docs/model.md and docs/model-enc-width.png |
+| `model` | the step-1 ENC model: prints it and writes doc/model.md and doc/model-enc-width.png |
 | `model-check` | the model's second simulation: .noise ENC of one nfet_01v8_lvt against the model, within 10 % |
-| `sizes` | step 2: design/sizes.json and docs/sizing.md, from design/model/devices.json, one ngspice run a corner and every call drawn in Magic |
+| `sizes` | step 2: design/sizes.json and doc/sizing.md, from design/model/devices.json, one ngspice run a corner and every call drawn in Magic |
 | `sizes-check` | every part's call drawn in Magic from the committed design/sizes.json; a refused call or a changed area fails |
-| `sizes-diff` | `make sizes` into build/sizing/fresh; fails unless it equals the committed design/sizes.json, and docs/sizing.md but for its commit line |
+| `sizes-diff` | `make sizes` into build/sizing/fresh; fails unless it equals the committed design/sizes.json, and doc/sizing.md but for its commit line |
 | `rtl` | the sequencer compiled for d_cosim (build/rtl/rebalance_seq.so) and the decks' d_cosim line (build/rtl/rebalance_seq_ports.inc) |
 | `rtl-bench` | the self-checking Icarus bench of the sequencer; a failed check exits 1 |
 | `cosim` | the d_cosim check: sample's edges in ngspice against Icarus on one stimulus, each within 10 ns |
@@ -361,7 +575,7 @@ build/ and are never committed.
 | rtl/ | the rebalance sequencer and its Icarus bench | Verilog | used |
 | signoff/ | primitives.toml, channel.toml, the locked limits, pending | TOML, text | used |
 | tests/ | pytest and tcltest; tests/cases, tests/fixtures, tests/faults | | used |
-| docs/ | datasheet, primitives table, the step-1 model, the step-2 sizing, the review table | Markdown, PNG | used (primitives table, model, sizing) |
+| doc/ | datasheet, primitives table, the step-1 model, the step-2 sizing, the crossings, the review table (design_review.rst) | Markdown, reStructuredText, PNG | used |
 
 ## Sign-off
 
