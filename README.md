@@ -269,7 +269,7 @@ shaper_third_squares at ss, code 3 still settled with the output at 8.5 V. So th
 skips a code whose operating point puts the output outside 0 to 1.3 V, names it, and prints
 trim_skipped; with every code skipped the deck exits 1.
 
-Figures on the schematic (`make signoff-channel` at RUNC; each row also holds on the extracted
+Figures on the schematic (`make signoff-channel` at 03d343e; each row also holds on the extracted
 netlist, which step 5 brings):
 
 | row | limit | tt | ss | ff | least margin |
@@ -434,7 +434,7 @@ with 50 nA at ss found the kit resistor's spurious solution (sh_x at 66 V) befor
 The row baseline passes with the loop dead (second review of the plan, case 1). The own rows
 hold the CSA output too, which a dead loop leaves 50 nA x r_t under its level.
 
-Figures on the schematic (`make signoff-channel` at RUNC):
+Figures on the schematic (`make signoff-channel` at 03d343e):
 
 | row | limit | tt | ss | ff | least margin |
 |---|---|---|---|---|---|
@@ -488,7 +488,7 @@ carries the card's parasitic capacitance to substrate over its new length, about
 cold end. We tried to override the kit's sheet resistance with a .param after its files instead,
 but ngspice kept the kit's value.
 
-Results (`make crossings` at RUNC). With the kit's resistors, tt, ss, ff and ff_rhigh_cold meet
+Results (`make crossings` at 03d343e). With the kit's resistors, tt, ss, ff and ff_rhigh_cold meet
 every row. The misses have four causes:
 
 | cause | where | figures, kit's resistors |
