@@ -504,7 +504,11 @@ At slow_cold the loop holds the CSA output at V_bl, 0.995 V (1.85 times the repl
 CSA's window from its floor at ss and 85 C to its top at ss and -40 C is narrower than that plus
 the 300 fC step. A scratch attempt with r_a : r_c at 5 : 10 and V_bl at 13 : 20 brought the gain
 back at slow_cold (1.04 mV/fC, 748 e) but left its peaking at 73.9 ns and INL at 4.6 %, and moved
-INL at ss to 1.29 %, so it was not taken. At fast_hot_low a 300 fC charge takes the CSA's
+INL at ss to 1.29 %, so it was not taken. A second, at 6 : 10 and 15 : 20, gave 0.54 mV/fC there.
+The peaking at slow_cold misses on its own: the four codes give 91, 81, 79 and 73 ns. The trim
+switches have their gates at 1.14 V and their sources at the amplifier's input, 0.59 V there, so
+they run near their threshold: with the trim gates at 1.8 V in a scratch run, code 3's peak moved
+from 72.8 to 44.8 ns. At fast_hot_low a 300 fC charge takes the CSA's
 high-impedance node down to 0.17 V (0.39 V at tt) and the input device's drain to 68 mV while the
 CSA output slews.
 
