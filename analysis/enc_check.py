@@ -8,7 +8,7 @@ import sys
 from pathlib import Path
 
 from analysis import noise, spicenet
-from analysis.post import number
+from analysis.post import number, print_figures
 
 ROOT = Path(__file__).resolve().parents[1]
 SIZES = ROOT / "design" / "sizes.json"
@@ -185,8 +185,7 @@ def main():
     except CheckError as e:
         print(f"enc_check: {e}", file=sys.stderr)
         return 1
-    for name, value in figures:
-        print(f"{name} = {value:.6g}")
+    print_figures(figures)
     return 0
 
 

@@ -1,10 +1,9 @@
 """Post of the bench hold_droop: the CSA output after its real windows."""
 
-import argparse
 import re
 import sys
 
-from analysis.post import number, run_file
+from analysis.post import log_main, number
 
 FILE = "run.log"
 GROUPS = ((10.0, (1, 2, 3, 4)), (50.0, (5, 6, 7, 8)))
@@ -71,26 +70,8 @@ def measure(values, windows):
     return [("window_csa_mv", abs(residue[worst])), ("worst_window", worst), ("window_growth", growth)]
 
 
-class _Parser(argparse.ArgumentParser):
-    def error(self, message):
-        raise DroopError(f"usage: {message}")
-
-
 def main(argv=None):
-    ap = _Parser(prog="python -m analysis.hold_droop", description=__doc__.splitlines()[0])
-    ap.add_argument("--dir", default=None, help="the bench's run folder (default $SIGNOFF_DIR)")
-    path = FILE
-    try:
-        a = ap.parse_args(sys.argv[1:] if argv is None else argv)
-        path, text = run_file(a.dir, FILE, errors="replace")
-        figures = measure(*read_log(text))
-    except ValueError as e:
-        path = getattr(e, "path", path)
-        print(f"hold_droop: {path}: {e}", file=sys.stderr)
-        return 1
-    for name, value in figures:
-        print(f"{name} = {value:.6g}")
-    return 0
+    return log_main("hold_droop", FILE, lambda text: measure(*read_log(text)), __doc__, argv)
 
 
 if __name__ == "__main__":

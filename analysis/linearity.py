@@ -1,11 +1,10 @@
 """Post of the bench linearity: INL over 0 to 300 fC."""
 
-import argparse
 import re
 import sys
 
 from analysis.inl import MIN_POINTS, inl_pct
-from analysis.post import number, run_file
+from analysis.post import log_main, number
 
 FILE = "run.log"
 
@@ -55,28 +54,8 @@ def measure(charges, peaks, baseline):
     return [("inl_pct", inl), ("lin_signal_300_mv", (peaks[top] - baseline) * 1e3)]
 
 
-class _Parser(argparse.ArgumentParser):
-    def error(self, message):
-        raise ValueError(f"usage: {message}")
-
-
 def main(argv=None):
-    ap = _Parser(prog="python -m analysis.linearity", description=__doc__.splitlines()[0])
-    ap.add_argument("--dir", default=None, help="the bench's run folder (default $SIGNOFF_DIR)")
-    path = FILE
-    try:
-        a = ap.parse_args(sys.argv[1:] if argv is None else argv)
-        # Other lines are skipped, so a stray byte in them does not matter; in ours it reads as
-        # U+FFFD and fails.
-        path, text = run_file(a.dir, FILE, errors="replace")
-        figures = measure(*read_log(text))
-    except ValueError as e:
-        path = getattr(e, "path", path)
-        print(f"linearity: {path}: {e}", file=sys.stderr)
-        return 1
-    for name, value in figures:
-        print(f"{name} = {value:.6g}")
-    return 0
+    return log_main("linearity", FILE, lambda text: measure(*read_log(text)), __doc__, argv)
 
 
 if __name__ == "__main__":

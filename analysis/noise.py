@@ -8,7 +8,7 @@ import sys
 from pathlib import Path
 
 from analysis import spicenet
-from analysis.post import RunFileError, number, run_file
+from analysis.post import RunFileError, number, print_figures, run_file
 
 ROOT = Path(__file__).resolve().parents[1]
 TOTALS = "noise_totals.txt"
@@ -272,8 +272,7 @@ def main(argv=None):
     except (NoiseError, KeyError) as e:
         print(f"noise: {e}", file=sys.stderr)
         return 1
-    for name, value in figures:
-        print(f"{name} = {value:.6g}")
+    print_figures(figures)
     return 0
 
 

@@ -1,20 +1,13 @@
-* fuku_channel baseline: the output's baseline, for its spread over mismatch samples (stretch row baseline_sigma)
-* The pulse bench's circuit at its operating point, with sample high, so that the rebalance loop
-* holds the CSA output at V_bl, and no leakage (with 50 nA the output moves 1.0 mV at tt, the
-* leakage bench). out_mv is the output in mV. The row runs this bench at tt for each sample.
-* The trim is held at code 1, the code the trim search chooses at tt (the pulse bench), with no
-* search: the output's baseline sits R2 x the DC through R_pz and R1 under the amplifier's input,
-* so it depends on the code.
-* An operating point with the output outside 0 to 1.3 V or the CSA output outside 0.3 to 1.2 V is
-* one of the kit resistor's spurious DC solutions (signoff/channel.toml, [spice]): the deck exits 1,
-* as it does when either cannot be read.
+* fuku_channel baseline: the output's baseline at its operating point, loop closed
 vdd vdd 0 {vdd}
 rp vdd rp 64.3k
 cdet in 0 10p
 cload out 0 1p
+* code 1, the trim search's code at tt: the baseline depends on the code
 vtrim0 trim0 0 {vdd}
 vtrim1 trim1 0 0
 xdut in out rp trim0 trim1 vdd vdd 0 fuku_channel
+* a spurious operating point of the kit resistor stops the deck (signoff/channel.toml, [spice])
 .control
 op
 let op_ok = 0

@@ -1,20 +1,4 @@
-* fuku_channel leak_linearity: INL with 50 nA of detector leakage, after rebalance (own row baseline_leak_inl)
-* The linearity bench's circuit (benches/linearity.sp). First the shared trim search
-* (benches/trim_search.inc) at 100 fC without leakage. Then one run: sample high from the operating
-* point to 100 us, so the loop is closed, the 50 nA coming on from 1 to 2 us and settled; from 100 us
-* the loop holds, and the eight charges of the linearity bench arrive 10 us apart from 110 us, every
-* one in the hold, as after a window. The leakage comes on after the operating point for the reason
-* given in benches/hold_droop.sp. That the sequencer's windows reach the same state is the leakage
-* bench's own row (baseline_leak).
-* Each charge's peak is taken from its own baseline, the output 1 ns before it, and printed
-* as `lin_point <charge fC> <peak - its baseline + the first baseline>` with lin_baseline_v the first
-* baseline, for the linearity bench's post (analysis/linearity.py). The CSA output's tail from one
-* charge has 10 us, over five times r_t Cf, to decay before the next. The steps grow to 1 us in the
-* hold, so each vgrid source puts time points 0.4 ns apart or less from 35 to 70 ns after its charge,
-* where the peak is (the trim search keeps it within 40 to 60 ns).
-* An operating point with the output outside 0 to 1.3 V or the CSA output outside 0.3 to 1.2 V is
-* one of the kit resistor's spurious DC solutions (signoff/channel.toml, [spice]): the deck exits 1,
-* as it does when either cannot be read.
+* fuku_channel leak_linearity: INL with 50 nA on, every charge in the hold
 .param trim_code=0 q_fc=100 train=0
 vdd vdd 0 {vdd}
 rp vdd rp 64.3k
@@ -30,7 +14,9 @@ iq4 0 in pulse(0 {train*150e-6} 150u 10p 10p 990p 1)
 iq5 0 in pulse(0 {train*200e-6} 160u 10p 10p 990p 1)
 iq6 0 in pulse(0 {train*250e-6} 170u 10p 10p 990p 1)
 iq7 0 in pulse(0 {train*300e-6} 180u 10p 10p 990p 1)
+* 50 nA after the operating point: with it there, ss found the kit resistor's spurious solution
 ileak 0 in pwl(0 0 1u 0 2u {train*50n})
+* time points 0.4 ns apart from 35 to 70 ns after each charge, where its peak is
 vgrid0 grid0 0 pulse(0 1 110.035u 0.1n 0.1n 0.4n 1n 35)
 rgrid0 grid0 0 1k
 vgrid1 grid1 0 pulse(0 1 120.035u 0.1n 0.1n 0.4n 1n 35)
@@ -51,6 +37,7 @@ vsample sample 0 pwl(0 {vdd} 100u {vdd} 100.01u 0)
 xdut in out rp trim0 trim1 sample vdd 0 fuku_channel
 .save v(out) v(xdut.csa_out)
 .include $ROOT/benches/trim_search.inc
+* a spurious operating point of the kit resistor stops the deck (signoff/channel.toml, [spice])
 .control
 alterparam train = 1
 reset

@@ -1,27 +1,13 @@
-* fuku_channel leakage: the baseline shift with 50 nA of detector leakage, after rebalance ("fuku-tiles: architecture", section 4)
-* The pulse bench's circuit (10 pF detector, 1 pF load, R_P from vdd) with the sequencer inside
-* (benches/sequencer.inc): rst_n rises at 150 ns, en high, no veto, so a 2 us window opens every
-* 20 us from 0.25 us. The loop starts from its own operating point with sample low, as at power-up,
-* so the windows do all of the settling. Two runs of 400 us, without leakage and with 50 nA into the
-* input from 2 us on; each level is the mean over 390 to 399 us, in the hold after the twentieth
-* window. The leakage comes on after the operating point (its ramp from 1 to 2 us): an operating
-* point with 50 nA at ss found the kit resistor's spurious solution (sh_x at 66 V) in a scratch run.
-* shift_mv is the output's shift (the row baseline); csa_shift_mv the CSA output's (own row
-* baseline_leak, second review of the plan, case 1); csa_drift_mv how far the CSA output still
-* moved over the last period with 50 nA (370 to 379 us against 390 to 399 us).
-* The trim is held at code 0 (trim0 and trim1 low), with no trim search. The output follows the CSA
-* output's DC level through R_pz, R1 and R2, as R2 / (R_pz + R1); that ratio is largest at code 0,
-* so the output's shift is largest there.
-* An operating point with the output outside 0 to 1.3 V or the CSA output outside 0.3 to 1.2 V is
-* one of the kit resistor's spurious DC solutions (signoff/channel.toml, [spice]): the deck exits 1,
-* as it does when either cannot be read.
+* fuku_channel leakage: the baseline shift with 50 nA, after the sequencer's windows
 .param ileak_na=0
 vdd vdd 0 {vdd}
 rp vdd rp 64.3k
 cdet in 0 10p
 cload out 0 1p
+* code 0, where the output follows the CSA output's DC level most
 vtrim0 trim0 0 0
 vtrim1 trim1 0 0
+* 50 nA after the operating point: with it there, ss found the kit resistor's spurious solution
 ileak 0 in pwl(0 0 1u 0 2u {ileak_na*1e-9})
 xdut in out rp trim0 trim1 sample vdd 0 fuku_channel
 vrst rst_n 0 pwl(0 0 149n 0 150n {vdd})
@@ -31,6 +17,7 @@ vveto veto 0 0
 adac [d_seq] [sample] leak_dac
 .model leak_dac dac_bridge (out_low=0 out_high={vdd})
 .save v(out) v(xdut.csa_out) v(xdut.hold) v(sample)
+* a spurious operating point of the kit resistor stops the deck (signoff/channel.toml, [spice])
 .control
 foreach leak_na 0 50
   alterparam ileak_na = $leak_na

@@ -1,11 +1,7 @@
-* fuku_channel psrr: the output's response to the supply at 1 MHz ("fuku-tiles: architecture", section 4)
-* The bench of the pulse (benches/pulse.sp): 10 pF detector at the input, 1 pF at the output, the
-* external R_P from vdd to rp (it moves with the supply, as on a board), sample tied to vdd (the
-* rebalance loop closed). The trim pins are held by their own sources, which do not move. First
-* the shared trim search (benches/trim_search.inc), then an ac run with 1 V on vdd: psrr_1mhz_db = -20 log10 of
-* the output's magnitude at 1 MHz.
+* fuku_channel psrr: the output's response to 1 V on vdd at 1 MHz
 .param trim_code=0 q_fc=100
 vdd vdd 0 dc {vdd} ac 1
+* R_P moves with the supply, as on a board; the trim sources do not
 rp vdd rp 64.3k
 cdet in 0 10p
 cload out 0 1p

@@ -1,10 +1,4 @@
-* fuku_channel pulse: rise, peaking time and gain at 100 fC ("fuku-tiles: architecture", section 4)
-* A 1 ns current pulse of 100 fC into the input (positive charge: the CSA output falls, the output
-* rises), the 10 pF detector at the input, 1 pF at the output, the external R_P of Gola et al.,
-* section 4 (64.3 kOhm from vdd to rp), sample high (the rebalance loop closed, as in a window;
-* its crossover lies far under the band). First the shared trim search (benches/trim_search.inc), then one run
-* at the chosen code, written to pulse.txt for the post script (analysis/pulse.py), which prints
-* rise_ns, peak_ns and gain_mv_fc.
+* fuku_channel pulse: rise, peaking time and gain at 100 fC
 .param trim_code=0 q_fc=100
 vdd vdd 0 {vdd}
 rp vdd rp 64.3k

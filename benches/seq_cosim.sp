@@ -9,8 +9,8 @@ seq_cosim: rtl/rebalance_seq.v inside ngspice through d_cosim (Verilator)
 * $ROOT is the project's root, as in the decks signoff runs (`signoff help spec`); `make cosim`
 * writes it in, here and in its copy of the include.
 *
-* The port order of a Verilated model is Verilator's, not the Verilog's: inputs.h of the build
-* lists clk rst_n veto en. `make rtl` fails if that order changes.
+* The port order of a Verilated model is Verilator's, not the Verilog's, so the d_cosim line comes
+* from `make rtl` (build/rtl/rebalance_seq_ports.inc, from inputs.h).
 *
 * With the digital clock each edge of sample comes 1.5 ns after Icarus's, 2.5 to 3.0 ns where veto
 * cuts a window (a scratch run of this deck). With the analog pulse clock it had before (make cosim

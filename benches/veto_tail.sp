@@ -1,32 +1,20 @@
-* fuku_channel veto_tail: a 300 fC hit, veto held for the datasheet's time, then one window (DR-17)
-* The pulse bench's circuit with 50 nA into the input and the sequencer inside
-* (benches/sequencer.inc), its windows every 20 us from 0.25 us. The loop starts settled: an OR
-* gate holds sample high from the operating point to 60 us, the 50 nA coming on from 1 to 2 us
-* (after the operating point, as in benches/hold_droop.sp). The hit comes at 95 us; veto rises 10 ns
-* before it and stays high for 12 us (veto_hold_us), so the window due at 100.25 us waits and opens
-* at veto's fall. The loop senses the CSA output, which decays with r_t Cf (about 1.9 us at ss);
-* 12 us is about 6 of those at ss.
-* Figures: veto_window_us, when that window opened; veto_csa_mv and veto_out_mv, how far the CSA
-* output and the output sit, over 117 to 119.9 us (8 us after the window), from their levels over
-* 90 to 94.9 us (before the hit).
-* The trim is held at code 0, where the output follows the CSA output's DC level most (as in
-* benches/leakage.sp).
-* An operating point with the output outside 0 to 1.3 V or the CSA output outside 0.3 to 1.2 V is
-* one of the kit resistor's spurious DC solutions (signoff/channel.toml, [spice]): the deck exits 1,
-* as it does when either cannot be read.
+* fuku_channel veto_tail: a 300 fC hit, veto held 12 us, then the window that waited
 vdd vdd 0 {vdd}
 rp vdd rp 64.3k
 cdet in 0 10p
 cload out 0 1p
 vtrim0 trim0 0 0
 vtrim1 trim1 0 0
+* 50 nA after the operating point: with it there, ss found the kit resistor's spurious solution
 ileak 0 in pwl(0 0 1u 0 2u 50n)
 iq 0 in pulse(0 300u 95u 10p 10p 990p 1)
 xdut in out rp trim0 trim1 sample vdd 0 fuku_channel
 vrst rst_n 0 pwl(0 0 149n 0 150n {vdd})
 ven en 0 {vdd}
+* 12 us is about 6 r_t Cf of the CSA output at ss
 vveto veto 0 pwl(0 0 94.98u 0 94.99u {vdd} 106.99u {vdd} 107u 0)
 .include $ROOT/benches/sequencer.inc
+* sample held high to 60 us, so the loop starts settled
 vsettle settle 0 pwl(0 {vdd} 60u {vdd} 60.01u 0)
 aveto_adc [settle] [d_settle] veto_adc
 .model veto_adc adc_bridge (in_low={vdd/2} in_high={vdd/2})
@@ -35,6 +23,7 @@ aveto_or [d_seq d_settle] d_sample veto_or
 aveto_dac [d_sample] [sample] veto_dac
 .model veto_dac dac_bridge (out_low=0 out_high={vdd})
 .save v(out) v(xdut.csa_out) v(sample)
+* a spurious operating point of the kit resistor stops the deck (signoff/channel.toml, [spice])
 .control
 tran 1u 120u 0 1u
 let op_ok = 0
