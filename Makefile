@@ -7,9 +7,9 @@ VENV     := build/venv
 PYTHON   := $(VENV)/bin/python
 SIGNOFF  ?= signoff
 
-.PHONY: all channel views prims test tcltest pytest venv signoff signoff-prims signoff-sweep signoff-channel \
+.PHONY: all channel views prims test tcltest pytest venv signoff signoff-prims signoff-blocks signoff-channel \
         kitarea docs checks pending clean devices model model-check sizes sizes-check sizes-diff \
-        rtl rtl-bench cosim netlist second
+        rtl rtl-bench cosim netlist second guardcheck
 
 all: channel
 
@@ -27,8 +27,8 @@ prims:
 	$(MAGIC) prims/build.tcl </dev/null
 	test -f build/mag/catalog.done
 	test -f build/mag/sweep.done
-	@diff <(sed -n 's/^ *"\(fuku_[a-z0-9_]*\)",$$/\1/p' signoff/sweep.toml) build/mag/sweep.done \
-	  || { echo "prims: signoff/sweep.toml does not list the cells of prims/sweep.tcl"; exit 1; }
+	@diff <(sed -n 's/^ *"\(fuku_[a-z0-9_]*\)",$$/\1/p' signoff/primitives.toml | grep -Fx -f build/mag/sweep.done) \
+	  build/mag/sweep.done || { echo "prims: signoff/primitives.toml does not list the cells of prims/sweep.tcl"; exit 1; }
 
 # Step 1: the kit's MOS figures at each corner, design/model/devices.json (committed, generated).
 devices: venv
@@ -118,22 +118,25 @@ cosim: venv $(RTL_SO) $(RTL_PORTS)
 	$(PYTHON) -m analysis.edges --spice build/cosim/ngspice.out --icarus build/cosim/icarus.out \
 	  --period-ns 100
 
-# Step 3: the netlist of fuku_channel from the committed design/sizes.json and the wiring table
-# (DR-1), build/netlist/fuku_channel.spice; signoff simulates it, and holds the committed
-# design/netlist/fuku_channel.spice to it ([[rebuilt]]). The layout comes in step 5.
+# Steps 3 and 5: from the committed design/sizes.json and the wiring table (DR-1), the netlist
+# build/netlist/fuku_channel.spice with each block alone beside it, and the blocks' layouts
+# (design/layout/) in build/mag and build/gds. signoff holds the committed
+# design/netlist/fuku_channel.spice to the fresh one ([[rebuilt]]).
 NETLIST := build/netlist/fuku_channel.spice
+BLOCKS  := csa
 views:
-	rm -f $(NETLIST)
-	mkdir -p build/netlist build/mag
-	SIZES=design/sizes.json OUT=$(NETLIST) MAGDIR=build/mag $(MAGIC) design/netlist/views.tcl </dev/null
+	rm -f $(NETLIST) $(BLOCKS:%=build/gds/fuku_%.gds)
+	mkdir -p build/netlist build/mag build/gds
+	SIZES=design/sizes.json OUT=$(NETLIST) MAGDIR=build/mag GDSDIR=build/gds $(MAGIC) design/netlist/views.tcl </dev/null
 	test -f $(NETLIST)
+	for b in $(BLOCKS); do test -f build/mag/fuku_$$b.mag && test -f build/gds/fuku_$$b.gds || exit 1; done
 
 # After a change to the sizes or the wiring: the fresh netlist becomes the committed one.
 netlist: views
 	cp $(NETLIST) design/netlist/fuku_channel.spice
 
 channel: prims views
-	@echo "fuku_channel: the netlist is built (build/netlist/fuku_channel.spice); the layout is not yet. The open list:"
+	@echo "fuku_channel: the netlist and fuku_csa's layout are built (build/netlist, build/mag, build/gds); the other blocks and the top are not yet. The open list:"
 	@cat signoff/pending
 
 # The crossings study (signoff/crossings.toml), outside CI: each corner with the kit's resistors
@@ -175,14 +178,14 @@ pytest: venv
 signoff-prims: prims
 	$(SIGNOFF) run signoff/primitives.toml
 
-# the sweep's cells through drc, lvs and pex only: it adds no row of the specification
-signoff-sweep: prims
-	$(SIGNOFF) run signoff/sweep.toml --only drc,lvs,pex
+# fuku_channel's blocks, each laid out alone
+signoff-blocks: venv views
+	$(SIGNOFF) run signoff/blocks.toml
 
 signoff-channel: views rtl
 	$(SIGNOFF) run signoff/channel.toml
 
-signoff: signoff-prims signoff-sweep signoff-channel
+signoff: signoff-prims signoff-blocks signoff-channel
 
 # The kit's own device generators for the same devices, for doc/primitives.md.
 kitarea: prims
@@ -203,10 +206,15 @@ checks: signoff-prims
 	bash tests/test_mimcap.sh
 	bash tests/test_resunit.sh
 
-test: tcltest pytest rtl rtl-bench cosim prims views signoff second checks sizes-diff sizes-check
+# The input guard ring on the block's GDS
+GUARD_GDS := build/gds/fuku_csa.gds
+guardcheck: venv views
+	$(PYTHON) -m checks.guardring $(GUARD_GDS)
+
+test: tcltest pytest rtl rtl-bench cosim prims views signoff guardcheck second checks sizes-diff sizes-check
 
 pending:
 	@cat signoff/pending
 
 clean:
-	rm -rf build/mag build/kit build/signoff
+	rm -rf build/mag build/gds build/kit build/signoff

@@ -17,6 +17,7 @@ CELLS = "cells.spice"
 DECK = "run.sp"
 TOP_CELL = "fuku_channel"
 DUT = "xdut"
+BLOCKS = ("csa", "bias", "shaper", "follower", "rebalance")
 SHOT = "rshot"
 T0 = 300.15                  # K, where the bench's gshot makes rshot's noise 2 q I
 Q = 1.602176634e-19          # C
@@ -86,15 +87,17 @@ def device_totals(totals):
 
 
 def part_of(device, dut=DUT):
-    """The channel's instance a device belongs to (csa_in for m.xdut.xcsa_in.xm1.m...), or the bench
-    element itself (rshot)."""
+    """The channel's part a device belongs to (csa_in for m.xdut.xcsa.xin.xm1.m..., or
+    m.xdut.xcsa_in.xm1.m... in a flat netlist), or the bench element itself (rshot)."""
     kind, _, path = device.partition(".")
     if not path:
         return device
     first, _, rest = path.partition(".")
     if first == dut and rest:
-        inst = rest.split(".")[0]
-        return inst[1:] if inst.startswith("x") else inst
+        names = [n[1:] if n.startswith("x") else n for n in rest.split(".")]
+        if names[0] in BLOCKS and len(names) > 2:
+            return f"{names[0]}_{names[1]}"
+        return names[0]
     return path if kind in ("m", "r", "c") else device
 
 

@@ -225,6 +225,23 @@ def measure(wave, t0_ns=10.0, end_ns=150.0, charge_fc=100.0):
     return [(n, got[n]) for n in FIGURES if n in got], missed
 
 
+CSA_FILE = "csa.txt"
+CSA_COLUMNS = ("time", "v(csa_out)")
+CSA_FIGURES = ("rise_ns", "csa_step_mv", "csa_gain_mv_fc")
+
+
+def measure_csa(wave, t0_ns=10.0, end_ns=150.0, charge_fc=100.0):
+    """The CSA block's own figures, from its output alone: [(name, value)]. Any that cannot be
+    measured is a ValueError."""
+    if not charge_fc > 0.0:
+        raise ValueError(f"charge {charge_fc} fC; must be positive")
+    t0, t_end = t0_ns / 1e9, end_ns / 1e9
+    t, csa = wave["time"], wave["v(csa_out)"]
+    rise = rise_10_90(t, csa, t0, t_end, sense=-1) * 1e9
+    size = step(t, csa, t0, t_end, sense=-1)[2] * 1e3
+    return [("rise_ns", rise), ("csa_step_mv", size), ("csa_gain_mv_fc", size / charge_fc)]
+
+
 def main(argv=None):
     ap = _Parser(prog="python -m analysis.pulse", description=__doc__.splitlines()[0])
     ap.add_argument("--dir", default=None, help="the bench's run folder (default $SIGNOFF_DIR)")
@@ -232,9 +249,18 @@ def main(argv=None):
     ap.add_argument("--end-ns", type=_finite, default=150.0)
     ap.add_argument("--charge-fc", type=_finite, default=100.0)
     ap.add_argument("--may-fail", default="", help="figures a faulted run may miss, comma-separated")
+    ap.add_argument("--csa", action="store_true", help="the CSA block alone: csa.txt, v(csa_out)")
     path = FILE
     try:
         a = ap.parse_args(sys.argv[1:] if argv is None else argv)
+        if a.csa:
+            if a.may_fail:
+                raise ValueError("--may-fail is for the channel's figures, not --csa")
+            path, text = run_file(a.dir, CSA_FILE)
+            figures, missed = measure_csa(read_wave(text, CSA_COLUMNS), a.t0_ns, a.end_ns, a.charge_fc), []
+            for name, value in figures:
+                print(f"{name} = {value:.6g}")
+            return 0
         path, text = run_file(a.dir, FILE)
         may_fail = [n for n in a.may_fail.split(",") if n]
         unknown = [n for n in may_fail if n not in FIGURES]

@@ -34,12 +34,12 @@ or mislead without a wrong figure. Figures name their run in the README.
      - guardring -around csa_in found no instance
      - medium
      - every call places a named instance
-     - tcltest session-*, guardring-bad-*; lvs of fuku_ringed_*
+     - tcltest session-*, guardring-bad-*; lvs of fuku_ringed_* and fuku_csa; make guardcheck
    * - DR-5
      - an opened feedback MiM crashed the pulse deck
      - medium
-     - each figure measured on its own, --may-fail
-     - tests/test_pulse.py; layout fault not built yet (step 5)
+     - each figure measured on its own, --may-fail; probed nets are block ports
+     - tests/test_pulse.py; tcltest netlist-good-3; fault feedback_mim_open fails lvs of fuku_csa, its gain entry waits for the whole channel
    * - DR-6
      - no passive tau holds 40 to 60 ns at ss and ff
      - high

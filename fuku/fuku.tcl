@@ -20,6 +20,7 @@ source [file join $fuku::home mirror.tcl]
 source [file join $fuku::home guardring.tcl]
 source [file join $fuku::home resarray.tcl]
 source [file join $fuku::home ringed.tcl]
+source [file join $fuku::home wire.tcl]
 
 # fuku::fail call what: stop with the project's error form.
 proc fuku::fail {call what} {
@@ -114,7 +115,7 @@ proc fuku::device {call name} {
     return $device($name)
 }
 
-# fuku::checksize call dev w_nm l_nm: the kit's model range (DR-10).
+# fuku::checksize call dev w_nm l_nm: the kit's model range (DR-10), and latch-up's reach.
 proc fuku::checksize {call devname w_nm l_nm} {
     set d [fuku::device $call $devname]
     foreach {opt v lo hi} [list -w $w_nm [dict get $d -wmin] [dict get $d -wmax] \
@@ -124,6 +125,10 @@ proc fuku::checksize {call devname w_nm l_nm} {
         if {$v < $lo_nm || $v > $hi_nm} {
             fuku::fail $call "$devname $opt [fuku::num $v] um is outside the kit's model range $lo to $hi um"
         }
+    }
+    # the row's one tap: a wider finger breaks latch-up's reach
+    if {$w_nm > [fuku::draw::r lu.wmax]} {
+        fuku::fail $call "-w [fuku::num $w_nm] um: a finger over $fuku::rule(lu.wmax) um leaves diffusion beyond $fuku::rule(LU.2) um of its tap (LU.2, LU.3)"
     }
     return $d
 }

@@ -261,19 +261,21 @@ proc fuku::mirror::draw {cell dev w l plan nd gmode ports} {
         return
     }
 
-    # straps at the right, nearest first: {net layer width}
+    # straps at the right, nearest first: {net layer width}. A metal2 strap is as wide as a
+    # via2, so that a user's via2 lands on it anywhere.
     set straps {}
     if {"d1" in $ports} { lappend straps [list d1 m3 $m3w] }
-    if {"d2" in $ports} { lappend straps {d2 m2 260} }
-    lappend straps {d0 m2 260} {s m2 260} {b m2 260}
+    if {"d2" in $ports} { lappend straps [list d2 m2 $v2] }
+    lappend straps [list d0 m2 $v2] [list s m2 $v2] [list b m2 $v2]
     # the first strap (metal3) needs only the buses' own spacing from the rows' metal
     set x [expr {$right + $m1sp}]
     set sx {}
     foreach st $straps {
         lassign $st net layer sw
         dict set sx $net [list $x $layer $sw]
-        # the metal3 strap's via2 lands on the metal2 bus, which runs v2m2 past the via
-        set x [expr {$x + $sw + ($layer eq "m3" ? $v2m2 - $v2m3 + $m1sp : $m1sp)}]
+        # the metal3 strap's via2 lands on the metal2 bus, which runs v2m2 past the via; the
+        # next strap keeps m3.2 from it to a user's via2 pad
+        set x [expr {$x + $sw + ($layer eq "m3" ? max($v2m2 - $v2m3 + $m1sp, [fuku::draw::r m3.2] + $v2m3) : $m1sp)}]
     }
     # the reach of each bus: the right edge of its strap (the via2 pad's, for metal3)
     set ext {}

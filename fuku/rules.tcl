@@ -68,6 +68,10 @@ fuku::rule via2.4a      0.085 "metal2 enclosure of via2, one direction"
 fuku::rule m3.1         0.300 "metal3 width"
 fuku::rule m3.2         0.300 "metal3 spacing"
 fuku::rule m3.4         0.065 "metal3 enclosure of via2"
+fuku::rule m3.6         0.240 "metal3 area, um2"
+# --- latch-up: the rows draw one body tap, beside the diffusion
+fuku::rule LU.2         15.000 "diffusion to its tap (n+ to p+ tap; LU.3, p+ to n+ tap, the same), at most"
+fuku::rule lu.wmax      14.000 "widest finger: its far edge stays within LU.2 of the row's tap, past the tap's own spacing"
 # --- nwell
 fuku::rule nwell.1      0.840 "nwell width"
 fuku::rule nwell.2a     1.270 "nwell spacing"

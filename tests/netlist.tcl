@@ -34,20 +34,23 @@ proc refused_netlist {wiring what {sizes ""}} {
     return "does not name '$what': $fuku::netlist::problems"
 }
 
-test netlist-good-1 {the committed sizes and wiring: 55 parts, the ports in order, the command named first} -body {
+test netlist-good-1 {the committed sizes and wiring: 55 parts in 5 blocks, the ports in order, the command named first} -body {
     set out [file join $fuku::outdir good.spice]
-    set parts [fuku::netlist -sizes design/sizes.json -out $out]
+    file mkdir [file join $fuku::outdir blocks]
+    set parts [fuku::netlist -sizes design/sizes.json -out $out -blocks [file join $fuku::outdir blocks]]
     load fuku_test_top -silent
     set t [slurp $out]
+    set top [string range $t [string first ".subckt fuku_channel " $t] end]
     list $parts [string match "* fuku_channel: written by make views *" [lindex [split $t \n] 0]] \
         [regexp -line {^\.subckt fuku_channel in out rp trim0 trim1 sample vdd vss$} $t] \
-        [regexp -all -line {^x[a-z]+_[a-z0-9_]+ } $t]
-} -result {55 1 1 55}
+        [regexp -all -line {^x[a-z0-9_]+ .* fuku_(mos|pair|mirror|resarray|mimarray|guardring)_\S+$} $t] \
+        [regexp -all -line {^x(csa|bias|shaper|follower|rebalance) .* fuku_\1$} $top]
+} -result {55 1 1 55 5}
 test netlist-good-2 {every subcircuit an instance names is in the file once, as its call wrote it} -body {
     set t [slurp [file join $fuku::outdir good.spice]]
     set wrong {}
     foreach ln [split $t \n] {
-        if {![regexp {^x\S+ .* (\S+)$} $ln -> cname]} continue
+        if {![regexp {^x\S+ .* (fuku_(?:mos|pair|mirror|resarray|mimarray|guardring)_\S+)$} $ln -> cname]} continue
         set k [regexp -all -line "^\\.subckt $cname " $t]
         if {$k != 1} { lappend wrong "$cname $k" }
         set own [slurp [file join $fuku::outdir $cname.spice]]
@@ -55,11 +58,28 @@ test netlist-good-2 {every subcircuit an instance names is in the file once, as 
     }
     set wrong
 } -result {}
-test netlist-good-3 {the named nets the benches probe exist: csa_out, out, in (DR-5)} -body {
+test netlist-good-3 {the nets the benches probe keep their names at the top: csa_out, out, in, hold (DR-5)} -body {
     set t [slurp [file join $fuku::outdir good.spice]]
-    list [regexp -line {^xcsa_fol vdd csa_hi csa_out vss } $t] [regexp -line {^xfollower_fol vdd amp_hi out vss } $t] \
-        [regexp -line {^xcsa_in csa_d in vss vss } $t]
-} -result {1 1 1}
+    list [regexp -line {^xfol vdd csa_hi csa_out vss } $t] [regexp -line {^xfol vdd amp_hi out vss } $t] \
+        [regexp -line {^xin csa_d in vss vss } $t] [regexp -line {^xcsa in .* csa_out fuku_csa$} $t] \
+        [regexp -line {^xrebalance in .* hold .*fuku_rebalance$} $t] [regexp -line {^\.subckt fuku_rebalance .* hold( |$)} $t]
+} -result {1 1 1 1 1 1}
+test netlist-good-5 {each block's own file: its subcircuit as in the channel's, and every cell it uses} -body {
+    set t [slurp [file join $fuku::outdir good.spice]]
+    set wrong {}
+    foreach block {csa bias shaper follower rebalance} {
+        set b [slurp [file join $fuku::outdir blocks fuku_$block.spice]]
+        set at [string first ".subckt fuku_$block " $b]
+        set sub [string range $b $at [expr {[string first ".ends fuku_$block" $b] + [string length ".ends fuku_$block"] - 1}]]
+        if {$at < 0 || [string first $sub $t] < 0} { lappend wrong "$block: subcircuit differs" }
+        foreach ln [split $sub \n] {
+            if {[regexp {^x\S+ .* (\S+)$} $ln -> cname] && ![regexp -line "^\\.subckt $cname " $b]} {
+                lappend wrong "$block: no $cname"
+            }
+        }
+    }
+    set wrong
+} -result {}
 test netlist-good-4 {the same call twice gives the same bytes} -body {
     set a [file join $fuku::outdir again.spice]
     fuku::netlist -sizes design/sizes.json -out $a
@@ -107,4 +127,8 @@ test netlist-bad-9 {a size fuku refuses (L under 0.35 um), as the loader passes 
 test netlist-bad-10 {a block both listed as not joined and wired} -body {
     refused_netlist [wiring_with "    variable unwired \{\}" "    variable unwired \{follower \"not joined\"\}"] \
         "block follower is both unwired and wired"
+} -result 1
+test netlist-bad-11 {a probed net that no part reaches} -body {
+    refused_netlist [wiring_with "variable probed \{csa_out hold\}" "variable probed \{csa_out hold holdx\}"] \
+        "probed net holdx reaches no part"
 } -result 1

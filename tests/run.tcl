@@ -84,6 +84,13 @@ test mos-bad-12 {a width that is not a number} -body { bad fuku::mos -dev nfet_0
 test mos-bad-13 {a width off the 5 nm grid} -body { bad fuku::mos -dev nfet_01v8_lvt -w 1.0001 -l 0.35 } -result ok
 
 # the edges themselves are legal
+test mos-bad-14 {a finger just over 14 um: diffusion beyond latch-up's reach of its tap} -body {
+    bad fuku::mos -dev pfet_01v8_lvt -w 14.005 -l 0.35
+} -result ok
+test pair-bad-11 {a finger just over 14 um, in a pair} -body { bad fuku::pair -dev nfet_01v8_lvt -w 14.005 -l 0.35 -nf 2 } -result ok
+test mirror-bad-lu {a finger just over 14 um, in a mirror} -body {
+    bad fuku::mirror -dev pfet_01v8_lvt -w 14.005 -l 4 -ratio 1:24 -gate split
+} -result ok
 test mos-edge-1 {L 0.35 and W 0.42 are legal} -body {
     nextbox
     dict get [fuku::mos -dev nfet_01v8_lvt -w 0.42 -l 0.35] cell
@@ -163,7 +170,7 @@ test spice-1 {user's pair: 16 instances a device, no m=} -body {
 } -result {16 16 0 1}
 
 # --- the other primitives, a file each (a file that does not load fails the run)
-foreach f {tests/mirror.tcl tests/mimarray.tcl tests/resarray.tcl tests/guardring.tcl tests/ringed.tcl tests/sizes.tcl tests/netlist.tcl} {
+foreach f {tests/mirror.tcl tests/mimarray.tcl tests/resarray.tcl tests/guardring.tcl tests/ringed.tcl tests/sizes.tcl tests/netlist.tcl tests/wire.tcl} {
     load fuku_test_top -silent
     set err [catch {source $f} msg]
     select clear

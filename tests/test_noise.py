@@ -68,6 +68,8 @@ def test_device_totals_must_add_up_just_past_the_tolerance():
 def test_part_of():
     assert noise.part_of("m.xdut.xcsa_in.xm1.msky130_fd_pr__nfet_01v8_lvt") == "csa_in"
     assert noise.part_of("r.xdut.xshaper_r1.xa1.x0.rend1") == "shaper_r1"
+    assert noise.part_of("m.xdut.xcsa.xin.xm1.msky130_fd_pr__nfet_01v8_lvt") == "csa_in"
+    assert noise.part_of("r.xdut.xshaper.xr1.xa1.x0.rend1") == "shaper_r1"
     assert noise.part_of("rshot") == "rshot"
     assert noise.part_of("rp") == "rp"
 

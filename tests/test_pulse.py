@@ -322,3 +322,47 @@ def test_may_fail_changes_nothing_on_a_good_run(tmp_path, capsys):
     a = run(tmp_path, capsys)
     b = run(tmp_path, capsys, args=["--may-fail", "rise_ns,peak_ns"])
     assert a == b and a[0] == 0
+
+
+# --- the CSA block alone (--csa) ----------------------------------------------
+
+def csa_wrdata(csa_v=None, t=T):
+    csa_v = csa() if csa_v is None else csa_v
+    return " time           v(csa_out)\n" + "".join(f" {a:.7e}  {b:.7e} \n" for a, b in zip(t, csa_v))
+
+
+def run_csa(tmp_path, capsys, text, args=()):
+    (tmp_path / "csa.txt").write_text(text)
+    code = main(["--dir", str(tmp_path), "--csa", *args])
+    out, err = capsys.readouterr()
+    return code, out, err
+
+
+def test_csa_prints_its_three_figures(tmp_path, capsys):
+    code, out, err = run_csa(tmp_path, capsys, csa_wrdata(), ["--charge-fc", "50"])
+    assert code == 0, err
+    names, got = figures(out)
+    assert names == ["rise_ns", "csa_step_mv", "csa_gain_mv_fc"]
+    assert got["rise_ns"] == pytest.approx(4.0, abs=1e-4)
+    assert got["csa_step_mv"] == pytest.approx(110.0, rel=1e-5)
+    assert got["csa_gain_mv_fc"] == pytest.approx(2.2, rel=1e-5)      # 110 mV / 50 fC
+
+
+def test_csa_rising_step_fails(tmp_path, capsys):
+    assert refused(*run_csa(tmp_path, capsys, csa_wrdata(2 * CSA_B - csa())))
+
+
+@pytest.mark.parametrize("text", ["", csa_wrdata().replace("v(csa_out)", "v(out)"),
+                                  csa_wrdata().replace("e-01", "e-0x", 1)])
+def test_csa_garbled_or_wrong_column_fails(tmp_path, capsys, text):
+    assert refused(*run_csa(tmp_path, capsys, text))
+
+
+def test_csa_missing_file_fails(tmp_path, capsys):
+    code = main(["--dir", str(tmp_path), "--csa"])
+    out, err = capsys.readouterr()
+    assert refused(code, out, err)
+
+
+def test_csa_refuses_may_fail(tmp_path, capsys):
+    assert refused(*run_csa(tmp_path, capsys, csa_wrdata(), ["--may-fail", "rise_ns"]))

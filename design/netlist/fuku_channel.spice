@@ -1,5 +1,5 @@
 * fuku_channel: written by make views (design/netlist/netlist.tcl) from design/sizes.json and design/netlist/wiring.tcl; a generated file, do not edit
-* Each subcircuit below is the .spice that its fuku:: call writes, copied as it is.
+* Each part's subcircuit is the .spice that its fuku:: call writes, copied as it is.
 
 * fuku_mos_nfet_01v8_lvt_w5_l0p35_nf112: written by fuku::mos from its parameters (not extracted)
 .subckt fuku_mos_nfet_01v8_lvt_w5_l0p35_nf112 d g s b
@@ -138,33 +138,58 @@ XM11 d g s b sky130_fd_pr__nfet_01v8_lvt w=4 l=0.35
 XM12 d g s b sky130_fd_pr__nfet_01v8_lvt w=4 l=0.35
 .ends
 
-* fuku_mirror_pfet_01v8_lvt_w20_l4_r1x24_gs_d1: written by fuku::mirror from its parameters (not extracted)
-.subckt fuku_mirror_pfet_01v8_lvt_w20_l4_r1x24_gs_d1 g0 d0 d1 g s b
-XD0_1 d0 g0 s b sky130_fd_pr__pfet_01v8_lvt w=20 l=4
-XD1_1 d1 g s b sky130_fd_pr__pfet_01v8_lvt w=20 l=4
-XD1_2 d1 g s b sky130_fd_pr__pfet_01v8_lvt w=20 l=4
-XD1_3 d1 g s b sky130_fd_pr__pfet_01v8_lvt w=20 l=4
-XD1_4 d1 g s b sky130_fd_pr__pfet_01v8_lvt w=20 l=4
-XD1_5 d1 g s b sky130_fd_pr__pfet_01v8_lvt w=20 l=4
-XD1_6 d1 g s b sky130_fd_pr__pfet_01v8_lvt w=20 l=4
-XD1_7 d1 g s b sky130_fd_pr__pfet_01v8_lvt w=20 l=4
-XD1_8 d1 g s b sky130_fd_pr__pfet_01v8_lvt w=20 l=4
-XD1_9 d1 g s b sky130_fd_pr__pfet_01v8_lvt w=20 l=4
-XD1_10 d1 g s b sky130_fd_pr__pfet_01v8_lvt w=20 l=4
-XD1_11 d1 g s b sky130_fd_pr__pfet_01v8_lvt w=20 l=4
-XD1_12 d1 g s b sky130_fd_pr__pfet_01v8_lvt w=20 l=4
-XD1_13 d1 g s b sky130_fd_pr__pfet_01v8_lvt w=20 l=4
-XD1_14 d1 g s b sky130_fd_pr__pfet_01v8_lvt w=20 l=4
-XD1_15 d1 g s b sky130_fd_pr__pfet_01v8_lvt w=20 l=4
-XD1_16 d1 g s b sky130_fd_pr__pfet_01v8_lvt w=20 l=4
-XD1_17 d1 g s b sky130_fd_pr__pfet_01v8_lvt w=20 l=4
-XD1_18 d1 g s b sky130_fd_pr__pfet_01v8_lvt w=20 l=4
-XD1_19 d1 g s b sky130_fd_pr__pfet_01v8_lvt w=20 l=4
-XD1_20 d1 g s b sky130_fd_pr__pfet_01v8_lvt w=20 l=4
-XD1_21 d1 g s b sky130_fd_pr__pfet_01v8_lvt w=20 l=4
-XD1_22 d1 g s b sky130_fd_pr__pfet_01v8_lvt w=20 l=4
-XD1_23 d1 g s b sky130_fd_pr__pfet_01v8_lvt w=20 l=4
-XD1_24 d1 g s b sky130_fd_pr__pfet_01v8_lvt w=20 l=4
+* fuku_mirror_pfet_01v8_lvt_w10_l4_r1x24_cc_gs_d1: written by fuku::mirror from its parameters (not extracted)
+.subckt fuku_mirror_pfet_01v8_lvt_w10_l4_r1x24_cc_gs_d1 g0 d0 d1 g s b
+XD1_1 d1 g s b sky130_fd_pr__pfet_01v8_lvt w=10 l=4
+XD1_2 d1 g s b sky130_fd_pr__pfet_01v8_lvt w=10 l=4
+XD1_3 d1 g s b sky130_fd_pr__pfet_01v8_lvt w=10 l=4
+XD1_4 d1 g s b sky130_fd_pr__pfet_01v8_lvt w=10 l=4
+XD1_5 d1 g s b sky130_fd_pr__pfet_01v8_lvt w=10 l=4
+XD1_6 d1 g s b sky130_fd_pr__pfet_01v8_lvt w=10 l=4
+XD1_7 d1 g s b sky130_fd_pr__pfet_01v8_lvt w=10 l=4
+XD1_8 d1 g s b sky130_fd_pr__pfet_01v8_lvt w=10 l=4
+XD1_9 d1 g s b sky130_fd_pr__pfet_01v8_lvt w=10 l=4
+XD1_10 d1 g s b sky130_fd_pr__pfet_01v8_lvt w=10 l=4
+XD1_11 d1 g s b sky130_fd_pr__pfet_01v8_lvt w=10 l=4
+XD1_12 d1 g s b sky130_fd_pr__pfet_01v8_lvt w=10 l=4
+XD1_13 d1 g s b sky130_fd_pr__pfet_01v8_lvt w=10 l=4
+XD1_14 d1 g s b sky130_fd_pr__pfet_01v8_lvt w=10 l=4
+XD1_15 d1 g s b sky130_fd_pr__pfet_01v8_lvt w=10 l=4
+XD1_16 d1 g s b sky130_fd_pr__pfet_01v8_lvt w=10 l=4
+XD1_17 d1 g s b sky130_fd_pr__pfet_01v8_lvt w=10 l=4
+XD1_18 d1 g s b sky130_fd_pr__pfet_01v8_lvt w=10 l=4
+XD1_19 d1 g s b sky130_fd_pr__pfet_01v8_lvt w=10 l=4
+XD1_20 d1 g s b sky130_fd_pr__pfet_01v8_lvt w=10 l=4
+XD1_21 d1 g s b sky130_fd_pr__pfet_01v8_lvt w=10 l=4
+XD1_22 d1 g s b sky130_fd_pr__pfet_01v8_lvt w=10 l=4
+XD1_23 d1 g s b sky130_fd_pr__pfet_01v8_lvt w=10 l=4
+XD1_24 d1 g s b sky130_fd_pr__pfet_01v8_lvt w=10 l=4
+XD0_1 d0 g0 s b sky130_fd_pr__pfet_01v8_lvt w=10 l=4
+XD0_2 d0 g0 s b sky130_fd_pr__pfet_01v8_lvt w=10 l=4
+XD1_25 d1 g s b sky130_fd_pr__pfet_01v8_lvt w=10 l=4
+XD1_26 d1 g s b sky130_fd_pr__pfet_01v8_lvt w=10 l=4
+XD1_27 d1 g s b sky130_fd_pr__pfet_01v8_lvt w=10 l=4
+XD1_28 d1 g s b sky130_fd_pr__pfet_01v8_lvt w=10 l=4
+XD1_29 d1 g s b sky130_fd_pr__pfet_01v8_lvt w=10 l=4
+XD1_30 d1 g s b sky130_fd_pr__pfet_01v8_lvt w=10 l=4
+XD1_31 d1 g s b sky130_fd_pr__pfet_01v8_lvt w=10 l=4
+XD1_32 d1 g s b sky130_fd_pr__pfet_01v8_lvt w=10 l=4
+XD1_33 d1 g s b sky130_fd_pr__pfet_01v8_lvt w=10 l=4
+XD1_34 d1 g s b sky130_fd_pr__pfet_01v8_lvt w=10 l=4
+XD1_35 d1 g s b sky130_fd_pr__pfet_01v8_lvt w=10 l=4
+XD1_36 d1 g s b sky130_fd_pr__pfet_01v8_lvt w=10 l=4
+XD1_37 d1 g s b sky130_fd_pr__pfet_01v8_lvt w=10 l=4
+XD1_38 d1 g s b sky130_fd_pr__pfet_01v8_lvt w=10 l=4
+XD1_39 d1 g s b sky130_fd_pr__pfet_01v8_lvt w=10 l=4
+XD1_40 d1 g s b sky130_fd_pr__pfet_01v8_lvt w=10 l=4
+XD1_41 d1 g s b sky130_fd_pr__pfet_01v8_lvt w=10 l=4
+XD1_42 d1 g s b sky130_fd_pr__pfet_01v8_lvt w=10 l=4
+XD1_43 d1 g s b sky130_fd_pr__pfet_01v8_lvt w=10 l=4
+XD1_44 d1 g s b sky130_fd_pr__pfet_01v8_lvt w=10 l=4
+XD1_45 d1 g s b sky130_fd_pr__pfet_01v8_lvt w=10 l=4
+XD1_46 d1 g s b sky130_fd_pr__pfet_01v8_lvt w=10 l=4
+XD1_47 d1 g s b sky130_fd_pr__pfet_01v8_lvt w=10 l=4
+XD1_48 d1 g s b sky130_fd_pr__pfet_01v8_lvt w=10 l=4
 .ends
 
 * fuku_resarray_res_xhigh_po_w0p35_u50_r20x20_d1: written by fuku::resarray from its parameters (not extracted)
@@ -742,60 +767,80 @@ XD1 sub sub sub sky130_fd_pr__res_xhigh_po_0p35 l=17.5
 XD2 sub sub sub sky130_fd_pr__res_xhigh_po_0p35 l=17.5
 .ends
 
+.subckt fuku_csa in vdd vss vcas load_ref csa_out
+xin csa_d in vss vss fuku_mos_nfet_01v8_lvt_w5_l0p35_nf112
+xring vss fuku_guardring_psub_fuku_mos_nfet_01v8_lvt_w5_l0p35_nf112
+xcas csa_hi vcas csa_d vss fuku_mos_nfet_01v8_lvt_w4_l0p35_nf12
+xload load_ref load_ref csa_hi load_g vdd vdd fuku_mirror_pfet_01v8_lvt_w10_l4_r1x24_cc_gs_d1
+xfilt_r load_ref load_fm load_fm load_g vss fuku_resarray_res_xhigh_po_w0p35_u50_r20x20_d1
+xfilt_c load_g vdd fuku_mimarray_u22_n4
+xcf in csa_out fuku_mimarray_u10_n4
+xrt csa_out tm tm vss vss fuku_resarray_res_xhigh_po_w0p35_u20_r7x10_d1
+xrb tm rb_m rb_m in vss fuku_resarray_res_xhigh_po_w0p35_u20_r7x7_d1
+xfol vdd csa_hi csa_out vss fuku_mos_nfet_03v3_nvt_w5_l0p5_nf8
+xcc csa_hi vss fuku_mimarray_u24_n1
+.ends fuku_csa
+
+.subckt fuku_bias out rp vdd vss csa_out load_ref ea_tail buf_tail amp_hi vcas vbl
+xn1 rp rp p1_ref csa_out n1_g vss vss fuku_mirror_nfet_01v8_lvt_w2_l1_r4x4x20_gs_d1
+xn2 load_ref out n1_g vss vss fuku_mirror_nfet_01v8_lvt_w2_l1_r4x12_d1
+xn3 n3_ref ea_tail buf_tail n3_ref vss vss fuku_mirror_nfet_01v8_lvt_w0p5_l4_r25x1x1_d1
+xp1 p1_ref p1_ref amp_hi vcas p1_g vdd vdd fuku_mirror_pfet_01v8_lvt_w2_l1_r4x32x1_gs_d1
+xp2 vbl n3_ref p1_g vdd vdd fuku_mirror_pfet_01v8_lvt_w2_l1_r1x1_d1
+xpf_r p1_ref p1_fm p1_fm p1_g vss fuku_resarray_res_xhigh_po_w0p35_u50_r10x10_d1
+xpf_c p1_g vdd fuku_mimarray_u22_n2
+xnf_r rp n1_fm n1_fm n1_g vss fuku_resarray_res_xhigh_po_w0p35_u50_r10x10_d1
+xnf_c n1_g vss fuku_mimarray_u22_n2
+xvcas vcas vcas vcas_s vss fuku_mos_nfet_01v8_lvt_w0p5_l0p35_nf1
+xvcas_r vcas_s vcas_m vcas_m vss vss fuku_resarray_res_xhigh_po_w0p35_u10_r1x1_d1
+xvcas_c vcas vss fuku_mimarray_u22_n2
+xvbl vbl vbl_g vss vss fuku_mos_nfet_01v8_lvt_w5_l0p35_nf1
+xvbl_r vbl vbl_g vbl_g vss vss fuku_resarray_res_xhigh_po_w0p35_u20_r17x20_d1
+.ends fuku_bias
+
+.subckt fuku_shaper out trim0 trim1 vss csa_out amp_hi vcas
+xc1 sh_x csa_out fuku_mimarray_u12_n15
+xc2 sh_in out fuku_mimarray_u12_n4
+xrpz csa_out rpz_m rpz_m sh_x vss fuku_resarray_res_xhigh_po_w0p35_u20_r3x3_d1
+xr1 sh_x sh_in sh_x r1_b vss fuku_resarray_res_xhigh_po_w0p69_u6_r1x1_d1
+xr1x sh_x r1x_m r1x_m r1_a vss fuku_resarray_res_xhigh_po_w0p69_u6_r1x1_d1
+xr2 out sh_in out r2_b vss fuku_resarray_res_xhigh_po_w0p35_u20_r1x1_d1
+xr2x out r2x_m r2x_m r2_a vss fuku_resarray_res_xhigh_po_w0p35_u20_r1x1_d1
+xsw1a r1_a trim0 sh_in vss fuku_mos_nfet_01v8_lvt_w5_l0p35_nf4
+xsw1b r1_b trim1 sh_in vss fuku_mos_nfet_01v8_lvt_w5_l0p35_nf4
+xsw2a r2_a trim0 sh_in vss fuku_mos_nfet_01v8_lvt_w2_l0p35_nf4
+xsw2b r2_b trim1 sh_in vss fuku_mos_nfet_01v8_lvt_w2_l0p35_nf4
+xamp_in amp_d sh_in vss vss fuku_mos_nfet_01v8_lvt_w5_l0p35_nf24
+xamp_cas amp_hi vcas amp_d vss fuku_mos_nfet_01v8_lvt_w3_l0p35_nf4
+xamp_cc amp_hi vss fuku_mimarray_u25_n2
+.ends fuku_shaper
+
+.subckt fuku_follower out vdd vss amp_hi
+xfol vdd amp_hi out vss fuku_mos_nfet_03v3_nvt_w5_l0p5_nf4
+xc_out out vss fuku_mimarray_u22_n2
+.ends fuku_follower
+
+.subckt fuku_rebalance in sample vdd vss vbl csa_out ea_tail hold buf_tail
+xea_pair ea_dd ea_out vbl csa_out ea_s vss fuku_pair_nfet_01v8_lvt_w1_l1_nf2_abba_d1
+xea_load ea_dd ea_out ea_dd vdd vdd fuku_mirror_pfet_01v8_lvt_w1_l2_r1x1_d1
+xea_gate ea_s sample ea_tail vss fuku_mos_nfet_01v8_lvt_w1_l0p35_nf1
+xsw_a ea_out sample mid vss fuku_mos_nfet_01v8_lvt_w0p42_l0p35_nf1
+xsw_ap ea_out sample_b mid vdd fuku_mos_pfet_01v8_lvt_w0p42_l0p35_nf1
+xsw_b hold sample_b mid mid fuku_mos_pfet_01v8_lvt_w0p42_l2_nf1
+xsw_c buf_out sample mid vdd fuku_mos_pfet_01v8_lvt_w0p42_l0p35_nf1
+xinv_n sample_b sample vss vss fuku_mos_nfet_01v8_lvt_w0p42_l0p35_nf1
+xinv_p sample_b sample vdd vdd fuku_mos_pfet_01v8_lvt_w0p42_l0p35_nf1
+xhold hold vss fuku_mimarray_u23_n2
+xbuf_pair buf_dd buf_out hold buf_out buf_tail vss fuku_pair_nfet_01v8_lvt_w1_l1_nf2_abba_d1
+xbuf_load buf_dd buf_out buf_dd vdd vdd fuku_mirror_pfet_01v8_lvt_w1_l1_r1x1_d1
+xcorr in hold corr_s vss fuku_mos_nfet_01v8_lvt_w0p42_l16_nf1
+xcorr_rs corr_s corr_m corr_m vss vss fuku_resarray_res_xhigh_po_w0p35_u50_r12x11_d1
+.ends fuku_rebalance
+
 .subckt fuku_channel in out rp trim0 trim1 sample vdd vss
-xcsa_in csa_d in vss vss fuku_mos_nfet_01v8_lvt_w5_l0p35_nf112
-xcsa_ring vss fuku_guardring_psub_fuku_mos_nfet_01v8_lvt_w5_l0p35_nf112
-xcsa_cas csa_hi vcas csa_d vss fuku_mos_nfet_01v8_lvt_w4_l0p35_nf12
-xcsa_load load_ref load_ref csa_hi load_g vdd vdd fuku_mirror_pfet_01v8_lvt_w20_l4_r1x24_gs_d1
-xcsa_filt_r load_ref load_fm load_fm load_g vss fuku_resarray_res_xhigh_po_w0p35_u50_r20x20_d1
-xcsa_filt_c load_g vdd fuku_mimarray_u22_n4
-xcsa_cf in csa_out fuku_mimarray_u10_n4
-xcsa_rt csa_out tm tm vss vss fuku_resarray_res_xhigh_po_w0p35_u20_r7x10_d1
-xcsa_rb tm rb_m rb_m in vss fuku_resarray_res_xhigh_po_w0p35_u20_r7x7_d1
-xcsa_fol vdd csa_hi csa_out vss fuku_mos_nfet_03v3_nvt_w5_l0p5_nf8
-xcsa_cc csa_hi vss fuku_mimarray_u24_n1
-xbias_n1 rp rp p1_ref csa_out n1_g vss vss fuku_mirror_nfet_01v8_lvt_w2_l1_r4x4x20_gs_d1
-xbias_n2 load_ref out n1_g vss vss fuku_mirror_nfet_01v8_lvt_w2_l1_r4x12_d1
-xbias_n3 n3_ref ea_tail buf_tail n3_ref vss vss fuku_mirror_nfet_01v8_lvt_w0p5_l4_r25x1x1_d1
-xbias_p1 p1_ref p1_ref amp_hi vcas p1_g vdd vdd fuku_mirror_pfet_01v8_lvt_w2_l1_r4x32x1_gs_d1
-xbias_p2 vbl n3_ref p1_g vdd vdd fuku_mirror_pfet_01v8_lvt_w2_l1_r1x1_d1
-xbias_pf_r p1_ref p1_fm p1_fm p1_g vss fuku_resarray_res_xhigh_po_w0p35_u50_r10x10_d1
-xbias_pf_c p1_g vdd fuku_mimarray_u22_n2
-xbias_nf_r rp n1_fm n1_fm n1_g vss fuku_resarray_res_xhigh_po_w0p35_u50_r10x10_d1
-xbias_nf_c n1_g vss fuku_mimarray_u22_n2
-xbias_vcas vcas vcas vcas_s vss fuku_mos_nfet_01v8_lvt_w0p5_l0p35_nf1
-xbias_vcas_r vcas_s vcas_m vcas_m vss vss fuku_resarray_res_xhigh_po_w0p35_u10_r1x1_d1
-xbias_vcas_c vcas vss fuku_mimarray_u22_n2
-xbias_vbl vbl vbl_g vss vss fuku_mos_nfet_01v8_lvt_w5_l0p35_nf1
-xbias_vbl_r vbl vbl_g vbl_g vss vss fuku_resarray_res_xhigh_po_w0p35_u20_r17x20_d1
-xshaper_c1 sh_x csa_out fuku_mimarray_u12_n15
-xshaper_c2 sh_in out fuku_mimarray_u12_n4
-xshaper_rpz csa_out rpz_m rpz_m sh_x vss fuku_resarray_res_xhigh_po_w0p35_u20_r3x3_d1
-xshaper_r1 sh_x sh_in sh_x r1_b vss fuku_resarray_res_xhigh_po_w0p69_u6_r1x1_d1
-xshaper_r1x sh_x r1x_m r1x_m r1_a vss fuku_resarray_res_xhigh_po_w0p69_u6_r1x1_d1
-xshaper_r2 out sh_in out r2_b vss fuku_resarray_res_xhigh_po_w0p35_u20_r1x1_d1
-xshaper_r2x out r2x_m r2x_m r2_a vss fuku_resarray_res_xhigh_po_w0p35_u20_r1x1_d1
-xshaper_sw1a r1_a trim0 sh_in vss fuku_mos_nfet_01v8_lvt_w5_l0p35_nf4
-xshaper_sw1b r1_b trim1 sh_in vss fuku_mos_nfet_01v8_lvt_w5_l0p35_nf4
-xshaper_sw2a r2_a trim0 sh_in vss fuku_mos_nfet_01v8_lvt_w2_l0p35_nf4
-xshaper_sw2b r2_b trim1 sh_in vss fuku_mos_nfet_01v8_lvt_w2_l0p35_nf4
-xshaper_amp_in amp_d sh_in vss vss fuku_mos_nfet_01v8_lvt_w5_l0p35_nf24
-xshaper_amp_cas amp_hi vcas amp_d vss fuku_mos_nfet_01v8_lvt_w3_l0p35_nf4
-xshaper_amp_cc amp_hi vss fuku_mimarray_u25_n2
-xfollower_fol vdd amp_hi out vss fuku_mos_nfet_03v3_nvt_w5_l0p5_nf4
-xfollower_c_out out vss fuku_mimarray_u22_n2
-xrebalance_ea_pair ea_dd ea_out vbl csa_out ea_s vss fuku_pair_nfet_01v8_lvt_w1_l1_nf2_abba_d1
-xrebalance_ea_load ea_dd ea_out ea_dd vdd vdd fuku_mirror_pfet_01v8_lvt_w1_l2_r1x1_d1
-xrebalance_ea_gate ea_s sample ea_tail vss fuku_mos_nfet_01v8_lvt_w1_l0p35_nf1
-xrebalance_sw_a ea_out sample mid vss fuku_mos_nfet_01v8_lvt_w0p42_l0p35_nf1
-xrebalance_sw_ap ea_out sample_b mid vdd fuku_mos_pfet_01v8_lvt_w0p42_l0p35_nf1
-xrebalance_sw_b hold sample_b mid mid fuku_mos_pfet_01v8_lvt_w0p42_l2_nf1
-xrebalance_sw_c buf_out sample mid vdd fuku_mos_pfet_01v8_lvt_w0p42_l0p35_nf1
-xrebalance_inv_n sample_b sample vss vss fuku_mos_nfet_01v8_lvt_w0p42_l0p35_nf1
-xrebalance_inv_p sample_b sample vdd vdd fuku_mos_pfet_01v8_lvt_w0p42_l0p35_nf1
-xrebalance_hold hold vss fuku_mimarray_u23_n2
-xrebalance_buf_pair buf_dd buf_out hold buf_out buf_tail vss fuku_pair_nfet_01v8_lvt_w1_l1_nf2_abba_d1
-xrebalance_buf_load buf_dd buf_out buf_dd vdd vdd fuku_mirror_pfet_01v8_lvt_w1_l1_r1x1_d1
-xrebalance_corr in hold corr_s vss fuku_mos_nfet_01v8_lvt_w0p42_l16_nf1
-xrebalance_corr_rs corr_s corr_m corr_m vss vss fuku_resarray_res_xhigh_po_w0p35_u50_r12x11_d1
+xcsa in vdd vss vcas load_ref csa_out fuku_csa
+xbias out rp vdd vss csa_out load_ref ea_tail buf_tail amp_hi vcas vbl fuku_bias
+xshaper out trim0 trim1 vss csa_out amp_hi vcas fuku_shaper
+xfollower out vdd vss amp_hi fuku_follower
+xrebalance in sample vdd vss vbl csa_out ea_tail hold buf_tail fuku_rebalance
 .ends fuku_channel

@@ -1,15 +1,4 @@
-# design/netlist/netlist.tcl: step 3, the netlist of fuku_channel from design/sizes.json.
-#   fuku::netlist -sizes design/sizes.json -out build/netlist/fuku_channel.spice \
-#     [-wiring design/netlist/wiring.tcl]
-# Run inside Magic (make views runs design/netlist/views.tcl). Each part is drawn by its fuku::
-# call, through the loader that the layout uses (design/sizing/sizes.tcl), and its subcircuit is
-# the .spice that the call writes, into fuku::outdir. The wiring table joins the parts' ports into
-# nets. -out holds every subcircuit once, in the order first used, then fuku_channel; its first
-# line names the command that wrote it.
-# Refused, each problem printed as `netlist: <what>`, then an error, and no -out: a sizes file the
-# loader refuses, a call fuku refuses, a part with no wiring line or a wiring line with no part, a
-# port left unwired, a wired name that is no port, a net on one port only, a port of fuku_channel
-# on no part.
+# design/netlist/netlist.tcl: step 3, fuku_channel's netlist from design/sizes.json.
 namespace eval fuku::netlist {
     variable home [file dirname [file normalize [info script]]]
     variable problems {}
@@ -43,12 +32,14 @@ proc fuku::netlist::subckt {path cell} {
     return [list $ports [string trimright $text \n]]
 }
 
-# fuku::netlist -sizes FILE -out FILE ?-wiring FILE?: writes the netlist; returns the count of parts
+# fuku::netlist -sizes FILE -out FILE ?-wiring FILE? ?-blocks DIR?: returns the count of parts.
+# -blocks writes each block alone as DIR/fuku_<block>.spice, its parts' subcircuits first.
 proc fuku::netlist {args} {
-    set o [fuku::options netlist {-sizes *required -out *required -wiring ""} $args]
+    set o [fuku::options netlist {-sizes *required -out *required -wiring "" -blocks ""} $args]
     set sizes [dict get $o -sizes]
     set out [dict get $o -out]
     set wiring [dict get $o -wiring]
+    set blockdir [dict get $o -blocks]
     set wname $wiring
     if {$wiring eq ""} {
         set wiring [file join $fuku::netlist::home wiring.tcl]
@@ -57,7 +48,7 @@ proc fuku::netlist {args} {
     set fuku::netlist::problems {}
     file delete $out
     file mkdir $fuku::outdir
-    namespace eval ::fuku::wiring { variable ports {} unwired {} nets {} }
+    namespace eval ::fuku::wiring { variable ports {} probed {} unwired {} nets {} }
     if {[catch {uplevel #0 [list source $wiring]} msg]} {
         error "netlist: wiring $wiring: $msg"
     }
@@ -124,7 +115,7 @@ proc fuku::netlist {args} {
             dict for {port net} $pins {
                 if {$port ni $ports} { fuku::netlist::problem "$block.$part: $port is no port of $cell ($ports)" }
             }
-            lappend lines "x${block}_$part [join $nets] $cell"
+            lappend lines [list $block "x$part [join $nets] $cell" $cell]
         }
     }
     # with no sizes read, every wiring line would be reported again: the loader's problem stands alone
@@ -134,8 +125,13 @@ proc fuku::netlist {args} {
     }
     # every port of fuku_channel is on a part, and every net on two ports or a port of fuku_channel
     set count [dict create]
+    set blocknets [dict create]
     foreach l $lines {
-        foreach net [lrange $l 1 end-1] { dict incr count $net }
+        lassign $l block line
+        foreach net [lrange $line 1 end-1] {
+            dict incr count $net
+            if {![dict exists $blocknets $block $net]} { dict set blocknets $block $net 1 }
+        }
     }
     foreach port $::fuku::wiring::ports {
         if {![dict exists $count $port]} { fuku::netlist::problem "port $port of fuku_channel reaches no part" }
@@ -143,13 +139,34 @@ proc fuku::netlist {args} {
     dict for {net n} $count {
         if {$n < 2 && $net ni $::fuku::wiring::ports} { fuku::netlist::problem "net $net reaches one port only" }
     }
+    foreach net $::fuku::wiring::probed {
+        if {![dict exists $count $net]} { fuku::netlist::problem "probed net $net reaches no part" }
+    }
+
+    # a block's ports: the channel's ports it reaches, then the nets it shares or that benches probe
+    set blockports [dict create]
+    dict for {block nets} $blocknets {
+        set own {}
+        foreach port $::fuku::wiring::ports {
+            if {[dict exists $nets $port]} { lappend own $port }
+        }
+        foreach net [dict keys $nets] {
+            if {$net in $own} continue
+            set shared [expr {$net in $::fuku::wiring::probed}]
+            dict for {other onets} $blocknets {
+                if {$other ne $block && [dict exists $onets $net]} { set shared 1 }
+            }
+            if {$shared} { lappend own $net }
+        }
+        dict set blockports $block $own
+    }
 
     if {[llength $problems]} {
         error "netlist: [llength $problems] problems; $out not written"
     }
     set f [open $out w]
     puts $f "* fuku_channel: written by make views (design/netlist/netlist.tcl) from $sizes and $wname; a generated file, do not edit"
-    puts $f "* Each subcircuit below is the .spice that its fuku:: call writes, copied as it is."
+    puts $f "* Each part's subcircuit is the .spice that its fuku:: call writes, copied as it is."
     foreach block $skipped {
         puts $f "* not joined yet: block $block: [dict get $::fuku::wiring::unwired $block]"
     }
@@ -158,10 +175,46 @@ proc fuku::netlist {args} {
         puts $f [dict get $texts $cell]
         puts $f ""
     }
+    dict for {block ports} $blockports {
+        puts $f [fuku::netlist::block $block $ports $lines]
+        puts $f ""
+    }
     puts $f ".subckt fuku_channel $::fuku::wiring::ports"
-    foreach l $lines { puts $f $l }
+    dict for {block ports} $blockports {
+        puts $f "x$block [join $ports] fuku_$block"
+    }
     puts $f ".ends fuku_channel"
     close $f
-    puts "netlist: wrote $out: [llength $lines] parts, [llength $cells] subcircuits"
+
+    if {$blockdir ne ""} {
+        file mkdir $blockdir
+        dict for {block ports} $blockports {
+            set bf [open [file join $blockdir fuku_$block.spice] w]
+            puts $bf "* fuku_$block: written by make views (design/netlist/netlist.tcl) from $sizes and $wname; a generated file, do not edit"
+            puts $bf ""
+            set done {}
+            foreach l $lines {
+                lassign $l b line cell
+                if {$b ne $block || $cell in $done} continue
+                lappend done $cell
+                puts $bf [dict get $texts $cell]
+                puts $bf ""
+            }
+            puts $bf [fuku::netlist::block $block $ports $lines]
+            close $bf
+        }
+    }
+    puts "netlist: wrote $out: [llength $lines] parts in [dict size $blockports] blocks, [llength $cells] subcircuits"
     return [llength $lines]
+}
+
+# the subcircuit of one block: its parts, named by part
+proc fuku::netlist::block {block ports lines} {
+    set text ".subckt fuku_$block [join $ports]"
+    foreach l $lines {
+        lassign $l b line
+        if {$b eq $block} { append text "\n$line" }
+    }
+    append text "\n.ends fuku_$block"
+    return $text
 }

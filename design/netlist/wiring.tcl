@@ -23,6 +23,8 @@
 namespace eval fuku::wiring {
     # fuku_channel's ports
     variable ports {in out rp trim0 trim1 sample vdd vss}
+    # inner nets the benches probe: ports of their block, so they keep their names at the top
+    variable probed {csa_out hold}
 
     variable unwired {}
 

@@ -34,11 +34,13 @@ COMMIT_PATHS = ("design/sizing", "design/model", "signoff", "fuku")
 
 I_P = 10e-6             # A, the bias reference at tt, set by the external R_P
 N_LOAD = 24             # CSA load mirror ratio: the input branch is N_LOAD x I_P
-LOAD_W, LOAD_L, LOAD_KEY = 20, 4, "pfet_01v8_lvt_l4"   # CSA load fingers: 0.5 uA/um. L 4 um: its g_m/I_D is
+LOAD_W, LOAD_L, LOAD_KEY = 10, 4, "pfet_01v8_lvt_l4"   # CSA load fingers: 0.5 uA/um. L 4 um: its g_m/I_D is
                         # 6.6 /V at tt against 8.6 /V at L 2 um, and its channel noise falls with it (the
                         # noise bench, ss: the load 543 e at L 2 um, 432 e at L 4 um; scratch runs; issue:
                         # step 4, noise and supply). L 8 um gave 363 e, but its V_DSsat is 0.37 V at ss,
                         # where the load has about 0.40 V; at L 4 um it is 0.28 V
+LOAD_MULT = 2           # fingers a ratio unit in the load's centroid mirror, as fuku::mirror draws 1:24;
+                        # 10 um fingers, since a 20 um one reaches past latch-up's 15 um from its tap
 K_CSA_FOL = 5           # the CSA follower's sink, in I_P: it carries the band-pass's input current
 CSA_FOL_NF = 8          # the CSA follower's fingers: at 1.25 uA/um its V_GS is -0.07 V at tt, so the
                         # cascode's drain sits that far under the CSA output and the load keeps
@@ -116,9 +118,11 @@ def mos(dev, w, l, nf, role, **extra):
     return dict({"call": "mos", "opts": {"-dev": dev, "-w": w, "-l": l, "-nf": nf}, "role": role}, **extra)
 
 
-def mirror(dev, w, l, ratio, role, gate="common", **extra):
-    return dict({"call": "mirror", "opts": {"-dev": dev, "-w": w, "-l": l, "-ratio": ratio, "-gate": gate},
-                 "role": role}, **extra)
+def mirror(dev, w, l, ratio, role, gate="common", centroid=False, **extra):
+    opts = {"-dev": dev, "-w": w, "-l": l, "-ratio": ratio, "-gate": gate}
+    if centroid:
+        opts["-centroid"] = True
+    return dict({"call": "mirror", "opts": opts, "role": role}, **extra)
 
 
 def res(w, units, ratio, role, taps=0, dummies=1, **extra):
@@ -156,7 +160,7 @@ def parts(cc_csa, cc_amp, rpz_units, hold, r1=(1.41, 2, 2, 6, 3), r2=(1.41, 8, 2
                              "role": "psub guard ring around the input device, on ground"},
                     "cas": mos(n, 4, 0.35, 12, "cascode, gate at V_cas"),
                     "load": mirror(p, LOAD_W, LOAD_L, f"1:{N_LOAD}", "load: d0 the reference diode (g0), d1 the "
-                                   "CSA's load", gate="split"),
+                                   "CSA's load", gate="split", centroid=True),
                     "filt_r": res(0.35, 50, "20:20", "load gate filter resistor, A and B in series (DR-8)"),
                     "filt_c": mim(22, 4, "load gate filter capacitor (DR-8)"),
                     "cf": mim(10, 4, "feedback capacitor Cf"),
@@ -476,7 +480,7 @@ def analyse(data, blocks, corner, fig, ip, choose_code=None, measured=None):
     c_in = C_DET + c_f + C_PAR + inp["cgg_f_per_um"] * w_in
     w_cas = width(P, "csa", "cas")
     cas = dev(data, corner, "nfet_01v8_lvt_l0p35", i_in / w_cas)
-    w_load = N_LOAD * opt(P, "csa", "load", "-w")
+    w_load = LOAD_MULT * N_LOAD * opt(P, "csa", "load", "-w")
     load = dev(data, corner, LOAD_KEY, i_in / w_load)
     w_fol = width(P, "csa", "fol")
     fol = fig["followers"]["csa"]
@@ -927,6 +931,9 @@ def main(argv=None):
             if (block, part) not in drawn:
                 raise SizingError(f"magic drew no {block}.{part}")
             cell, area, fingers = drawn[(block, part)]
+            if (block, part) == ("csa", "load") and fingers != f"d0,{LOAD_MULT},d1,{LOAD_MULT * N_LOAD}":
+                raise SizingError(f"csa.load: magic drew fingers {fingers}, the prediction took "
+                                  f"{LOAD_MULT} a ratio unit")
             p["cell"], p["area_um2"] = cell, area
             if fingers != "-":
                 p["fingers"] = fingers

@@ -1,0 +1,100 @@
+# design/layout/layout.tcl: placement helpers shared by the blocks' layouts.
+namespace eval fuku::layout {
+    namespace export *
+    variable sizes {}
+    # each block draws its parts once in a scratch cell first, for their sizes
+    variable scratch 0
+}
+source [file join [file dirname [file normalize [info script]]] .. sizing sizes.tcl]
+
+# fuku::layout::measure block: {part {width_um height_um} ...} of every part of the block,
+# drawn in a scratch cell
+proc fuku::layout::measure {block} {
+    variable sizes
+    set here [cellname list self]
+    load fuku_layout_scratch[incr fuku::layout::scratch] -silent
+    set out {}
+    set x 0
+    foreach {b part} [fuku::sizes::parts $sizes] {
+        if {$b ne $block} continue
+        box values $x 0 $x 0
+        set r [eval [command $block $part]]
+        set x [expr {$x + int(([dict get $r width_um] + 5) * 200)}]
+        dict set out $part [list [dict get $r width_um] [dict get $r height_um]]
+    }
+    load $here -silent
+    return $out
+}
+
+# the part's call, its instance named by the part unless sizes.json names it
+proc fuku::layout::command {block part} {
+    variable sizes
+    set cmd [fuku::sizes::command $sizes $block $part]
+    if {"-name" ni $cmd} {
+        lappend cmd -name $part
+    }
+    return $cmd
+}
+
+# fuku::layout::place block part x y ?flip?: the part drawn with its lower-left at x y (um) in
+# the edit cell; flip v turns it upside down in place, h mirrors it left to right
+proc fuku::layout::place {block part x y {flip ""}} {
+    set units [units]
+    units internal
+    box values [um $x] [um $y] [um $x] [um $y]
+    set r [eval [command $block $part]]
+    if {$flip ne ""} {
+        set inst [dict get $r instance]
+        select cell $inst
+        set before [box values]
+        if {$flip eq "v"} { upsidedown } else { sideways }
+        select cell $inst
+        lassign $before x1 y1
+        lassign [box values] a b
+        move [expr {$x1 - $a}]i [expr {$y1 - $b}]i
+        select clear
+    }
+    units {*}$units
+    return $r
+}
+
+# um to internal units (5 nm)
+proc fuku::layout::um {v} { return [expr {round($v * 200)}] }
+
+# fuku::layout::bbox inst: the instance's box in the edit cell, um
+proc fuku::layout::bbox {inst} {
+    set units [units]
+    units internal
+    select cell $inst
+    set out {}
+    foreach v [box values] { lappend out [expr {$v * 0.005}] }
+    select clear
+    units {*}$units
+    return $out
+}
+
+# a pin's rect in the edit cell, um: x1 y1 x2 y2, and its centre
+proc fuku::layout::pin {spec} { return [lrange [fuku::pinbox $spec] 1 4] }
+proc fuku::layout::cx {spec} { lassign [pin $spec] x1 y1 x2 y2; return [expr {($x1 + $x2) / 2.0}] }
+proc fuku::layout::cy {spec} { lassign [pin $spec] x1 y1 x2 y2; return [expr {($y1 + $y2) / 2.0}] }
+
+# a coordinate in um on the 5 nm grid
+proc fuku::layout::g {v} { return [fuku::num [expr {5 * round($v * 200)}]] }
+
+# the edit cell's box, um
+proc fuku::layout::bbox_top {} {
+    set units [units]
+    units internal
+    select top cell
+    set out {}
+    foreach v [box values] { lappend out [expr {$v * 0.005}] }
+    select clear
+    units {*}$units
+    return $out
+}
+
+# fuku::wire, stopping with the failing call named
+proc fuku::layout::wire {args} {
+    if {[catch {fuku::wire {*}$args} r]} { error "$r\n  in: fuku::wire $args" }
+    return $r
+}

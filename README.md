@@ -168,6 +168,25 @@ fuku_channel's ports:
 The nets that benches probe have names: csa_out (the CSA output), out (the shaper output, the
 output follower's source) and hold (the rebalance's hold capacitor).
 
+fuku_channel is five block subcircuits joined at the top: fuku_csa, fuku_bias, fuku_shaper,
+fuku_follower and fuku_rebalance, each holding its parts as x<part>. A block's ports are the
+channel's ports it reaches, then every net it shares with another block or that a bench probes
+(`probed` in wiring.tcl), so csa_out and hold keep their names at the top. `make views` also
+writes each block alone, with the subcircuits of its parts, as build/netlist/fuku_<block>.spice:
+the schematic that a block's layout is held to.
+
+| block | ports |
+|---|---|
+| fuku_csa | in vdd vss vcas load_ref csa_out |
+| fuku_bias | out rp vdd vss csa_out load_ref ea_tail buf_tail amp_hi vcas vbl |
+| fuku_shaper | out trim0 trim1 vss csa_out amp_hi vcas |
+| fuku_follower | out vdd vss amp_hi |
+| fuku_rebalance | in sample vdd vss vbl csa_out ea_tail hold buf_tail |
+
+Splitting the netlist into blocks moved no figure: `signoff run signoff/channel.toml` gave the
+same 52 values in spec/values.csv on the flat netlist (at 86064cc) and on the blocks (the tree of
+86064cc with the split only).
+
 ## Step 4: the benches
 
 Every bench first runs the shared trim search (benches/trim_search.inc): the 100 fC pulse at each
@@ -526,22 +545,94 @@ The cases that are not mended stay on signoff/pending with their figures. They a
 signoff/channel.toml because signoff judges a row as one item over all its corners, so a failing
 crossing would need a pending row over the whole row and would hide a regression at tt, ss or ff.
 
+## Step 5: the layout
+
+    make views
+    make signoff-blocks
+    make guardcheck
+
+The layout is drawn block by block in design/layout/, from the committed design/sizes.json
+through the loader that the netlist uses. design/layout/layout.tcl draws a block's parts once
+in a scratch cell for the sizes their calls return, then again at places computed from those
+sizes and from the other parts' boxes; no coordinate of a part is typed. The nets are drawn with
+`fuku::wire`, and `fuku::pinlabel` puts each port on the pin's own metal in the block's top cell.
+`make views` writes build/mag/fuku_<block>.mag and build/gds/fuku_<block>.gds. Today only
+fuku_csa is drawn; the other four blocks and the top follow.
+
+### fuku_csa
+
+fuku_csa is two rows over a routing channel. The bottom row holds the input: Cf, the T network's
+r_t and r_b in a column, the input device csa_in inside its psub ring with the cascode and the
+CSA follower above it, and C_c at the right end. The top row holds the load: the filter resistor,
+the load mirror and the filter capacitor, whose bottom plate (vdd) faces the mirror's source and
+well straps. The input net runs from csa_in's gate up and over r_b to Cf's top plate, on metal3
+and metal4, and crosses no other net of the block. Where wires cross, vertical runs are on metal3
+and horizontal ones on metal4; metal2 makes the short hops over the transistors, a MIM's bottom
+plate is reached on metal3 from its side, and metal1 bridges join the input device's source, its
+body strip and the ring.
+
+Two parts changed on their way into the layout:
+- The load mirror had 20 um fingers with its n-tap on one side, and Magic's full rules found
+  p-diffusion beyond LU.3's 15 um of it. fuku now refuses a finger over 14 um (`fuku: mos: -w 20
+  um: a finger over 14.0 um leaves diffusion beyond 15.0 um of its tap`), and the load is a
+  centroid mirror of 10 um fingers, two a ratio unit: the same W and L in each branch, 3231 um2
+  against 2567 um2, the predicted figures of `make sizes` unchanged.
+- In a centroid mirror, d0's strap lay 0.16 um from d1's metal3 strap, so no via2 could land on
+  it. The metal2 straps are now as wide as a via2 and keep m3.2 from the metal3 strap.
+
+### The wiring call
+
+    fuku::wire -from csa_in/g -to rb/b1 -metal metal4 -vmetal metal3 -width 0.4 -through {42.71 22.52}
+
+An end is `instance/pin` (a port label of the instance's cell, found where Magic placed it) or a
+point `{x y ?metal?}` in um. The path runs through each `-through` point, one horizontal and one
+vertical run a step (`-bend hv` or `vh`), horizontal runs on `-metal` and vertical ones on
+`-vmetal`. A via stack is drawn at each change of metal and down or up to each pin, with pads
+that meet via.5a, via2.4a, via3.5 and m3.6. The call returns the path, its length and its count
+of vias; a bad metal, width, point or pin stops with `fuku: wire:` and draws nothing. A via on a
+bus narrower than the via sticks out inward, so it is landed at the bus's end, over the end
+region's own strap; along the rest of a bus the cell keeps its other metal1 at m1.2. Metal3 keeps
+capm.11's 1.34 um from a MIM it is not part of. tests/wire.tcl holds its cases.
+
+### The guard-ring rule
+
+Extraction cannot see a missing guard ring: a psub ring is the substrate's net anyway.
+checks/guardring.py reads each GDS of `GUARD_GDS` with the klayout module, finds csa_in by its
+instance name (Magic writes it as GDS property 61), and fails unless a merged region of tap under
+li1 and met1 has an opening that holds csa_in's box and connects, through the contacts and vias,
+to a text `vss`. A missing or garbled file, no csa_in or two, a gap, a ring that touches the
+device, or a ring on another net fails. tests/test_guardring.py builds its cases with
+klayout.db, and one from Magic's GDS of a catalog ring.
+
+### Sign-off of the blocks
+
+signoff/blocks.toml runs drc, lvs and pex (`parasitics = "rc"`) of each drawn block against
+build/netlist/fuku_<block>.spice, and its own rows. Its area row gives each block the share of
+the channel's 40000 um2 that its primitives take of all the channel's (make sizes: fuku_csa 8651
+of 22255 um2, so 15548 um2). The bench csa (benches/csa.sp) runs the extracted fuku_csa inside
+the channel's other blocks on the schematic, trim code 1, the window held open, and holds the
+preamplifier's rise to the specification's 15 ns. Its two faults are the specification's:
+guard_ring (the ring deleted) must fail `make guardcheck`, and feedback_mim_open (Cf's top plate
+cut from the input) must fail lvs of fuku_csa.
+
 ## Makefile targets
 
 | target | does |
 |---|---|
-| `all`, `channel` | `prims` and `views`; prints signoff/pending (fuku_channel has no layout yet) |
+| `all`, `channel` | `prims` and `views`; prints signoff/pending (fuku_channel has no layout of its own yet) |
 | `prims` | the cells of prims/catalog.tcl and prims/sweep.tcl into build/mag |
-| `views` | the netlist of fuku_channel from design/sizes.json, build/netlist/fuku_channel.spice (the layout comes in step 5) |
+| `views` | from design/sizes.json: the netlist of fuku_channel and of each block (build/netlist), and the drawn blocks' layouts (build/mag, build/gds) |
 | `netlist` | `views`, then the fresh netlist becomes the committed design/netlist/fuku_channel.spice |
 | `venv` | build/venv from requirements.txt |
 | `tcltest` | the Tcl tests, in Magic |
 | `pytest` | the Python tests, in build/venv; they run `make model` into a temporary folder (and fail on a stale doc/model.md), the model's second simulation, and one corner and device of `make devices` against the committed devices.json |
-| `test` | `tcltest`, `pytest`, `rtl`, `rtl-bench`, `cosim`, `prims`, `views`, `signoff`, `second`, `checks`, `sizes-diff`, `sizes-check`: CI's command |
+| `test` | `tcltest`, `pytest`, `rtl`, `rtl-bench`, `cosim`, `prims`, `views`, `signoff`, `guardcheck`, `second`, `checks`, `sizes-diff`, `sizes-check`: CI's command |
 | `second` | at tt, from the last `signoff-channel`: the pulse bench's gain, rise and trim code, idd, enc_check's sums and the model's three largest ENC terms against hand figures and a second run |
 | `checks` | the own checks of tests/: docs generator, GDS box, pair, mirror and MIM benches |
-| `signoff` | `signoff-prims`, `signoff-sweep`, then `signoff-channel` |
-| `signoff-prims` | `signoff run signoff/primitives.toml`, with its two faults (tests/faults/) |
+| `signoff` | `signoff-prims`, `signoff-blocks`, then `signoff-channel` |
+| `signoff-prims` | `signoff run signoff/primitives.toml`: the catalog's and the sweep's cells, with its two faults (tests/faults/) |
+| `signoff-blocks` | `views` and `rtl`, then `signoff run signoff/blocks.toml`: drc, lvs and pex of each drawn block, its rows, the faults guard_ring and feedback_mim_open |
+| `guardcheck` | checks/guardring.py on every GDS that holds csa_in (build/gds/fuku_csa.gds) |
 | `signoff-channel` | `views` and `rtl`, then `signoff run signoff/channel.toml`: every bench of step 4 and of the rebalance loop on the schematic at tt, ss and ff, the netlist's rebuilt check, and the faults of tests/faults/ (shaper_third_squares, input_tenth_width, stuck_sample and the sequencer's three) |
 | `crossings` | the crossings study (signoff/crossings.toml, not in CI): pulse, noise, linearity, supply, hold_droop and veto_tail at nine corners, with the kit's and with temperature-true resistors; writes doc/crossings.md |
 | `kitarea` | the kit's own device generators for the same devices, into build/kit |
@@ -556,7 +647,7 @@ crossing would need a pending row over the whole row and would hide a regression
 | `rtl-bench` | the self-checking Icarus bench of the sequencer; a failed check exits 1 |
 | `cosim` | the d_cosim check: sample's edges in ngspice against Icarus on one stimulus, each within 10 ns |
 | `pending` | prints signoff/pending |
-| `clean` | removes build/mag, build/kit, build/signoff |
+| `clean` | removes build/mag, build/gds, build/kit, build/signoff |
 
 `make mc N=300` (fuku-tiles: architecture, section 7) is not in the Makefile yet.
 
@@ -572,12 +663,12 @@ build/ and are never committed.
 | design/model/ | ENC and optimum-split model (step 1); devices.json, the kit's MOS figures (generated) | Python, numpy, scipy; ngspice | used |
 | design/sizing/ | sizing code (step 2); writes design/sizes.json (generated, committed); sizes.tcl, its loader for the Tcl steps | Python; Tcl | used |
 | design/netlist/ | fuku_channel and its subcircuits (step 3), from sizes.json: netlist.tcl, wiring.tcl, the committed netlist | Magic Tcl, SPICE | used |
-| design/layout/ | the channel floorplan and wires (step 5) | Magic Tcl | not used yet |
+| design/layout/ | the blocks' floorplans and wires (step 5): layout.tcl, csa.tcl | Magic Tcl | fuku_csa |
 | benches/ | one ngspice deck a bench; shared .control includes; post scripts | ngspice, Python | used |
 | analysis/ | the project's own measurements: INL fit, ENC from noise, hand model, plots | Python | used |
-| checks/ | the project's own layout rule scripts (the input guard ring) | KLayout Python | not used yet |
+| checks/ | the project's own layout rule scripts: guardring.py, the input guard ring | KLayout Python | used |
 | rtl/ | the rebalance sequencer and its Icarus bench | Verilog | used |
-| signoff/ | primitives.toml, channel.toml, the locked limits, pending | TOML, text | used |
+| signoff/ | primitives.toml, blocks.toml, channel.toml, crossings.toml, the locked limits, pending | TOML, text | used |
 | tests/ | pytest and tcltest; tests/cases, tests/fixtures, tests/faults | | used |
 | doc/ | datasheet, primitives table, the step-1 model, the step-2 sizing, the crossings, the review table (design_review.rst) | Markdown, reStructuredText, PNG | used |
 
