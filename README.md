@@ -288,8 +288,8 @@ shaper_third_squares at ss, code 3 still settled with the output at 8.5 V. So th
 skips a code whose operating point puts the output outside 0 to 1.3 V, names it, and prints
 trim_skipped; with every code skipped the deck exits 1.
 
-Figures on the schematic (`make signoff-channel` at 03d343e; each row also holds on the extracted
-netlist, which step 5 brings):
+Figures on the schematic (`signoff run signoff/channel.toml` on the tree of d2a948a, the load
+mirror in 10 um fingers; each row also holds on the extracted netlist, which step 5 brings):
 
 | row | limit | tt | ss | ff | least margin |
 |---|---|---|---|---|---|
@@ -304,7 +304,7 @@ netlist, which step 5 brings):
 | idd_ua | at most 500 uA | 427 | 390 | 458 | 42 uA (ff) |
 | shift_mv (baseline) | at most 30 mV | 1.02 | 1.35 | 0.81 | 28.7 mV (ss) |
 | psrr_1mhz_db (stretch) | at least 40 dB | 19.7 | 19.1 | 19.9 | missed |
-| baseline sigma (stretch) | at most 5 mV | 2.89 | | | 2.1 mV |
+| baseline sigma (stretch) | at most 5 mV | 3.53 | | | 1.5 mV |
 
 With the loop in the netlist, ENC gained its correction source (the noise bench's run before the
 loop gave 941 / 1149 / 752 e at 3bcd395) and idd its error amplifier and hold buffer. PSRR lost
@@ -453,24 +453,24 @@ with 50 nA at ss found the kit resistor's spurious solution (sh_x at 66 V) befor
 The row baseline passes with the loop dead (second review of the plan, case 1). The own rows
 hold the CSA output too, which a dead loop leaves 50 nA x r_t under its level.
 
-Figures on the schematic (`make signoff-channel` at 03d343e):
+Figures on the schematic (`signoff run signoff/channel.toml` on the tree of d2a948a):
 
 | row | limit | tt | ss | ff | least margin |
 |---|---|---|---|---|---|
 | baseline_leak | at most 30 mV | 6.48 | 8.59 | 5.12 | 21.4 mV (ss) |
-| baseline_leak_inl | at most 1.0 % | 0.33 | 0.48 | 0.33 | 0.52 % (ss) |
+| baseline_leak_inl | at most 1.0 % | 0.33 | 0.48 | 0.58 | 0.42 % (ff) |
 | hold_droop_csa | at most 30 mV | 6.21 | 7.91 | 5.02 | 22.1 mV (ss) |
 | hold_droop_out | at most 30 mV | 0.98 | 1.24 | 0.80 | 28.8 mV (ss) |
-| hold_droop_windows | at most 30 mV | 6.19 | 8.05 | 4.91 | 22.0 mV (ss) |
-| hold_droop_growth | at most 1.0 | 0.15 | 0.11 | 0.00 | 0.85 (tt) |
+| hold_droop_windows | at most 30 mV | 6.19 | 8.04 | 4.91 | 22.0 mV (ss) |
+| hold_droop_growth | at most 1.0 | 0.03 | 0.00 | 0.00 | 0.97 (tt) |
 | veto_tail_csa | at most 30 mV | 0.29 | 0.32 | 0.18 | 29.7 mV (ss) |
 | veto_tail_out | at most 30 mV | 0.06 | 0.07 | 0.04 | 29.9 mV (ss) |
 
 The residues of 5 to 8.5 mV at the CSA output are the loop's own, with 50 nA on, and they are the
-same after a 40 ms hold and after each real window. The hold node falls 0.327 / 0.354 / 0.329 mV
+same after a 40 ms hold and after each real window. The hold node falls 0.327 / 0.354 / 0.328 mV
 over 40 ms at tt / ss / ff. The deck's second calculation, the node's leakage at its operating
-point times 40 ms over the capacitance it sees, gives 0.331 / 0.362 / 0.333 mV (17.9 / 22.0 /
-15.9 fA on 2.16 / 2.43 / 1.91 pF). `make second` compares the two at tt. The growth figure counts the first
+point times 40 ms over the capacitance it sees, gives 0.333 / 0.358 / 0.336 mV (18.0 / 21.8 /
+16.0 fA on 2.16 / 2.43 / 1.91 pF). `make second` compares the two at tt. The growth figure counts the first
 change as at least 0.1 mV, so residues that move less than that read near 0.
 
 **The fault stuck_sample** (tests/faults/stuck_sample.patch, sample tied low in rtl/, built with
@@ -614,6 +614,26 @@ the channel's other blocks on the schematic, trim code 1, the window held open, 
 preamplifier's rise to the specification's 15 ns. Its two faults are the specification's:
 guard_ring (the ring deleted) must fail `make guardcheck`, and feedback_mim_open (Cf's top plate
 cut from the input) must fail lvs of fuku_csa.
+
+Results (`make signoff-blocks` at 26f27f7, SIGNOFF PASS; the schematic column from `signoff sim
+signoff/blocks.toml csa --schematic` on the same tree):
+
+| figure | limit | tt | ss | ff | least margin |
+|---|---|---|---|---|---|
+| csa_rise, extracted | at most 15 ns | 8.29 | 9.92 | 7.06 | 5.1 ns (ss) |
+| csa_rise, schematic | | 8.07 | 9.97 | 6.49 | |
+| fuku_csa.area_um2 | at most 15548 um2 | 12867 | | | 2681 um2 |
+| fuku_csa.wiring_fF | | 907 | | | |
+
+fuku_csa is 140.7 x 91.2 um. Sizing predicts 12111 um2 for it (its primitives' 8651 um2 with
+the 40 % routing allowance), so the layout is 6 % over. The largest empty areas are over the
+input device's ring and over the filter resistor. The extracted input net carries 77 fF of
+wiring and coupling (the C elements on in and in__* in build/signoff/blocks/netlists/fuku_csa.spice),
+under 1 % of the detector's 10 pF. The rise moves by +2.7 / -0.5 / +8.8 % at tt / ss / ff
+against the same bench on the schematic; csa_hi, the CSA's high-impedance node, gains 119 fF
+and the load's gate 199 fF. drc passes in the kit's KLayout deck and in Magic's full rules, lvs
+matches 268 devices and 6 ports, and both faults are caught: guard_ring by `make guardcheck`
+(no closed ring), feedback_mim_open by lvs (Cf's top plate a net of its own).
 
 ## Makefile targets
 
