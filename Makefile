@@ -172,7 +172,7 @@ tcltest:
 	$(MAGIC) tests/run.tcl </dev/null
 	test -f build/tcltest.done
 
-pytest: venv
+pytest: venv prims
 	$(PYTHON) -m pytest -q tests
 
 signoff-prims: prims

@@ -645,7 +645,7 @@ matches 268 devices and 6 ports, and both faults are caught: guard_ring by `make
 | `netlist` | `views`, then the fresh netlist becomes the committed design/netlist/fuku_channel.spice |
 | `venv` | build/venv from requirements.txt |
 | `tcltest` | the Tcl tests, in Magic |
-| `pytest` | the Python tests, in build/venv; they run `make model` into a temporary folder (and fail on a stale doc/model.md), the model's second simulation, and one corner and device of `make devices` against the committed devices.json |
+| `pytest` | `prims`, then the Python tests, in build/venv (the guard-ring rule reads a catalog ring that Magic wrote); they run `make model` into a temporary folder (and fail on a stale doc/model.md), the model's second simulation, and one corner and device of `make devices` against the committed devices.json |
 | `test` | `tcltest`, `pytest`, `rtl`, `rtl-bench`, `cosim`, `prims`, `views`, `signoff`, `guardcheck`, `second`, `checks`, `sizes-diff`, `sizes-check`: CI's command |
 | `second` | at tt, from the last `signoff-channel`: the pulse bench's gain, rise and trim code, idd, enc_check's sums and the model's three largest ENC terms against hand figures and a second run |
 | `checks` | the own checks of tests/: docs generator, GDS box, pair, mirror and MIM benches |
