@@ -156,16 +156,11 @@ proc fuku::instcheck {call name} {
     }
 }
 
-# fuku::instances: instance names of the edit cell's children.
+# fuku::instances: instance names in the edit cell. `cellname list instances` would name a child
+# cell's instances in every parent.
 proc fuku::instances {} {
     select clear
-    set names {}
-    foreach c [cellname list children [cellname list self]] {
-        foreach i [cellname list instances $c] {
-            if {$i ne "Topmost cell in the window"} { lappend names $i }
-        }
-    }
-    return $names
+    return [cellname list childinst [cellname list self]]
 }
 
 # fuku::make call cell ports draw spicebody name ?prelude?: the shared tail of every generator.

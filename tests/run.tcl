@@ -160,6 +160,14 @@ test session-2 {fuku::mos -name csa_in places csa_in} -body {
 test session-3 {a -name already in the edit cell stops, for another cell too} -body {
     bad fuku::mos -dev nfet_01v8_lvt -w 1 -l 0.35 -nf 3 -name csa_in
 } -result ok
+test session-4 {a -name used in another cell is free in this one} -body {
+    cellname create session_other
+    load session_other
+    box values 0 0 0 0
+    set r [fuku::mos -dev nfet_01v8_lvt -w 1 -l 0.35 -nf 40 -name csa_in]
+    load fuku_test_top
+    dict get $r instance
+} -result csa_in
 
 # --- the schematic is one instance per finger, never m= (DR-2)
 test spice-1 {user's pair: 16 instances a device, no m=} -body {

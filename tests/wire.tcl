@@ -1,7 +1,7 @@
 # tests/wire.tcl: tcltest of fuku::wire and fuku::pinlabel (fuku/wire.tcl). Sourced by tests/run.tcl.
 
 # a parent with two mos and a mim, the wire drawn in it; returns the parent's name. The last
-# test's parents go first: fuku::instances sees instance names in every parent of a child cell.
+# test's parents go first.
 set wire_cells {}
 proc wire_parent {tag} {
     load fuku_test_top
