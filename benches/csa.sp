@@ -1,4 +1,4 @@
-* fuku_csa: the CSA block's step and rise at 100 fC, in the channel's schematic blocks, trim code 1
+* fuku_csa: the CSA block's step and rise at 100 fC, in the channel's other blocks, trim code 1
 .param q_fc=100
 vdd vdd 0 {vdd}
 rp vdd rp 64.3k
@@ -14,11 +14,9 @@ xbias out rp vdd 0 csa_out load_ref ea_tail buf_tail amp_hi vcas vbl fuku_bias
 xshaper out trim0 trim1 0 csa_out amp_hi vcas fuku_shaper
 xfollower out vdd 0 amp_hi fuku_follower
 xrebalance in sample vdd 0 vbl csa_out ea_tail hold buf_tail fuku_rebalance
-* fuku_mimarray_u22_n2 is in the bias's file and the follower's: ngspice keeps the first, an equal one
+* the blocks of signoff/blocks.toml come from signoff; the others from their own files
 .include $ROOT/build/netlist/fuku_bias.spice
 .include $ROOT/build/netlist/fuku_shaper.spice
-.include $ROOT/build/netlist/fuku_follower.spice
-.include $ROOT/build/netlist/fuku_rebalance.spice
 .save v(csa_out)
 .control
 tran 0.1n 150n

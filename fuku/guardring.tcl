@@ -117,6 +117,8 @@ proc fuku::guardring::args {call argv} {
     if {$kind ni {psub nwell}} {
         fuku::fail $call "-kind $kind is not psub or nwell"
     }
+    # with a selection, `cellname list self` names the selected cell
+    select clear
     set top [cellname list self]
     if {![regexp {^[A-Za-z_][A-Za-z0-9_]*$} $around] || $around ni [fuku::instances]} {
         fuku::fail $call "-around $around names no instance of the edit cell $top"

@@ -66,13 +66,19 @@ proc fuku::wire::padsize {a b} {
 }
 
 # the via stack between metals a and b at x y; along is x or y. Returns the count of vias.
-proc fuku::wire::vias {a b x y along} {
+# The pads on metal a lie along `along`; the others along `upper` (the run's own direction),
+# when it is given.
+proc fuku::wire::vias {a b x y along {upper ""}} {
+    if {$upper eq ""} { set upper $along }
     set n 0
     foreach {via lo hi} [stack $a $b] {
         lassign [via $via] drawn plo phi
         foreach layer [list $lo $hi] pad [list $plo $phi] {
             lassign $pad across long
-            if {$along eq "x"} { oblong $layer $x $y $long $across } else { oblong $layer $x $y $across $long }
+            # a metal3 pad is long only for m3.6's area, which a metal3 run holds itself
+            if {$layer eq $b && $layer eq "metal3" && $upper ne $along} { set long [expr {max($across, $drawn)}] }
+            set dir [expr {$layer eq $a ? $along : $upper}]
+            if {$dir eq "x"} { oblong $layer $x $y $long $across } else { oblong $layer $x $y $across $long }
         }
         oblong $via $x $y $drawn $drawn
         incr n
@@ -213,6 +219,10 @@ proc fuku::wire {args} {
         foreach end [list $a $b] aim [list $aima $aimb] {
             lassign $end layer x1 y1 x2 y2 icx icy
             set along [expr {$x2 - $x1 >= $y2 - $y1 ? "x" : "y"}]
+            # a square pin: the pads lie the way the wire leaves it
+            if {abs(($x2 - $x1) - ($y2 - $y1)) <= 10} {
+                set along [expr {abs([lindex $aim 0] - ($x1 + $x2) / 2) > abs([lindex $aim 1] - ($y1 + $y2) / 2) ? "x" : "y"}]
+            }
             set base [expr {$layer eq "" || $layer in [list $metal $vmetal] ? $w : 0}]
             set across $base
             set long $base
@@ -275,9 +285,14 @@ proc fuku::wire {args} {
             lassign [lindex $path $i] x y
             incr vias [fuku::wire::vias [lindex $on [expr {$i - 1}]] [lindex $on $i] $x $y x]
         }
-        foreach p $pts m [list [lindex $on 0] [lindex $on end]] {
+        set last [expr {[llength $path] - 1}]
+        foreach p $pts m [list [lindex $on 0] [lindex $on end]] k [list 1 [expr {$last - 1}]] j [list 0 $last] {
             lassign $p x y layer along
-            if {$layer ne ""} { incr vias [fuku::wire::vias $layer $m $x $y $along] }
+            set run ""
+            if {$last > 0} {
+                set run [expr {[lindex $path $k 1] == [lindex $path $j 1] ? "x" : "y"}]
+            }
+            if {$layer ne ""} { incr vias [fuku::wire::vias $layer $m $x $y $along $run] }
         }
     } msg opts]
     if {$savebox ne ""} { box values {*}$savebox }

@@ -16,11 +16,7 @@ proc fuku::layout::csa {args} {
     set g 2.0
     set ch 6.0
 
-    load fuku_csa -silent
-    cellname delete fuku_csa
-    load fuku_csa -silent
-    select top cell
-    delete
+    start fuku_csa
 
     # row 1: Cf, the T network's resistors, the input device in its ring with the cascode and
     # the follower over it, C_c
@@ -47,17 +43,7 @@ proc fuku::layout::csa {args} {
     csa::wires
     csa::labels
 
-    select top cell
-    lassign [bbox_top] x1 y1 x2 y2
-    set here [pwd]
-    cd $fuku::outdir
-    save fuku_csa
-    cd $here
-    fuku::stamp [file join $fuku::outdir fuku_csa.mag]
-    set wum [expr {$x2 - $x1}]
-    set hum [expr {$y2 - $y1}]
-    return [dict create cell fuku_csa file [file join $fuku::outdir fuku_csa.mag] \
-        width_um [format %.3f $wum] height_um [format %.3f $hum] area_um2 [format %.3f [expr {$wum * $hum}]]]
+    return [finish fuku_csa]
 }
 
 # the block's nets

@@ -98,3 +98,36 @@ proc fuku::layout::wire {args} {
     if {[catch {fuku::wire {*}$args} r]} { error "$r\n  in: fuku::wire $args" }
     return $r
 }
+
+# fuku::layout::start cell: an empty edit cell of that name
+proc fuku::layout::start {cell} {
+    load $cell -silent
+    cellname delete $cell
+    load $cell -silent
+    select top cell
+    delete
+}
+
+# fuku::layout::finish cell: the edit cell saved into fuku::outdir; its dict
+proc fuku::layout::finish {cell} {
+    lassign [bbox_top] x1 y1 x2 y2
+    set here [pwd]
+    cd $fuku::outdir
+    save $cell
+    cd $here
+    set file [file join $fuku::outdir $cell.mag]
+    fuku::stamp $file
+    set wum [expr {$x2 - $x1}]
+    set hum [expr {$y2 - $y1}]
+    return [dict create cell $cell file $file width_um [format %.3f $wum] height_um [format %.3f $hum] \
+        area_um2 [format %.3f [expr {$wum * $hum}]]]
+}
+
+# fuku::layout::row x y gap parts: the block's parts left to right from x y, gap apart
+proc fuku::layout::row {x y gap parts} {
+    upvar 1 w w
+    foreach part $parts {
+        place [uplevel 1 {set block}] $part $x $y
+        set x [expr {$x + $w($part) + $gap}]
+    }
+}

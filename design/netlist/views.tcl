@@ -3,7 +3,7 @@
 set root [pwd]
 source [file join $root fuku fuku.tcl]
 source [file join $root design netlist netlist.tcl]
-source [file join $root design layout csa.tcl]
+foreach block {csa follower rebalance} { source [file join $root design layout $block.tcl] }
 set fuku::outdir $::env(MAGDIR)
 if {[catch {fuku::netlist -sizes $::env(SIZES) -out $::env(OUT) -blocks [file dirname $::env(OUT)]} msg]} {
     puts stderr $msg
@@ -12,7 +12,7 @@ if {[catch {fuku::netlist -sizes $::env(SIZES) -out $::env(OUT) -blocks [file di
 }
 
 # the blocks' layouts, and their GDS
-foreach block {csa} {
+foreach block {csa follower rebalance} {
     if {[catch {
         set r [fuku::layout::$block -sizes $::env(SIZES)]
         load [dict get $r cell] -silent

@@ -556,8 +556,8 @@ through the loader that the netlist uses. design/layout/layout.tcl draws a block
 in a scratch cell for the sizes their calls return, then again at places computed from those
 sizes and from the other parts' boxes; no coordinate of a part is typed. The nets are drawn with
 `fuku::wire`, and `fuku::pinlabel` puts each port on the pin's own metal in the block's top cell.
-`make views` writes build/mag/fuku_<block>.mag and build/gds/fuku_<block>.gds. Today only
-fuku_csa is drawn; the other four blocks and the top follow.
+`make views` writes build/mag/fuku_<block>.mag and build/gds/fuku_<block>.gds. fuku_csa,
+fuku_follower and fuku_rebalance are drawn; fuku_bias, fuku_shaper and the top follow.
 
 ### fuku_csa
 
@@ -580,6 +580,22 @@ Two parts changed on their way into the layout:
 - In a centroid mirror, d0's strap lay 0.16 um from d1's metal3 strap, so no via2 could land on
   it. The metal2 straps are now as wide as a via2 and keep m3.2 from the metal3 strap.
 
+### fuku_follower and fuku_rebalance
+
+fuku_follower is the native follower beside its output capacitor, which is turned upside down so
+that its top plate faces the follower's source.
+
+fuku_rebalance has the hold capacitor on its left. On its right stand r_s, the correction source
+over it, and three rows of small devices: the buffer with its load and sw_b, the switches and
+the sample inverter, the error amplifier with its load. The hold net leaves the capacitor's top
+plate on metal4 over its own plate and runs in the channel under the buffer's row, which holds
+nothing else but a vdd track; the switched nets (sample, sample_b, mid) run in the channels above
+that row. A vss spine on metal3 runs between the capacitor and the rows, capm.11's 1.34 um from
+the MIM, and a vdd spine at the right. The row of switches reaches its channels on metal2, since
+its nf1 devices' pins lie too close together for metal3 pads. The inverter's source, bridged to
+its tap, is joined to vss by metal over the top of the block: signoff's lvs refuses a source fed
+only through the substrate.
+
 ### The wiring call
 
     fuku::wire -from csa_in/g -to rb/b1 -metal metal4 -vmetal metal3 -width 0.4 -through {42.71 22.52}
@@ -588,7 +604,8 @@ An end is `instance/pin` (a port label of the instance's cell, found where Magic
 point `{x y ?metal?}` in um. The path runs through each `-through` point, one horizontal and one
 vertical run a step (`-bend hv` or `vh`), horizontal runs on `-metal` and vertical ones on
 `-vmetal`. A via stack is drawn at each change of metal and down or up to each pin, with pads
-that meet via.5a, via2.4a, via3.5 and m3.6. The call returns the path, its length and its count
+that meet via.5a, via2.4a, via3.5 and m3.6 (a metal3 pad is long only where no metal3 run holds
+the area; on a square pin the pads lie the way the wire leaves it). The call returns the path, its length and its count
 of vias; a bad metal, width, point or pin stops with `fuku: wire:` and draws nothing. A via on a
 bus narrower than the via sticks out inward, so it is landed at the bus's end, over the end
 region's own strap; along the rest of a bus the cell keeps its other metal1 at m1.2. Metal3 keeps
@@ -615,15 +632,36 @@ preamplifier's rise to the specification's 15 ns. Its two faults are the specifi
 guard_ring (the ring deleted) must fail `make guardcheck`, and feedback_mim_open (Cf's top plate
 cut from the input) must fail lvs of fuku_csa.
 
-Results (`make signoff-blocks` at 26f27f7, SIGNOFF PASS; the schematic column from `signoff sim
-signoff/blocks.toml csa --schematic` on the same tree):
+The bench rebalance (benches/rebalance.sp) runs the first 40 ms hold of the channel's
+hold_droop deck on the extracted fuku_rebalance, the other blocks on the schematic (fuku_csa and
+fuku_follower extracted too, as signoff supplies every listed block), and holds the own check
+hold_droop_csa.
+
+Results (`make signoff-blocks` on the tree of the commit that brought fuku_rebalance, SIGNOFF
+PASS, 2.5 minutes on six cores; fuku_csa's schematic column from `signoff sim signoff/blocks.toml
+csa --schematic` at 26f27f7):
 
 | figure | limit | tt | ss | ff | least margin |
 |---|---|---|---|---|---|
-| csa_rise, extracted | at most 15 ns | 8.29 | 9.92 | 7.06 | 5.1 ns (ss) |
+| csa_rise, extracted | at most 15 ns | 8.28 | 9.92 | 7.06 | 5.1 ns (ss) |
 | csa_rise, schematic | | 8.07 | 9.97 | 6.49 | |
+| rebalance_hold_csa, extracted | at most 30 mV | 6.21 | 7.89 | 5.00 | 22.1 mV (ss) |
 | fuku_csa.area_um2 | at most 15548 um2 | 12867 | | | 2681 um2 |
-| fuku_csa.wiring_fF | | 907 | | | |
+| fuku_follower.area_um2 | at most 1913 um2 | 1325 | | | 588 um2 |
+| fuku_rebalance.area_um2 | at most 3133 um2 | 2441 | | | 692 um2 |
+| wiring_fF: fuku_csa, fuku_follower, fuku_rebalance | | 907, 19.6, 104 | | | |
+
+Sizing predicts 1490 um2 for fuku_follower and 2441 um2 for fuku_rebalance (their primitives
+with the 40 % routing allowance); the layouts take 1325 and 2441 um2.
+
+The hold node after extraction carries 24.3 fF of wiring, 21.5 fF of it to vss; its coupling to
+the switched nets is 0.22 fF to mid and 0.09 fF to sample_b. Its leakage paths are sw_b's drain
+junction (its well on mid, which the buffer holds at the hold's level), the buffer's input gate
+and the correction source's gate. Over the 40 ms hold the extracted block droops 0.007 / 0.100 /
+-0.010 mV at tt / ss / ff, and the deck's second calculation gives 0.002 / 0.101 / -0.023 mV
+(0.11 / 6.2 / -1.1 fA on 2.18 / 2.45 / 1.93 pF). The schematic's droop is larger, 0.327 / 0.354 /
+0.328 mV from 18.0 / 21.8 / 16.0 fA; the difference in leakage between the schematic and the
+extraction is not analysed yet. Both are far under the own check's 30 mV.
 
 fuku_csa is 140.7 x 91.2 um. Sizing predicts 12111 um2 for it (its primitives' 8651 um2 with
 the 40 % routing allowance), so the layout is 6 % over. The largest empty areas are over the
