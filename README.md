@@ -637,7 +637,7 @@ hold_droop deck on the extracted fuku_rebalance, the other blocks on the schemat
 fuku_follower extracted too, as signoff supplies every listed block), and holds the own check
 hold_droop_csa.
 
-Results (`make signoff-blocks` on the tree of the commit that brought fuku_rebalance, SIGNOFF
+Results (`make signoff-blocks` on the tree of a1d80f5, run before it was committed, SIGNOFF
 PASS, 2.5 minutes on six cores; fuku_csa's schematic column from `signoff sim signoff/blocks.toml
 csa --schematic` at 26f27f7):
 
