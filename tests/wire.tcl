@@ -74,7 +74,7 @@ test wire-good-3 {a bend through two points, vertical runs on metal3, horizontal
     fuku::pinlabel -net y -on wa/g
     lassign [wire_check $p] n text
     list $n [dict get $r vias] [lrange [dict get $r points] 2 7] [fets_on $text y]
-} -result {0 8 {2 1.885 2 6 20.175 6} {4 4}}
+} -result {0 8 {2 1.855 2 6 20.175 6} {4 4}}
 test wire-good-4 {to a point: no via there, and the path ends on it} -body {
     set p [wire_parent good4]
     set r [fuku::wire -from wb/d -to {30 3} -metal metal2]
