@@ -128,7 +128,7 @@ proc fuku::checksize {call devname w_nm l_nm} {
     }
     # the row's one tap: a wider finger breaks latch-up's reach
     if {$w_nm > [fuku::draw::r lu.wmax]} {
-        fuku::fail $call "-w [fuku::num $w_nm] um: a finger over $fuku::rule(lu.wmax) um leaves diffusion beyond $fuku::rule(LU.2) um of its tap (LU.2, LU.3)"
+        fuku::fail $call "-w [fuku::num $w_nm] um: a finger over [fuku::num [fuku::draw::r lu.wmax]] um leaves diffusion beyond [fuku::num [fuku::draw::r LU.2]] um of its tap (LU.2, LU.3)"
     }
     return $d
 }

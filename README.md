@@ -574,7 +574,7 @@ body strip and the ring.
 Two parts changed on their way into the layout:
 - The load mirror had 20 um fingers with its n-tap on one side, and Magic's full rules found
   p-diffusion beyond LU.3's 15 um of it. fuku now refuses a finger over 14 um (`fuku: mos: -w 20
-  um: a finger over 14.0 um leaves diffusion beyond 15.0 um of its tap`), and the load is a
+  um: a finger over 14 um leaves diffusion beyond 15 um of its tap (LU.2, LU.3)`), and the load is a
   centroid mirror of 10 um fingers, two a ratio unit: the same W and L in each branch, 3231 um2
   against 2567 um2, the predicted figures of `make sizes` unchanged.
 - In a centroid mirror, d0's strap lay 0.16 um from d1's metal3 strap, so no via2 could land on
