@@ -627,15 +627,15 @@ signoff/blocks.toml runs drc, lvs and pex (`parasitics = "rc"`) of each drawn bl
 build/netlist/fuku_<block>.spice, and its own rows. Its area row gives each block the share of
 the channel's 40000 um2 that its primitives take of all the channel's (make sizes: fuku_csa 8651
 of 22255 um2, so 15548 um2). The bench csa (benches/csa.sp) runs the extracted fuku_csa inside
-the channel's other blocks on the schematic, trim code 1, the window held open, and holds the
-preamplifier's rise to the specification's 15 ns. Its two faults are the specification's:
+the channel's other blocks, trim code 1, the window held open, and holds the preamplifier's rise
+to the specification's 15 ns. signoff supplies every block that signoff/blocks.toml lists as its
+extraction; the deck includes the others from build/netlist. Its two faults are the specification's:
 guard_ring (the ring deleted) must fail `make guardcheck`, and feedback_mim_open (Cf's top plate
 cut from the input) must fail lvs of fuku_csa.
 
 The bench rebalance (benches/rebalance.sp) runs the first 40 ms hold of the channel's
-hold_droop deck on the extracted fuku_rebalance, the other blocks on the schematic (fuku_csa and
-fuku_follower extracted too, as signoff supplies every listed block), and holds the own check
-hold_droop_csa.
+hold_droop deck on the extracted fuku_rebalance in the channel's other blocks, and holds the own
+check hold_droop_csa.
 
 Results (`make signoff-blocks` on the tree of a1d80f5, run before it was committed, SIGNOFF
 PASS, 2.5 minutes on six cores; fuku_csa's schematic column from `signoff sim signoff/blocks.toml
