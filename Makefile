@@ -127,7 +127,8 @@ BLOCKS  := csa follower rebalance
 views:
 	rm -f $(NETLIST) $(BLOCKS:%=build/gds/fuku_%.gds)
 	mkdir -p build/netlist build/mag build/gds
-	SIZES=design/sizes.json OUT=$(NETLIST) MAGDIR=build/mag GDSDIR=build/gds $(MAGIC) design/netlist/views.tcl </dev/null
+	SIZES=design/sizes.json OUT=$(NETLIST) MAGDIR=build/mag GDSDIR=build/gds BLOCKS="$(BLOCKS)" \
+	  $(MAGIC) design/netlist/views.tcl </dev/null
 	test -f $(NETLIST)
 	for b in $(BLOCKS); do test -f build/mag/fuku_$$b.mag && test -f build/gds/fuku_$$b.gds || exit 1; done
 

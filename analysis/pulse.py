@@ -7,7 +7,7 @@ import sys
 
 import numpy as np
 
-from analysis.post import run_file
+from analysis.post import print_figures, run_file
 
 FILE = "pulse.txt"
 COLUMNS = ("time", "v(out)", "v(xdut.csa_out)")
@@ -257,9 +257,7 @@ def main(argv=None):
             if a.may_fail:
                 raise ValueError("--may-fail is for the channel's figures, not --csa")
             path, text = run_file(a.dir, CSA_FILE)
-            figures, missed = measure_csa(read_wave(text, CSA_COLUMNS), a.t0_ns, a.end_ns, a.charge_fc), []
-            for name, value in figures:
-                print(f"{name} = {value:.6g}")
+            print_figures(measure_csa(read_wave(text, CSA_COLUMNS), a.t0_ns, a.end_ns, a.charge_fc))
             return 0
         path, text = run_file(a.dir, FILE)
         may_fail = [n for n in a.may_fail.split(",") if n]
@@ -276,8 +274,7 @@ def main(argv=None):
         return 1
     for name, why in missed:
         print(f"pulse: {path}: {name} not measured (may fail): {why}", file=sys.stderr)
-    for name, value in figures:
-        print(f"{name} = {value:.6g}")
+    print_figures(figures)
     return 0
 
 

@@ -53,18 +53,6 @@ proc fuku::wire::stack {a b} {
     return $out
 }
 
-# {across along} that covers every pad of the via stack between a and b (nm)
-proc fuku::wire::padsize {a b} {
-    set out {0 0}
-    foreach {via lo hi} [stack $a $b] {
-        lassign [via $via] drawn plo phi
-        foreach pad [list $plo $phi [list $drawn $drawn]] {
-            set out [list [expr {max([lindex $out 0], [lindex $pad 0])}] [expr {max([lindex $out 1], [lindex $pad 1])}]]
-        }
-    }
-    return $out
-}
-
 # the via stack between metals a and b at x y; along is x or y. Returns the count of vias.
 # The pads on metal a lie along `along`; the others along `upper` (the run's own direction),
 # when it is given.
@@ -118,7 +106,7 @@ proc fuku::wire::pin {call spec} {
     if {($x2 - $x1 != $w || $y2 - $y1 != $h) && ($x2 - $x1 != $h || $y2 - $y1 != $w)} {
         fuku::fail $call "Magic did not find $inst/$pin as $cell holds it"
     }
-    # the instance's centre: a pad wider than its pin keeps to the pin's inner edge
+    # the instance's centre: a pad wider than its pin keeps to the pin's outer edge
     select cell $inst
     lassign [box values] a b c d
     select clear
@@ -136,6 +124,21 @@ proc fuku::wire::clamp {aim lo hi size {inner ""}} {
         return [expr {$inner > ($lo + $hi) / 2 ? $lo + $half : $hi - $half}]
     }
     return [fuku::draw::g5 [expr {min(max($aim, $lo + $half), $hi - $half)}]]
+}
+
+# fuku::wire::keep script: runs script in the caller in internal units and snap, and gives back
+# the units, snap and box as they were
+proc fuku::wire::keep {script} {
+    set units [units]
+    units internal
+    set snap [snap]
+    snap internal
+    set savebox [box values]
+    catch {uplevel 1 $script} r opts
+    if {$savebox ne ""} { box values {*}$savebox }
+    units {*}$units
+    snap $snap
+    return -options $opts $r
 }
 
 # Magic's own commands are called unqualified: it refuses ::paint and ::label
@@ -184,12 +187,7 @@ proc fuku::wire {args} {
     foreach v [dict get $o -through] { lappend through [fuku::um2nm $call -through $v] }
     if {[llength $through] % 2} { fuku::fail $call "-through wants x y pairs" }
 
-    set units [units]
-    units internal
-    set snap [snap]
-    snap internal
-    set savebox [box values]
-    set err [catch {
+    fuku::wire::keep {
         # ends: a pin's rect, or a point
         set ends {}
         foreach key {-from -to} {
@@ -294,11 +292,7 @@ proc fuku::wire {args} {
             }
             if {$layer ne ""} { incr vias [fuku::wire::vias $layer $m $x $y $along $run] }
         }
-    } msg opts]
-    if {$savebox ne ""} { box values {*}$savebox }
-    units {*}$units
-    snap $snap
-    if {$err} { return -options $opts $msg }
+    }
 
     set um {}
     foreach p $path { lappend um [fuku::num [lindex $p 0]] [fuku::num [lindex $p 1]] }
@@ -318,12 +312,7 @@ proc fuku::pinlabel {args} {
     set o [fuku::options $call {-net *required -on *required -index ""} $args]
     set net [dict get $o -net]
     if {![regexp {^[A-Za-z_][A-Za-z0-9_]*$} $net]} { fuku::fail $call "-net $net is not a plain name" }
-    set units [units]
-    units internal
-    set snap [snap]
-    snap internal
-    set savebox [box values]
-    set err [catch {
+    fuku::wire::keep {
         lassign [fuku::wire::pin $call [dict get $o -on]] layer x1 y1 x2 y2
         set index [dict get $o -index]
         if {$index eq ""} {
@@ -334,24 +323,13 @@ proc fuku::pinlabel {args} {
         fuku::wire::rect $layer $x1 $y1 $x2 $y2
         label $net c $layer
         port make $index
-    } msg opts]
-    if {$savebox ne ""} { box values {*}$savebox }
-    units {*}$units
-    snap $snap
-    if {$err} { return -options $opts $msg }
+    }
     return [dict create net $net layer $layer index $index \
         box_um [list [fuku::num $x1] [fuku::num $y1] [fuku::num $x2] [fuku::num $y2]]]
 }
 
 # fuku::pinbox instance/pin: the pin's metal and its rect in the edit cell, um
 proc fuku::pinbox {spec} {
-    set units [units]
-    units internal
-    set savebox [box values]
-    set err [catch {fuku::wire::pin pinbox $spec} r opts]
-    if {$savebox ne ""} { box values {*}$savebox }
-    units {*}$units
-    if {$err} { return -options $opts $r }
-    lassign $r layer x1 y1 x2 y2
+    fuku::wire::keep { lassign [fuku::wire::pin pinbox $spec] layer x1 y1 x2 y2 }
     return [list $layer [fuku::num $x1] [fuku::num $y1] [fuku::num $x2] [fuku::num $y2]]
 }

@@ -26,6 +26,13 @@ def run(capsys, *args):
     return code, capsys.readouterr().out
 
 
+def failed(capsys, *args):
+    """The output of a run that must exit 1."""
+    code, out = run(capsys, *args)
+    assert code == 1, out
+    return out
+
+
 def device_cell(layout):
     cell = layout.create_cell("dev")
     cell.shapes(layout.layer(65, 20)).insert(db.Box(0, 0, 2000, 1000))
@@ -108,14 +115,12 @@ def test_one_step_clear_passes(capsys, gds):
 @pytest.mark.parametrize("layers", [[(65, 44), (67, 20), (68, 20)], [(65, 44)], [(67, 20)], [(68, 20)]],
                          ids=["all", "tap", "li1", "met1"])
 def test_gap_of_one_step_fails(capsys, gds, layers):
-    code, out = run(capsys, block(gds, gap=layers))
-    assert code == 1
+    out = failed(capsys, block(gds, gap=layers))
     assert "FAIL: no closed ring: no tap under li1 and met1 closes around an opening" in out
 
 
 def test_touching_the_opening_fails(capsys, gds):
-    code, out = run(capsys, block(gds, opening=DEVICE))
-    assert code == 1
+    out = failed(capsys, block(gds, opening=DEVICE))
     assert "FAIL: csa_in at (0.000,-0.200)-(2.000,1.200) um touches or crosses a ring" in out
 
 
@@ -132,33 +137,28 @@ def test_one_step_into_the_tap_fails(capsys, gds, side):
     else:
         top = -STEP
     opening = db.Box(DEVICE.left - left, DEVICE.bottom - bottom, DEVICE.right + right, DEVICE.top + top)
-    code, out = run(capsys, block(gds, opening=opening))
-    assert code == 1
+    out = failed(capsys, block(gds, opening=opening))
     assert "touches or crosses a ring" in out
 
 
 def test_ring_away_from_the_device_fails(capsys, gds):
-    code, out = run(capsys, block(gds, opening=DEVICE.moved(10000, 0).enlarged(CLEAR, CLEAR)))
-    assert code == 1
+    out = failed(capsys, block(gds, opening=DEVICE.moved(10000, 0).enlarged(CLEAR, CLEAR)))
     assert "FAIL: no closed ring encloses csa_in at" in out
 
 
 # the ring's net
 def test_other_net_fails(capsys, gds):
-    code, out = run(capsys, block(gds, label="vdd"))
-    assert code == 1
+    out = failed(capsys, block(gds, label="vdd"))
     assert "is on vdd, not on vss" in out
 
 
 def test_no_label_fails(capsys, gds):
-    code, out = run(capsys, block(gds, label=None))
-    assert code == 1
+    out = failed(capsys, block(gds, label=None))
     assert "carries no label, so it is not on vss" in out
 
 
 def test_met1_without_mcon_fails(capsys, gds):
-    code, out = run(capsys, block(gds, mcon=False))
-    assert code == 1
+    out = failed(capsys, block(gds, mcon=False))
     assert "carries no label" in out
 
 
@@ -195,20 +195,17 @@ def test_nested_transformed_device_passes(capsys, gds):
 
 # the device's instance
 def test_no_csa_in_fails(capsys, gds):
-    code, out = run(capsys, block(gds, names=("csa_out",)))
-    assert code == 1
+    out = failed(capsys, block(gds, names=("csa_out",)))
     assert out == f"guardring: {gds}: FAIL: no instance named csa_in in fuku_csa\n"
 
 
 def test_unnamed_reference_fails(capsys, gds):
-    code, out = run(capsys, block(gds, names=(None,)))
-    assert code == 1
+    out = failed(capsys, block(gds, names=(None,)))
     assert "no instance named csa_in" in out
 
 
 def test_two_csa_in_fails(capsys, gds):
-    code, out = run(capsys, block(gds, names=("csa_in", "csa_in")))
-    assert code == 1
+    out = failed(capsys, block(gds, names=("csa_in", "csa_in")))
     assert "FAIL: 2 instances named csa_in in fuku_csa" in out
 
 
@@ -221,8 +218,7 @@ def test_csa_in_in_a_cell_placed_twice_fails(capsys, gds):
     place(top, middle, name="xb", trans=db.Trans(20000, 0))
     ring(layout, top, DEVICE.enlarged(CLEAR, CLEAR))
     layout.write(str(gds))
-    code, out = run(capsys, gds)
-    assert code == 1
+    out = failed(capsys, gds)
     assert "FAIL: 2 instances named csa_in" in out
 
 
@@ -234,8 +230,7 @@ def test_csa_in_array_fails(capsys, gds):
     top.insert(array).set_property(61, "csa_in")
     ring(layout, top, DEVICE.enlarged(CLEAR, CLEAR))
     layout.write(str(gds))
-    code, out = run(capsys, gds)
-    assert code == 1
+    out = failed(capsys, gds)
     assert "FAIL: 2 instances named csa_in" in out
 
 
@@ -244,8 +239,7 @@ def test_no_ring_fails(capsys, gds):
     top = layout.create_cell("fuku_csa")
     place(top, device_cell(layout))
     layout.write(str(gds))
-    code, out = run(capsys, gds)
-    assert code == 1
+    out = failed(capsys, gds)
     assert "FAIL: no ring: no tap under li1 and met1 in fuku_csa" in out
 
 
@@ -256,22 +250,19 @@ def test_two_top_cells_fail(capsys, gds):
     ring(layout, top, DEVICE.enlarged(CLEAR, CLEAR))
     layout.create_cell("stray").shapes(layout.layer(68, 20)).insert(db.Box(0, 0, 100, 100))
     layout.write(str(gds))
-    code, out = run(capsys, gds)
-    assert code == 1
+    out = failed(capsys, gds)
     assert "FAIL: 2 top cells (fuku_csa, stray), the rule wants exactly one" in out
 
 
 def test_no_top_cell_fails(capsys, gds):
     db.Layout().write(str(gds))
-    code, out = run(capsys, gds)
-    assert code == 1
+    out = failed(capsys, gds)
     assert "FAIL: 0 top cells (none)" in out
 
 
 # files
 def test_missing_file_fails(capsys, tmp_path):
-    code, out = run(capsys, tmp_path / "nosuch.gds")
-    assert code == 1
+    out = failed(capsys, tmp_path / "nosuch.gds")
     assert out == f"guardring: {tmp_path / 'nosuch.gds'}: FAIL: no such file\n"
 
 
@@ -280,8 +271,7 @@ def test_missing_file_fails(capsys, tmp_path):
 def test_garbled_file_fails(capsys, tmp_path, content):
     path = tmp_path / "garbled.gds"
     path.write_bytes(content)
-    code, out = run(capsys, path)
-    assert code == 1
+    out = failed(capsys, path)
     assert "FAIL: not a GDS file" in out or "FAIL: does not read as GDS" in out
 
 
@@ -289,23 +279,20 @@ def test_truncated_gds_fails(capsys, gds, tmp_path):
     whole = block(gds).read_bytes()
     path = tmp_path / "cut.gds"
     path.write_bytes(whole[: len(whole) // 2])
-    code, out = run(capsys, path)
-    assert code == 1
+    out = failed(capsys, path)
     assert "FAIL: does not read as GDS: Unexpected end-of-file" in out
 
 
 def test_magic_file_is_not_gds(capsys, tmp_path):
     path = tmp_path / "fuku_csa.mag"
     path.write_text("magic\ntech sky130A\nmagscale 1 2\ntimestamp 0\n<< end >>\n")
-    code, out = run(capsys, path)
-    assert code == 1
+    out = failed(capsys, path)
     assert "FAIL: not a GDS file" in out
 
 
 # several files, and an exception
 def test_one_line_a_file_and_any_failure_exits_1(capsys, gds, tmp_path):
-    code, out = run(capsys, block(gds), tmp_path / "nosuch.gds", gds)
-    assert code == 1
+    out = failed(capsys, block(gds), tmp_path / "nosuch.gds", gds)
     assert [line.rsplit(": ", 1)[-1] for line in out.splitlines()] == ["pass", "no such file", "pass"]
 
 
@@ -314,8 +301,7 @@ def test_exception_is_a_failure(capsys, gds, monkeypatch):
         raise ValueError("broken walk")
 
     monkeypatch.setattr(guardring, "placements", broken)
-    code, out = run(capsys, block(gds))
-    assert code == 1
+    out = failed(capsys, block(gds))
     assert out == f"guardring: {gds}: FAIL: ValueError: broken walk\n"
 
 
@@ -346,15 +332,13 @@ def test_magic_ring_passes(capsys, magic_gds):
 
 
 def test_magic_ring_not_on_vss(capsys, magic_gds):
-    code, out = run(capsys, "--name", "xenc", magic_gds)
-    assert code == 1
+    out = failed(capsys, "--name", "xenc", magic_gds)
     assert "is on b, not on vss" in out
 
 
 # the catalog cell places its enclosed device as xenc, not under the user's name csa_in
 def test_magic_cell_has_no_csa_in(capsys, magic_gds):
-    code, out = run(capsys, "--net", "b", magic_gds)
-    assert code == 1
+    out = failed(capsys, "--net", "b", magic_gds)
     assert f"FAIL: no instance named csa_in in {RINGED}" in out
 
 
@@ -390,6 +374,5 @@ def test_magic_ring_deleted_fails(capsys, magic_gds, tmp_path):
     layout.delete_cell(layout.cell("fuku_guardring_psub_fuku_mos_nfet_01v8_lvt_w5_l0p35_nf40").cell_index())
     path = tmp_path / "no_ring.gds"
     layout.write(str(path))
-    code, out = run(capsys, "--name", "xenc", "--net", "b", path)
-    assert code == 1
+    out = failed(capsys, "--name", "xenc", "--net", "b", path)
     assert "FAIL: no closed ring: no tap under li1 and met1 closes around an opening" in out

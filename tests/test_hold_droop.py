@@ -15,6 +15,7 @@ if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
 from analysis.hold_droop import GROWTH_FLOOR_MV, main, measure, read_log  # noqa: E402
+from tests.posts import refused_by, run_post  # noqa: E402
 
 REF = 0.9
 LENGTHS = [10, 10, 10, 10, 50, 50, 50, 50]
@@ -35,14 +36,11 @@ def figures(text):
 
 
 def run(tmp_path, capsys, text):
-    (tmp_path / "run.log").write_text(text)
-    code = main(["--dir", str(tmp_path)])
-    out, err = capsys.readouterr()
-    return code, out, err
+    return run_post(main, tmp_path, capsys, text)
 
 
 def refused(code, out, err):
-    return code == 1 and out == "" and len(err.splitlines()) == 1 and err.startswith("hold_droop: ")
+    return refused_by("hold_droop", code, out, err)
 
 
 def test_settled_windows():

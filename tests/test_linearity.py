@@ -17,6 +17,7 @@ if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
 from analysis.linearity import main, read_log  # noqa: E402
+from tests.posts import refused_by, run_post  # noqa: E402
 
 Q = [0, 50, 100, 150, 200, 250, 300]
 BASE = 0.5
@@ -35,14 +36,11 @@ def log(charges=Q, base=f"lin_baseline_v = {BASE}\n", extra=""):
 
 
 def run(tmp_path, capsys, text):
-    (tmp_path / "run.log").write_text(text)
-    code = main(["--dir", str(tmp_path)])
-    out, err = capsys.readouterr()
-    return code, out, err
+    return run_post(main, tmp_path, capsys, text)
 
 
 def refused(code, out, err):
-    return code == 1 and out == "" and len(err.splitlines()) == 1 and err.startswith("linearity: ")
+    return refused_by("linearity", code, out, err)
 
 
 def test_read_log_collects_only_ours():

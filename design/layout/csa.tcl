@@ -5,18 +5,11 @@ namespace eval fuku::layout::csa {}
 
 # fuku::layout::csa -sizes FILE: draws fuku_csa into fuku::outdir; returns its dict
 proc fuku::layout::csa {args} {
-    set o [fuku::options layout {-sizes *required} $args]
-    variable sizes
-    set sizes [fuku::sizes::load [dict get $o -sizes]]
-    set size [measure csa]
-    foreach part [dict keys $size] {
-        lassign [dict get $size $part] w($part) h($part)
-    }
+    begin csa $args
     # gap between parts, and the routing channels between rows
     set g 2.0
     set ch 6.0
 
-    start fuku_csa
 
     # row 1: Cf, the T network's resistors, the input device in its ring with the cascode and
     # the follower over it, C_c
@@ -41,7 +34,7 @@ proc fuku::layout::csa {args} {
     place csa filt_c [expr {$w(filt_r) + $g + $w(load) + $g}] $y2
 
     csa::wires
-    csa::labels
+    labels {in rb/b1 vdd load/s vss ring/b vcas cas/g load_ref load/d0 csa_out fol/s}
 
     return [finish fuku_csa]
 }
@@ -153,11 +146,4 @@ proc fuku::layout::csa::wires {} {
     wire -from rt/b1 -to ring/b -metal metal3 -width $s -through [list [g [cx rt/b1]] [g [cy ring/b]]]
     wire -from cc/b -to ring/b -metal metal3 -width $p \
         -through [list [g [expr {[lindex [pin ring/b] 2] - 1.5}]] [g [expr {[lindex [pin cc/b] 1] + 0.5}]]]
-}
-
-# the block's ports, on metal
-proc fuku::layout::csa::labels {} {
-    foreach {net pin} {in rb/b1 vdd load/s vss ring/b vcas cas/g load_ref load/d0 csa_out fol/s} {
-        fuku::pinlabel -net $net -on $pin
-    }
 }

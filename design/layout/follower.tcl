@@ -5,22 +5,15 @@ namespace eval fuku::layout::follower {}
 
 # fuku::layout::follower -sizes FILE: draws fuku_follower into fuku::outdir; returns its dict
 proc fuku::layout::follower {args} {
-    set o [fuku::options layout {-sizes *required} $args]
-    variable sizes
-    set sizes [fuku::sizes::load [dict get $o -sizes]]
-    set size [measure follower]
-    foreach part [dict keys $size] {
-        lassign [dict get $size $part] w($part) h($part)
-    }
+    begin follower $args
     set g 2.0
-    start fuku_follower
 
     # the follower beside its capacitor, whose top plate faces the follower's source
     place follower fol 0 0
     place follower c_out [expr {$w(fol) + $g}] 0 v
 
     follower::wires
-    follower::labels
+    labels {out fol/s vdd fol/d vss fol/b amp_hi fol/g}
     return [finish fuku_follower]
 }
 
@@ -35,10 +28,4 @@ proc fuku::layout::follower::wires {} {
     lassign [bbox c_out] - cy1
     set x [g [expr {[lindex [pin fol/b] 2] - 0.16}]]
     wire -from fol/b -to c_out/b -metal metal3 -width 0.8 -through [list $x [g [expr {$cy1 + 3.0}]]]
-}
-
-proc fuku::layout::follower::labels {} {
-    foreach {net pin} {out fol/s vdd fol/d vss fol/b amp_hi fol/g} {
-        fuku::pinlabel -net $net -on $pin
-    }
 }

@@ -7,6 +7,28 @@ namespace eval fuku::layout {
 }
 source [file join [file dirname [file normalize [info script]]] .. sizing sizes.tcl]
 
+# fuku::layout::begin block argv: reads -sizes, measures the block's parts into the caller's
+# w() and h() (um), sets its `block`, and starts an empty fuku_<block>
+proc fuku::layout::begin {block argv} {
+    variable sizes
+    set o [fuku::options layout {-sizes *required} $argv]
+    set sizes [fuku::sizes::load [dict get $o -sizes]]
+    upvar 1 w w h h
+    upvar 1 block b
+    set b $block
+    dict for {part wh} [measure $block] {
+        lassign $wh w($part) h($part)
+    }
+    start fuku_$block
+}
+
+# fuku::layout::labels {net instance/pin ...}: each net a port on its pin's metal
+proc fuku::layout::labels {pairs} {
+    foreach {net pin} $pairs {
+        fuku::pinlabel -net $net -on $pin
+    }
+}
+
 # fuku::layout::measure block: {part {width_um height_um} ...} of every part of the block,
 # drawn in a scratch cell
 proc fuku::layout::measure {block} {
@@ -61,11 +83,11 @@ proc fuku::layout::place {block part x y {flip ""}} {
 # um to internal units (5 nm)
 proc fuku::layout::um {v} { return [expr {round($v * 200)}] }
 
-# fuku::layout::bbox inst: the instance's box in the edit cell, um
-proc fuku::layout::bbox {inst} {
+# fuku::layout::bbox ?inst?: the instance's box in the edit cell, um; the edit cell's own without one
+proc fuku::layout::bbox {{inst ""}} {
     set units [units]
     units internal
-    select cell $inst
+    if {$inst eq ""} { select top cell } else { select cell $inst }
     set out {}
     foreach v [box values] { lappend out [expr {$v * 0.005}] }
     select clear
@@ -80,18 +102,6 @@ proc fuku::layout::cy {spec} { lassign [pin $spec] x1 y1 x2 y2; return [expr {($
 
 # a coordinate in um on the 5 nm grid
 proc fuku::layout::g {v} { return [fuku::num [expr {5 * round($v * 200)}]] }
-
-# the edit cell's box, um
-proc fuku::layout::bbox_top {} {
-    set units [units]
-    units internal
-    select top cell
-    set out {}
-    foreach v [box values] { lappend out [expr {$v * 0.005}] }
-    select clear
-    units {*}$units
-    return $out
-}
 
 # fuku::wire, stopping with the failing call named
 proc fuku::layout::wire {args} {
@@ -110,7 +120,7 @@ proc fuku::layout::start {cell} {
 
 # fuku::layout::finish cell: the edit cell saved into fuku::outdir; its dict
 proc fuku::layout::finish {cell} {
-    lassign [bbox_top] x1 y1 x2 y2
+    lassign [bbox] x1 y1 x2 y2
     set here [pwd]
     cd $fuku::outdir
     save $cell

@@ -5,17 +5,9 @@ namespace eval fuku::layout::rebalance {}
 
 # fuku::layout::rebalance -sizes FILE: draws fuku_rebalance into fuku::outdir; returns its dict
 proc fuku::layout::rebalance {args} {
-    set o [fuku::options layout {-sizes *required} $args]
-    variable sizes
-    set sizes [fuku::sizes::load [dict get $o -sizes]]
-    set size [measure rebalance]
-    foreach part [dict keys $size] {
-        lassign [dict get $size $part] w($part) h($part)
-    }
+    begin rebalance $args
     set g 2.0
     set ch 4.0
-    set block rebalance
-    start fuku_rebalance
 
     # the hold capacitor at the left; at its right, the correction source's resistor and rows of
     # the small devices over it, from the correction source up to the error amplifier
@@ -33,7 +25,8 @@ proc fuku::layout::rebalance {args} {
     row $x0 $y $g {ea_pair ea_load}
 
     rebalance::wires
-    rebalance::labels
+    labels {in corr/d sample ea_gate/g vdd ea_load/b vss buf_pair/b vbl ea_pair/ga
+                       csa_out ea_pair/gb ea_tail ea_gate/s hold corr/g buf_tail buf_pair/s}
     return [finish fuku_rebalance]
 }
 
@@ -186,11 +179,4 @@ proc fuku::layout::rebalance::wires {} {
     wire -from [list [g [cx sw_c/b]] $yw] -to [list $xe $yw] -metal metal1 -width 0.2
     wire -from [list $xe $yw metal1] -to [list $spine_vdd $c3 metal3] -metal metal4 -vmetal metal3 -width $s \
         -through [list $xe $c3]
-}
-
-proc fuku::layout::rebalance::labels {} {
-    foreach {net pin} {in corr/d sample ea_gate/g vdd ea_load/b vss buf_pair/b vbl ea_pair/ga
-                       csa_out ea_pair/gb ea_tail ea_gate/s hold corr/g buf_tail buf_pair/s} {
-        fuku::pinlabel -net $net -on $pin
-    }
 }

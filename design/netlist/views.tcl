@@ -1,9 +1,9 @@
-# design/netlist/views.tcl: make views, in Magic. SIZES, OUT, MAGDIR and GDSDIR come from the environment.
+# design/netlist/views.tcl: make views, in Magic. SIZES, OUT, MAGDIR, GDSDIR and BLOCKS come from the environment.
 # Magic exits 0 on an uncaught error, so the Makefile tests the files.
 set root [pwd]
 source [file join $root fuku fuku.tcl]
 source [file join $root design netlist netlist.tcl]
-foreach block {csa follower rebalance} { source [file join $root design layout $block.tcl] }
+foreach block $::env(BLOCKS) { source [file join $root design layout $block.tcl] }
 set fuku::outdir $::env(MAGDIR)
 if {[catch {fuku::netlist -sizes $::env(SIZES) -out $::env(OUT) -blocks [file dirname $::env(OUT)]} msg]} {
     puts stderr $msg
@@ -12,7 +12,7 @@ if {[catch {fuku::netlist -sizes $::env(SIZES) -out $::env(OUT) -blocks [file di
 }
 
 # the blocks' layouts, and their GDS
-foreach block {csa follower rebalance} {
+foreach block $::env(BLOCKS) {
     if {[catch {
         set r [fuku::layout::$block -sizes $::env(SIZES)]
         load [dict get $r cell] -silent
