@@ -1,9 +1,4 @@
 # fuku/fuku.tcl: the fuku primitives for Magic on sky130A.
-#   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc
-#   source fuku/fuku.tcl
-# Each call draws one cell into build/mag/<cell>.mag, writes its subcircuit build/mag/<cell>.spice
-# from the parameters, places an instance at the box in the edit cell and returns a dict
-# (fuku-tiles: architecture, section 2).
 
 namespace eval fuku {
     variable home [file dirname [file normalize [info script]]]

@@ -1,44 +1,4 @@
-"""Small-signal and noise figures of the kit's transistors at the corners of the specification.
-
-`make devices` (python3 design/model/devices.py) writes design/model/devices.json. For each corner
-of kit.corners() and each device of DEVICES, one ngspice run in build/model/devices/<corner>_<key>/
-(one thread, the kit's model header as signoff loads it, seed 1) does two passes in one .control block:
-
-  pass 1  a dc sweep of V_GS from -vdd to vdd in 1 mV gives I_D(V_GS); for each grid density
-          1e-8 .. 1e-4 A/um in 0.1-decade steps the V_GS is interpolated linearly in log I_D.
-          A density outside I_D(-vdd) .. I_D(vdd) is not reachable and is left out.
-  pass 2  at that V_GS: an op (I_D, gm, gds, vth, vdsat, caps), an ac at 1 MHz with the gate
-          driven (cgg from imag(i(Vg))), the same ac with the drain driven (cgd from the gate's
-          current), and a noise run (Hout out 0 Vd 1 makes v(out) = i_d x 1 Ohm, so
-          onoise_spectrum^2 is S_id). id_a_per_um is the op's drain current, not the target.
-
-The instance is `X1 d g s b sky130_fd_pr__<device> w=10 l=<L> nf=2` (W total, um). Source and body
-sit at 0 (nfet) or at the corner's vdd (pfet). Every figure is in the device's own sense: V_GS of an
-nfet, V_SG of a pfet, magnitudes of currents; the op's vth and vdsat come in that sense already.
-vgs_v is the applied terminal voltage. A native device is on at V_GS = 0, so its low densities sit
-at a negative V_GS: vgs_v keeps that sign.
-
-Capacitances. The op's cgg, cgd, cgs (ngspice-45, BSIM4) are the intrinsic charge-model ones and
-exclude the overlap capacitances, which it reports apart as cgso, cgdo, cgbo (checked: the ac cgg
-equals cgg + cgso + cgdo + cgbo within 1.7 % over all runs; the op's cgg alone falls short by the
-overlaps, 5.2 fF of 19.8 fF for nfet_01v8_lvt_l0p35 at tt and V_GS = 0.5 V). So
-  cgg_f_per_um     = -imag(i(Vg)) / (2 pi 1 MHz) / W, drain, source and body AC-grounded
-  cgg_op_f_per_um  = (cgg + cgso + cgdo + cgbo) / W
-  cgd_f_per_um     = (|cgd| + cgdo) / W                      (the op's, overlap added)
-  cgd_ac_f_per_um  = imag(i(Vg)) / (2 pi 1 MHz) / W with the drain driven (a second path)
-  cdb_f_per_um     = capbd / W, the drain junction. The instance gives no ad, as, pd, ps, so the
-                     kit's model counts only the junction's gate-edge sidewall.
-
-Noise. S_id_white = S_id(f_white_hz = 1 GHz). It must lie within FLAT_TOL of the least S_id at
-1e8, 10^8.5, 1e9, 10^9.5 and 1e10 Hz: above 1 GHz S_id rises at low densities (the body and
-drain resistances through the junction capacitances), below it the 1/f part rises at high ones.
-The long devices (the pfets at L 4 and 8 um, the nfet at L 16 um, WHITE_BAND) read f_white_hz =
-10 MHz, against 1e6 to 1e8 Hz.
-gamma = S_id_white / (4 k T gm), T the corner's temperature. The input-referred 1/f part
-S_vg_1f(f) = (S_id(f) - S_id_white) / gm^2 is fitted as kf_v2_um2 / (W_um L_um f^af) from 1 kHz and
-10 kHz (f_flicker_hz); a part not positive at either is an error. The fit is checked at 100 kHz
-where the 1/f part is still above the white part, and printed per run.
-"""
+"""Small-signal and noise figures of the kit's transistors at the corners of the specification."""
 import argparse
 import json
 import math
@@ -119,6 +79,44 @@ def white_band(key):
     return WHITE_BAND.get(key, (F_WHITE, F_FLAT))
 
 
+# `make devices` (python3 design/model/devices.py) writes design/model/devices.json. For each corner
+# of kit.corners() and each device of DEVICES, one ngspice run in build/model/devices/<corner>_<key>/
+# (one thread, the kit's model header as signoff loads it, seed 1) does two passes in one .control block:
+#
+#   pass 1  a dc sweep of V_GS from -vdd to vdd in 1 mV gives I_D(V_GS); for each grid density
+#           1e-8 .. 1e-4 A/um in 0.1-decade steps the V_GS is interpolated linearly in log I_D.
+#           A density outside I_D(-vdd) .. I_D(vdd) is not reachable and is left out.
+#   pass 2  at that V_GS: an op (I_D, gm, gds, vth, vdsat, caps), an ac at 1 MHz with the gate
+#           driven (cgg from imag(i(Vg))), the same ac with the drain driven (cgd from the gate's
+#           current), and a noise run (Hout out 0 Vd 1 makes v(out) = i_d x 1 Ohm, so
+#           onoise_spectrum^2 is S_id). id_a_per_um is the op's drain current, not the target.
+#
+# The instance is `X1 d g s b sky130_fd_pr__<device> w=10 l=<L> nf=2` (W total, um). Source and body
+# sit at 0 (nfet) or at the corner's vdd (pfet). Every figure is in the device's own sense: V_GS of an
+# nfet, V_SG of a pfet, magnitudes of currents; the op's vth and vdsat come in that sense already.
+# vgs_v is the applied terminal voltage. A native device is on at V_GS = 0, so its low densities sit
+# at a negative V_GS: vgs_v keeps that sign.
+#
+# Capacitances. The op's cgg, cgd, cgs (ngspice-45, BSIM4) are the intrinsic charge-model ones and
+# exclude the overlap capacitances, which it reports apart as cgso, cgdo, cgbo (checked: the ac cgg
+# equals cgg + cgso + cgdo + cgbo within 1.7 % over all runs; the op's cgg alone falls short by the
+# overlaps, 5.2 fF of 19.8 fF for nfet_01v8_lvt_l0p35 at tt and V_GS = 0.5 V). So
+#   cgg_f_per_um     = -imag(i(Vg)) / (2 pi 1 MHz) / W, drain, source and body AC-grounded
+#   cgg_op_f_per_um  = (cgg + cgso + cgdo + cgbo) / W
+#   cgd_f_per_um     = (|cgd| + cgdo) / W                      (the op's, overlap added)
+#   cgd_ac_f_per_um  = imag(i(Vg)) / (2 pi 1 MHz) / W with the drain driven (a second path)
+#   cdb_f_per_um     = capbd / W, the drain junction. The instance gives no ad, as, pd, ps, so the
+#                      kit's model counts only the junction's gate-edge sidewall.
+#
+# Noise. S_id_white = S_id(f_white_hz = 1 GHz). It must lie within FLAT_TOL of the least S_id at
+# 1e8, 10^8.5, 1e9, 10^9.5 and 1e10 Hz: above 1 GHz S_id rises at low densities (the body and
+# drain resistances through the junction capacitances), below it the 1/f part rises at high ones.
+# The long devices (the pfets at L 4 and 8 um, the nfet at L 16 um, WHITE_BAND) read f_white_hz =
+# 10 MHz, against 1e6 to 1e8 Hz.
+# gamma = S_id_white / (4 k T gm), T the corner's temperature. The input-referred 1/f part
+# S_vg_1f(f) = (S_id(f) - S_id_white) / gm^2 is fitted as kf_v2_um2 / (W_um L_um f^af) from 1 kHz and
+# 10 kHz (f_flicker_hz); a part not positive at either is an error. The fit is checked at 100 kHz
+# where the 1/f part is still above the white part, and printed per run.
 def deck(entry, key):
     """The ngspice deck of one (corner, device): both passes, figures printed as p<k>_<name> = number."""
     device, l_um = DEVICES[key]

@@ -1,9 +1,4 @@
-"""`make model`: step 1, the ENC and optimum-split model ("fuku-tiles: architecture", sections 3 and 9).
-
-Prints the report and writes it to doc/model.md, with doc/model-enc-width.png. Reads the kit's
-device figures from design/model/devices.json (written by `make devices`) and the limit of the
-row enc from signoff/channel.limits.toml.
-"""
+"""`make model`: step 1, the ENC and optimum-split model."""
 import argparse
 import math
 import subprocess

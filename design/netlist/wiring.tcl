@@ -1,25 +1,4 @@
 # design/netlist/wiring.tcl: how the parts of design/sizes.json join into fuku_channel.
-# One line a part: block, part, then each port of the part's subcircuit and its net. The netlist
-# of step 3 (design/netlist/netlist.tcl) and the floorplan of step 5 read this one table (DR-1).
-# The circuit is described in the README (step 2, the circuit); the nets named here are its nodes:
-#   in        the CSA input: detector, Cf, r_b; the gate of csa_in
-#   csa_out   the CSA output (the follower's source), probed by the benches (DR-5)
-#   csa_hi    the cascode's drain, the CSA's high-impedance node
-#   sh_x      C1's far end, where R_pz and R1's branches meet
-#   sh_in     the shaper amplifier's input: R1, R2, C2 and every trim switch's source
-#   amp_hi    the shaper amplifier's high-impedance node
-#   out       the channel output: the output follower's source, the shaper output
-#   rp        the external R_P (Gola et al., section 4), into n1's diode
-#   n1_g      n1's filtered gate (nf_r, nf_c): the gate of every nfet mirror output
-#   vbl       the rebalance target, V_bl, from its V_GS multiplier
-#   sample    the rebalance window from the sequencer, high in a window; sample_b its inverse
-#   ea_out    the error amplifier's output, to the middle node through sw_a and sw_ap
-#   mid       the middle node: the error amplifier's in a window, the hold buffer's in the hold
-#   hold      the hold capacitor, the correction source's gate and the buffer's input
-#   buf_out   the hold buffer's output, to the middle node through sw_c
-# sw_b's n-well is its own, on mid: the hold node's one junction then has only the buffer's
-# offset across it.
-# A resarray "A and B in series" joins a1 to b0 on a net of its own.
 namespace eval fuku::wiring {
     # fuku_channel's ports
     variable ports {in out rp trim0 trim1 sample vdd vss}
@@ -28,6 +7,27 @@ namespace eval fuku::wiring {
 
     variable unwired {}
 
+    # One line a part: block, part, then each port of the part's subcircuit and its net. The netlist
+    # of step 3 (design/netlist/netlist.tcl) and the floorplan of step 5 read this one table (DR-1).
+    # The circuit is described in the README (step 2, the circuit); the nets named here are its nodes:
+    #   in        the CSA input: detector, Cf, r_b; the gate of csa_in
+    #   csa_out   the CSA output (the follower's source), probed by the benches (DR-5)
+    #   csa_hi    the cascode's drain, the CSA's high-impedance node
+    #   sh_x      C1's far end, where R_pz and R1's branches meet
+    #   sh_in     the shaper amplifier's input: R1, R2, C2 and every trim switch's source
+    #   amp_hi    the shaper amplifier's high-impedance node
+    #   out       the channel output: the output follower's source, the shaper output
+    #   rp        the external R_P (Gola et al., section 4), into n1's diode
+    #   n1_g      n1's filtered gate (nf_r, nf_c): the gate of every nfet mirror output
+    #   vbl       the rebalance target, V_bl, from its V_GS multiplier
+    #   sample    the rebalance window from the sequencer, high in a window; sample_b its inverse
+    #   ea_out    the error amplifier's output, to the middle node through sw_a and sw_ap
+    #   mid       the middle node: the error amplifier's in a window, the hold buffer's in the hold
+    #   hold      the hold capacitor, the correction source's gate and the buffer's input
+    #   buf_out   the hold buffer's output, to the middle node through sw_c
+    # sw_b's n-well is its own, on mid: the hold node's one junction then has only the buffer's
+    # offset across it.
+    # A resarray "A and B in series" joins a1 to b0 on a net of its own.
     variable nets {
         csa in       {d csa_d   g in      s vss     b vss}
         csa ring     {b vss}

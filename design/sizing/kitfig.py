@@ -1,26 +1,4 @@
-"""Kit figures that sizing needs beyond design/model/devices.json, from ngspice at each corner.
-
-One deck a corner, run by design/model/kit.py (the kit's model lines as signoff loads them, one
-thread, seed 1), in build/sizing/kitfig/<corner>/. It prints `name = number` lines:
-
-  res_<w>_10, res_<w>_40   res_xhigh_po of width w at 10 and 40 squares, Ohm: the sheet
-                           resistance is their difference over 30 squares, the ends what is left
-  mim_10, mim_20           cap_mim_m3_1 of 10 x 10 and 20 x 20 um, F, from an ac at 1 MHz: an
-                           area and a perimeter part
-  fol_<key>_vg, _gm, _gmb, _gds
-                           an nfet_03v3_nvt follower with its source held at the level it sits at
-                           in the channel and its current set: the gate voltage that gives that
-                           current (a dc sweep of the gate in 0.5 mV, interpolated), and gm,
-                           gmbs and gds there (the body at 0 V: the follower's body effect)
-  ron_<key>                an on nfet switch, gate at vdd, source at the level it sits at, drain
-                           10 mV above: its on-resistance, Ohm
-  leak_<key>               the current out of the hold node through an off pfet switch, A: gate
-                           at vdd, its far end and its n-well together, both ends at the hold
-                           level (the buffered middle node), or the far end and the well 0.3 V
-                           lower (no buffer), as "_open"
-
-A failed run, a missing figure or a sweep that never reaches the current is an error.
-"""
+"""Kit figures that sizing needs beyond design/model/devices.json, from ngspice at each corner."""
 import math
 import sys
 from pathlib import Path
@@ -41,6 +19,26 @@ class KitFigError(Exception):
     pass
 
 
+# One deck a corner, run by design/model/kit.py (the kit's model lines as signoff loads them, one
+# thread, seed 1), in build/sizing/kitfig/<corner>/. It prints `name = number` lines:
+#
+#   res_<w>_10, res_<w>_40   res_xhigh_po of width w at 10 and 40 squares, Ohm: the sheet
+#                            resistance is their difference over 30 squares, the ends what is left
+#   mim_10, mim_20           cap_mim_m3_1 of 10 x 10 and 20 x 20 um, F, from an ac at 1 MHz: an
+#                            area and a perimeter part
+#   fol_<key>_vg, _gm, _gmb, _gds
+#                            an nfet_03v3_nvt follower with its source held at the level it sits at
+#                            in the channel and its current set: the gate voltage that gives that
+#                            current (a dc sweep of the gate in 0.5 mV, interpolated), and gm,
+#                            gmbs and gds there (the body at 0 V: the follower's body effect)
+#   ron_<key>                an on nfet switch, gate at vdd, source at the level it sits at, drain
+#                            10 mV above: its on-resistance, Ohm
+#   leak_<key>               the current out of the hold node through an off pfet switch, A: gate
+#                            at vdd, its far end and its n-well together, both ends at the hold
+#                            level (the buffered middle node), or the far end and the well 0.3 V
+#                            lower (no buffer), as "_open"
+#
+# A failed run, a missing figure or a sweep that never reaches the current is an error.
 def deck(entry, followers, switches, rons=None):
     """The deck of one corner. followers: {key: (w_um, l_um, nf, i_a, v_source)};
     switches: {key: (w_um, l_um, v_hold)}, pfets; rons: {key: (w_um, l_um, v_source)}."""

@@ -1,12 +1,4 @@
-# design/sizing/sizes.tcl: the loader of design/sizes.json, for every Tcl step that reads it
-# (make sizes-check; the netlist of step 3 and the floorplan of step 5, DR-1).
-#   source design/sizing/sizes.tcl
-#   set s [fuku::sizes::load design/sizes.json]
-#   foreach {block part} [fuku::sizes::parts $s] { eval [fuku::sizes::command $s $block $part] }
-# The loader refuses, with `fuku: sizes: <file>: <what is wrong>`, a file with a block or a part of
-# fuku_channel missing, a part without an option its fuku:: call needs, or an option that should be
-# a number and is not one. It checks the file's form, not the sizes: fuku:: itself refuses a size
-# outside the kit's ranges when the call is drawn.
+# design/sizing/sizes.tcl: the loader of design/sizes.json, for every Tcl step that reads it.
 package require json
 
 namespace eval fuku::sizes {
@@ -36,8 +28,10 @@ proc fuku::sizes::fail {file what} {
     error "fuku: sizes: $file: $what"
 }
 
-# fuku::sizes::load path: the file as a dict, checked. The first key names the command that
-# wrote it (generated_by).
+# fuku::sizes::load path: the file as a dict, checked. It refuses (`fuku: sizes: <file>: ...`) a
+# missing block or part, a part without an option its call needs, or an option that should be a
+# number and is not; the sizes themselves are fuku::'s to refuse when drawn. The first key,
+# generated_by, names the command that wrote the file.
 proc fuku::sizes::load {path} {
     variable layout
     variable needs
