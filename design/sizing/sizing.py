@@ -52,6 +52,10 @@ K_AMP = 8               # the shaper amplifier's load, in I_P. Its slew rate is 
                         # the C_cc that C_out asks for, INL was 1.63 % at ss (the linearity bench, scratch;
                         # issue: step 4, noise and supply)
 K_OUT_FOL = 3           # the output follower's sink, in I_P
+N3_DIODE = 24           # bias n3's diode over each tail. 25:1:1 draws four fingers a unit in
+                        # fuku::mirror (odd counts), a 240 um row; 24:1:1 takes one finger a unit
+C1_UNITS, C2_UNITS = 16, 4  # the band-pass's gain C1/C2 in 12 um units. 15 units draw one row
+                        # of 218 um: fuku::mimarray folds only an even count into two rows
 C_DET, C_PAR, C_LOAD = 10e-12, 0.3e-12, 1e-12   # F: detector and output load (specification); input wiring (assumed)
 I_LEAK = 50e-9          # A, detector leakage (specification, row baseline)
 Q_RISE, Q_MAX = 100e-15, 300e-15   # C: the rise row's charge, the top of the INL range
@@ -178,7 +182,7 @@ def parts(cc_csa, cc_amp, rpz_units, hold, r1=(1.41, 2, 2, 6, 3), r2=(1.41, 8, 2
                      "n2": mirror(n, 2, 1, f"4:{4 * K_OUT_FOL}", "on n1's filtered gate: d0 the CSA load's reference, "
                                                      "d1 sinks the output follower"),
                      # the hold buffer's tail: from n2 at I_P/4 its device had only 5 to 60 mV of V_DS
-                     "n3": mirror(n, 0.5, 4, "25:1:1", "d0 a diode fed by p2.d1, d1 the error amplifier's tail, "
+                     "n3": mirror(n, 0.5, 4, f"{N3_DIODE}:1:1", "d0 a diode fed by p2.d1, d1 the error amplifier's tail, "
                                   "d2 the hold buffer's tail"),
                      "p1": mirror(p, 2, 1, f"4:{4 * K_AMP}:1", "d0 the pfet diode (g0), d1 the shaper amplifier's load, "
                                                       "d2 feeds V_cas", gate="split"),
@@ -198,9 +202,9 @@ def parts(cc_csa, cc_amp, rpz_units, hold, r1=(1.41, 2, 2, 6, 3), r2=(1.41, 8, 2
         "shaper": {"about": "inverting band-pass: C1 + R1 in, R2 || C2 back, R_pz across C1; 2-bit trim of R1 and R2; "
                             "amplifier of the CSA's form",
                    "parts": {
-                       "c1": mim(12, 15, "C1, the band-pass's input capacitor: from the CSA output (b) to R1's "
-                                 "far end (t); the gain C1/C2 = 15/4"),
-                       "c2": mim(12, 4, "C2, across R2: from the output (b) to the amplifier's input (t)"),
+                       "c1": mim(12, C1_UNITS, "C1, the band-pass's input capacitor: from the CSA output (b) to R1's "
+                                 f"far end (t); the gain C1/C2 = {C1_UNITS}/{C2_UNITS}"),
+                       "c2": mim(12, C2_UNITS, "C2, across R2: from the output (b) to the amplifier's input (t)"),
                        "rpz": res(0.35, 20, f"{rpz_units[0]}:{rpz_units[1]}", "R_pz across C1, A and B in series"),
                        "r1": res(r1[0], r1[1], f"{r1[2]}:{r1[4]}", "R1: A the fixed branch R0, B trim[1]'s branch "
                                  "(its switch sw1b to the amplifier's input)"),
@@ -336,8 +340,8 @@ def branches(ip, extra):
         ("bias: V_cas, p1.d2 (I_P/4)", ip / 4),
         ("bias: V_bl, p2.d0 (I_P/4)", ip / 4),
         ("bias: n3's diode, p2.d1 (I_P/4)", ip / 4),
-        ("rebalance: hold buffer tail, n3.d2 (I_P/100)", ip / 100),
-        ("rebalance: error amplifier tail, n3.d1 (I_P/100)", ip / 100),
+        (f"rebalance: hold buffer tail, n3.d2 (I_P/{4 * N3_DIODE})", ip / (4 * N3_DIODE)),
+        (f"rebalance: error amplifier tail, n3.d1 (I_P/{4 * N3_DIODE})", ip / (4 * N3_DIODE)),
     ]
     return b + extra
 
