@@ -123,7 +123,7 @@ cosim: venv $(RTL_SO) $(RTL_PORTS)
 # (design/layout/) in build/mag and build/gds. signoff holds the committed
 # design/netlist/fuku_channel.spice to the fresh one ([[rebuilt]]).
 NETLIST := build/netlist/fuku_channel.spice
-BLOCKS  := csa follower rebalance
+BLOCKS  := csa bias shaper follower rebalance
 views:
 	rm -f $(NETLIST) $(BLOCKS:%=build/gds/fuku_%.gds)
 	mkdir -p build/netlist build/mag build/gds

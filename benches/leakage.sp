@@ -18,6 +18,9 @@ adac [d_seq] [sample] leak_dac
 .model leak_dac dac_bridge (out_low=0 out_high={vdd})
 .save v(out) v(xdut.csa_out) v(xdut.hold) v(sample)
 * a spurious operating point of the kit resistor stops the deck (signoff/channel.toml, [spice])
+* At ff the gmin stepping settled in r_t's spurious solution (the CSA output at 5.6 V, r_t at
+* -728 V), and a .nodeset does not reach it under noopiter. Source stepping finds the real one.
+.option gminsteps=0 srcsteps=20
 .control
 foreach leak_na 0 50
   alterparam ileak_na = $leak_na

@@ -17,9 +17,6 @@ xbias out rp vdd 0 csa_out load_ref ea_tail buf_tail amp_hi vcas vbl fuku_bias
 xshaper out trim0 trim1 0 csa_out amp_hi vcas fuku_shaper
 xfollower out vdd 0 amp_hi fuku_follower
 xdut in sample vdd 0 vbl csa_out ea_tail hold buf_tail fuku_rebalance
-* the blocks of signoff/blocks.toml come from signoff; the others from their own files
-.include $ROOT/build/netlist/fuku_bias.spice
-.include $ROOT/build/netlist/fuku_shaper.spice
 * the droop's second calculation: once pinned, leak_fa x 40 ms / c_hold_pf at the hold's
 * operating point, less what a bare node's rshunt draws (vpin_shunt)
 epin pin_e 0 hold 0 {1-pin}

@@ -366,8 +366,9 @@ XD1_11 d1 g s b sky130_fd_pr__nfet_01v8_lvt w=2 l=1
 XD1_12 d1 g s b sky130_fd_pr__nfet_01v8_lvt w=2 l=1
 .ends
 
-* fuku_mirror_nfet_01v8_lvt_w0p5_l4_r25x1x1_d1: written by fuku::mirror from its parameters (not extracted)
-.subckt fuku_mirror_nfet_01v8_lvt_w0p5_l4_r25x1x1_d1 d0 d1 d2 g s b
+* fuku_mirror_nfet_01v8_lvt_w0p5_l4_r24x1x1_d1: written by fuku::mirror from its parameters (not extracted)
+.subckt fuku_mirror_nfet_01v8_lvt_w0p5_l4_r24x1x1_d1 d0 d1 d2 g s b
+XD1_1 d1 g s b sky130_fd_pr__nfet_01v8_lvt w=0.5 l=4
 XD0_1 d0 g s b sky130_fd_pr__nfet_01v8_lvt w=0.5 l=4
 XD0_2 d0 g s b sky130_fd_pr__nfet_01v8_lvt w=0.5 l=4
 XD0_3 d0 g s b sky130_fd_pr__nfet_01v8_lvt w=0.5 l=4
@@ -392,36 +393,7 @@ XD0_21 d0 g s b sky130_fd_pr__nfet_01v8_lvt w=0.5 l=4
 XD0_22 d0 g s b sky130_fd_pr__nfet_01v8_lvt w=0.5 l=4
 XD0_23 d0 g s b sky130_fd_pr__nfet_01v8_lvt w=0.5 l=4
 XD0_24 d0 g s b sky130_fd_pr__nfet_01v8_lvt w=0.5 l=4
-XD0_25 d0 g s b sky130_fd_pr__nfet_01v8_lvt w=0.5 l=4
-XD0_26 d0 g s b sky130_fd_pr__nfet_01v8_lvt w=0.5 l=4
-XD1_1 d1 g s b sky130_fd_pr__nfet_01v8_lvt w=0.5 l=4
-XD1_2 d1 g s b sky130_fd_pr__nfet_01v8_lvt w=0.5 l=4
 XD2_1 d2 g s b sky130_fd_pr__nfet_01v8_lvt w=0.5 l=4
-XD2_2 d2 g s b sky130_fd_pr__nfet_01v8_lvt w=0.5 l=4
-XD0_27 d0 g s b sky130_fd_pr__nfet_01v8_lvt w=0.5 l=4
-XD0_28 d0 g s b sky130_fd_pr__nfet_01v8_lvt w=0.5 l=4
-XD0_29 d0 g s b sky130_fd_pr__nfet_01v8_lvt w=0.5 l=4
-XD0_30 d0 g s b sky130_fd_pr__nfet_01v8_lvt w=0.5 l=4
-XD0_31 d0 g s b sky130_fd_pr__nfet_01v8_lvt w=0.5 l=4
-XD0_32 d0 g s b sky130_fd_pr__nfet_01v8_lvt w=0.5 l=4
-XD0_33 d0 g s b sky130_fd_pr__nfet_01v8_lvt w=0.5 l=4
-XD0_34 d0 g s b sky130_fd_pr__nfet_01v8_lvt w=0.5 l=4
-XD0_35 d0 g s b sky130_fd_pr__nfet_01v8_lvt w=0.5 l=4
-XD0_36 d0 g s b sky130_fd_pr__nfet_01v8_lvt w=0.5 l=4
-XD0_37 d0 g s b sky130_fd_pr__nfet_01v8_lvt w=0.5 l=4
-XD0_38 d0 g s b sky130_fd_pr__nfet_01v8_lvt w=0.5 l=4
-XD0_39 d0 g s b sky130_fd_pr__nfet_01v8_lvt w=0.5 l=4
-XD0_40 d0 g s b sky130_fd_pr__nfet_01v8_lvt w=0.5 l=4
-XD0_41 d0 g s b sky130_fd_pr__nfet_01v8_lvt w=0.5 l=4
-XD0_42 d0 g s b sky130_fd_pr__nfet_01v8_lvt w=0.5 l=4
-XD0_43 d0 g s b sky130_fd_pr__nfet_01v8_lvt w=0.5 l=4
-XD0_44 d0 g s b sky130_fd_pr__nfet_01v8_lvt w=0.5 l=4
-XD0_45 d0 g s b sky130_fd_pr__nfet_01v8_lvt w=0.5 l=4
-XD0_46 d0 g s b sky130_fd_pr__nfet_01v8_lvt w=0.5 l=4
-XD0_47 d0 g s b sky130_fd_pr__nfet_01v8_lvt w=0.5 l=4
-XD0_48 d0 g s b sky130_fd_pr__nfet_01v8_lvt w=0.5 l=4
-XD0_49 d0 g s b sky130_fd_pr__nfet_01v8_lvt w=0.5 l=4
-XD0_50 d0 g s b sky130_fd_pr__nfet_01v8_lvt w=0.5 l=4
 .ends
 
 * fuku_mirror_pfet_01v8_lvt_w2_l1_r4x32x1_gs_d1: written by fuku::mirror from its parameters (not extracted)
@@ -564,8 +536,8 @@ XD1 sub sub sub sky130_fd_pr__res_xhigh_po_0p35 l=7
 XD2 sub sub sub sky130_fd_pr__res_xhigh_po_0p35 l=7
 .ends
 
-* fuku_mimarray_u12_n15: written by fuku::mimarray from its parameters (not extracted)
-.subckt fuku_mimarray_u12_n15 t b
+* fuku_mimarray_u12_n16: written by fuku::mimarray from its parameters (not extracted)
+.subckt fuku_mimarray_u12_n16 t b
 XC1 t b sky130_fd_pr__cap_mim_m3_1 w=12 l=12
 XC2 t b sky130_fd_pr__cap_mim_m3_1 w=12 l=12
 XC3 t b sky130_fd_pr__cap_mim_m3_1 w=12 l=12
@@ -581,8 +553,11 @@ XC12 t b sky130_fd_pr__cap_mim_m3_1 w=12 l=12
 XC13 t b sky130_fd_pr__cap_mim_m3_1 w=12 l=12
 XC14 t b sky130_fd_pr__cap_mim_m3_1 w=12 l=12
 XC15 t b sky130_fd_pr__cap_mim_m3_1 w=12 l=12
+XC16 t b sky130_fd_pr__cap_mim_m3_1 w=12 l=12
 XD1 b b sky130_fd_pr__cap_mim_m3_1 w=12 l=12
 XD2 b b sky130_fd_pr__cap_mim_m3_1 w=12 l=12
+XD3 b b sky130_fd_pr__cap_mim_m3_1 w=12 l=12
+XD4 b b sky130_fd_pr__cap_mim_m3_1 w=12 l=12
 .ends
 
 * fuku_mimarray_u12_n4: written by fuku::mimarray from its parameters (not extracted)
@@ -593,11 +568,10 @@ XC3 t b sky130_fd_pr__cap_mim_m3_1 w=12 l=12
 XC4 t b sky130_fd_pr__cap_mim_m3_1 w=12 l=12
 .ends
 
-* fuku_resarray_res_xhigh_po_w0p35_u20_r3x3_d1: written by fuku::resarray from its parameters (not extracted)
-.subckt fuku_resarray_res_xhigh_po_w0p35_u20_r3x3_d1 a0 a1 b0 b1 sub
+* fuku_resarray_res_xhigh_po_w0p35_u20_r2x3_d1: written by fuku::resarray from its parameters (not extracted)
+.subckt fuku_resarray_res_xhigh_po_w0p35_u20_r2x3_d1 a0 a1 b0 b1 sub
 XA1 a0 a_1 sub sky130_fd_pr__res_xhigh_po_0p35 l=7
-XA2 a_1 a_2 sub sky130_fd_pr__res_xhigh_po_0p35 l=7
-XA3 a_2 a1 sub sky130_fd_pr__res_xhigh_po_0p35 l=7
+XA2 a_1 a1 sub sky130_fd_pr__res_xhigh_po_0p35 l=7
 XB1 b0 b_1 sub sky130_fd_pr__res_xhigh_po_0p35 l=7
 XB2 b_1 b_2 sub sky130_fd_pr__res_xhigh_po_0p35 l=7
 XB3 b_2 b1 sub sky130_fd_pr__res_xhigh_po_0p35 l=7
@@ -605,20 +579,20 @@ XD1 sub sub sub sky130_fd_pr__res_xhigh_po_0p35 l=7
 XD2 sub sub sub sky130_fd_pr__res_xhigh_po_0p35 l=7
 .ends
 
-* fuku_resarray_res_xhigh_po_w0p69_u6_r1x1_d1: written by fuku::resarray from its parameters (not extracted)
-.subckt fuku_resarray_res_xhigh_po_w0p69_u6_r1x1_d1 a0 a1 b0 b1 sub
-XA1 a0 a1 sub sky130_fd_pr__res_xhigh_po_0p69 l=4.14
-XB1 b0 b1 sub sky130_fd_pr__res_xhigh_po_0p69 l=4.14
-XD1 sub sub sub sky130_fd_pr__res_xhigh_po_0p69 l=4.14
-XD2 sub sub sub sky130_fd_pr__res_xhigh_po_0p69 l=4.14
+* fuku_resarray_res_xhigh_po_w0p35_u5_r1x1_d1: written by fuku::resarray from its parameters (not extracted)
+.subckt fuku_resarray_res_xhigh_po_w0p35_u5_r1x1_d1 a0 a1 b0 b1 sub
+XA1 a0 a1 sub sky130_fd_pr__res_xhigh_po_0p35 l=1.75
+XB1 b0 b1 sub sky130_fd_pr__res_xhigh_po_0p35 l=1.75
+XD1 sub sub sub sky130_fd_pr__res_xhigh_po_0p35 l=1.75
+XD2 sub sub sub sky130_fd_pr__res_xhigh_po_0p35 l=1.75
 .ends
 
-* fuku_resarray_res_xhigh_po_w0p35_u20_r1x1_d1: written by fuku::resarray from its parameters (not extracted)
-.subckt fuku_resarray_res_xhigh_po_w0p35_u20_r1x1_d1 a0 a1 b0 b1 sub
-XA1 a0 a1 sub sky130_fd_pr__res_xhigh_po_0p35 l=7
-XB1 b0 b1 sub sky130_fd_pr__res_xhigh_po_0p35 l=7
-XD1 sub sub sub sky130_fd_pr__res_xhigh_po_0p35 l=7
-XD2 sub sub sub sky130_fd_pr__res_xhigh_po_0p35 l=7
+* fuku_resarray_res_xhigh_po_w0p35_u19_r1x1_d1: written by fuku::resarray from its parameters (not extracted)
+.subckt fuku_resarray_res_xhigh_po_w0p35_u19_r1x1_d1 a0 a1 b0 b1 sub
+XA1 a0 a1 sub sky130_fd_pr__res_xhigh_po_0p35 l=6.65
+XB1 b0 b1 sub sky130_fd_pr__res_xhigh_po_0p35 l=6.65
+XD1 sub sub sub sky130_fd_pr__res_xhigh_po_0p35 l=6.65
+XD2 sub sub sub sky130_fd_pr__res_xhigh_po_0p35 l=6.65
 .ends
 
 * fuku_mos_nfet_01v8_lvt_w5_l0p35_nf4: written by fuku::mos from its parameters (not extracted)
@@ -784,7 +758,7 @@ xcc csa_hi vss fuku_mimarray_u24_n1
 .subckt fuku_bias out rp vdd vss csa_out load_ref ea_tail buf_tail amp_hi vcas vbl
 xn1 rp rp p1_ref csa_out n1_g vss vss fuku_mirror_nfet_01v8_lvt_w2_l1_r4x4x20_gs_d1
 xn2 load_ref out n1_g vss vss fuku_mirror_nfet_01v8_lvt_w2_l1_r4x12_d1
-xn3 n3_ref ea_tail buf_tail n3_ref vss vss fuku_mirror_nfet_01v8_lvt_w0p5_l4_r25x1x1_d1
+xn3 n3_ref ea_tail buf_tail n3_ref vss vss fuku_mirror_nfet_01v8_lvt_w0p5_l4_r24x1x1_d1
 xp1 p1_ref p1_ref amp_hi vcas p1_g vdd vdd fuku_mirror_pfet_01v8_lvt_w2_l1_r4x32x1_gs_d1
 xp2 vbl n3_ref p1_g vdd vdd fuku_mirror_pfet_01v8_lvt_w2_l1_r1x1_d1
 xpf_r p1_ref p1_fm p1_fm p1_g vss fuku_resarray_res_xhigh_po_w0p35_u50_r10x10_d1
@@ -799,13 +773,13 @@ xvbl_r vbl vbl_g vbl_g vss vss fuku_resarray_res_xhigh_po_w0p35_u20_r17x20_d1
 .ends fuku_bias
 
 .subckt fuku_shaper out trim0 trim1 vss csa_out amp_hi vcas
-xc1 sh_x csa_out fuku_mimarray_u12_n15
+xc1 sh_x csa_out fuku_mimarray_u12_n16
 xc2 sh_in out fuku_mimarray_u12_n4
-xrpz csa_out rpz_m rpz_m sh_x vss fuku_resarray_res_xhigh_po_w0p35_u20_r3x3_d1
-xr1 sh_x sh_in sh_x r1_b vss fuku_resarray_res_xhigh_po_w0p69_u6_r1x1_d1
-xr1x sh_x r1x_m r1x_m r1_a vss fuku_resarray_res_xhigh_po_w0p69_u6_r1x1_d1
-xr2 out sh_in out r2_b vss fuku_resarray_res_xhigh_po_w0p35_u20_r1x1_d1
-xr2x out r2x_m r2x_m r2_a vss fuku_resarray_res_xhigh_po_w0p35_u20_r1x1_d1
+xrpz csa_out rpz_m rpz_m sh_x vss fuku_resarray_res_xhigh_po_w0p35_u20_r2x3_d1
+xr1 sh_x sh_in sh_x r1_b vss fuku_resarray_res_xhigh_po_w0p35_u5_r1x1_d1
+xr1x sh_x r1x_m r1x_m r1_a vss fuku_resarray_res_xhigh_po_w0p35_u5_r1x1_d1
+xr2 out sh_in out r2_b vss fuku_resarray_res_xhigh_po_w0p35_u19_r1x1_d1
+xr2x out r2x_m r2x_m r2_a vss fuku_resarray_res_xhigh_po_w0p35_u19_r1x1_d1
 xsw1a r1_a trim0 sh_in vss fuku_mos_nfet_01v8_lvt_w5_l0p35_nf4
 xsw1b r1_b trim1 sh_in vss fuku_mos_nfet_01v8_lvt_w5_l0p35_nf4
 xsw2a r2_a trim0 sh_in vss fuku_mos_nfet_01v8_lvt_w2_l0p35_nf4

@@ -132,7 +132,7 @@ Five choices in it came from scratch runs:
 | sw_b's n-well on the middle node | the hold node's only junction is then p+ in that well, with the buffer's few mV across it between windows |
 | sw_b at L 2 um | at ff, 85 C and 1.14 V (the crossings) the buffer's 10.6 mV across a 0.35 um switch leaked 10.9 pA into the hold, and the CSA moved 56 mV over 40 ms; at 2 um the leak is 37 fA |
 | correction source at L 16 um | the hold level stays between 0.6 and 0.9 V, where the error amplifier's output and the hold buffer's input work (0.615 / 0.596 / 0.634 V with no leakage, 0.852 / 0.876 / 0.829 V with 50 nA, at tt / ss / ff) |
-| hold buffer's tail from n3.d2 (I_P/100) | at I_P/4 from n2 the tail device had only 5 to 60 mV of V_DS at those levels |
+| hold buffer's tail from n3.d2 (I_P/96) | at I_P/4 from n2 the tail device had only 5 to 60 mV of V_DS at those levels |
 
     make sizes-check
 
@@ -426,7 +426,7 @@ V_bl comes from the bias network: a replica V_GS times 1 + 17/20 (bias vbl and v
 about 40 mV over the CSA's own baseline, so the correction source always carries a standing
 current and stays working with no leakage. Sizing puts the loop's crossover x r_t Cf at
 0.31 / 0.28 / 0.33 at tt / ss / ff (DR-18 asks at most 0.5). The error amplifier's and the
-buffer's tails are I_P/100 each, from bias n3. doc/sizing.md, section 7, gives the hold's hand
+buffer's tails are I_P/96 each, from bias n3. doc/sizing.md, section 7, gives the hold's hand
 figures.
 
 In the benches the sequencer runs from a 10 MHz digital clock, W = 20 and P = 200: a 2 us window
