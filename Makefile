@@ -137,7 +137,7 @@ netlist: views
 	cp $(NETLIST) design/netlist/fuku_channel.spice
 
 channel: prims views
-	@echo "fuku_channel: the netlist and fuku_csa's layout are built (build/netlist, build/mag, build/gds); the other blocks and the top are not yet. The open list:"
+	@echo "fuku_channel: the netlist and the five blocks' layouts are built (build/netlist, build/mag, build/gds); the top is not yet. The open list:"
 	@cat signoff/pending
 
 # The crossings study (signoff/crossings.toml), outside CI: each corner with the kit's resistors

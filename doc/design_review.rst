@@ -39,7 +39,7 @@ or mislead without a wrong figure. Figures name their run in the README.
      - an opened feedback MiM crashed the pulse deck
      - medium
      - each figure measured on its own, --may-fail; probed nets are block ports
-     - tests/test_pulse.py; tcltest netlist-good-3; fault feedback_mim_open fails lvs of fuku_csa, its gain entry waits for the whole channel
+     - tests/test_pulse.py; tcltest netlist-good-3; lvs of the five blocks, each port labelled; fault feedback_mim_open fails lvs of fuku_csa, its gain entry waits for the whole channel
    * - DR-6
      - no passive tau holds 40 to 60 ns at ss and ff
      - high
@@ -124,7 +124,7 @@ or mislead without a wrong figure. Figures name their run in the README.
      - time-scaling hides the hold's droop
      - high
      - a real 40 ms hold, C_h 2.14 pF, buffered switch
-     - bench hold_droop, own rows hold_droop_*
+     - bench hold_droop, own rows hold_droop_*; bench rebalance on the extracted blocks
    * - Case 3
      - veto rising inside an open window
      - medium

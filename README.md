@@ -288,23 +288,27 @@ shaper_third_squares at ss, code 3 still settled with the output at 8.5 V. So th
 skips a code whose operating point puts the output outside 0 to 1.3 V, names it, and prints
 trim_skipped; with every code skipped the deck exits 1.
 
-Figures on the schematic (`signoff run signoff/channel.toml` on the tree of d2a948a, the load
-mirror in 10 um fingers; each row also holds on the extracted netlist, which step 5 brings):
+Figures on the schematic (`signoff run signoff/channel.toml` on the tree of 6faa34e: bias n3 at
+24:1:1, C1 of 16 units; each row also holds on the extracted netlist, which step 5 brings):
 
 | row | limit | tt | ss | ff | least margin |
 |---|---|---|---|---|---|
 | trim code | nearest 50 ns | 1 | 3 | 0 | |
-| rise_ns | at most 15 ns | 8.07 | 10.34 | 6.34 | 4.7 ns (ss) |
-| peak_ns | 40 to 60 ns | 52.59 | 51.44 | 52.76 | 7.2 ns (ff) |
-| gain_mv_fc | 1.0 to 2.0 mV/fC | 1.451 | 1.228 | 1.677 | 0.23 mV/fC (ss) |
-| inl_pct | at most 1.0 % | 0.45 | 0.57 | 0.42 | 0.43 % (ss) |
-| enc_e | at most 1200 e | 933 | 1136 | 747 | 64 e (ss) |
-| enc_0na_e | (datasheet) | 921 | 1128 | 731 | |
-| model_dev_pct | at most 30 % | 0.4 | 3.0 | 2.9 | 27 % (ss) |
+| rise_ns | at most 15 ns | 8.09 | 10.36 | 6.35 | 4.6 ns (ss) |
+| peak_ns | 40 to 60 ns | 52.50 | 51.52 | 52.60 | 7.4 ns (ff) |
+| gain_mv_fc | 1.0 to 2.0 mV/fC | 1.481 | 1.251 | 1.712 | 0.25 mV/fC (ss) |
+| inl_pct | at most 1.0 % | 0.43 | 0.56 | 0.42 | 0.44 % (ss) |
+| enc_e | at most 1200 e | 928 | 1128 | 743 | 72 e (ss) |
+| enc_0na_e | (datasheet) | 916 | 1121 | 727 | |
+| model_dev_pct | at most 30 % | 0.8 | 2.6 | 3.3 | 26.7 % (ff) |
 | idd_ua | at most 500 uA | 427 | 390 | 458 | 42 uA (ff) |
-| shift_mv (baseline) | at most 30 mV | 1.02 | 1.35 | 0.81 | 28.7 mV (ss) |
-| psrr_1mhz_db (stretch) | at least 40 dB | 19.7 | 19.1 | 19.9 | missed |
-| baseline sigma (stretch) | at most 5 mV | 3.53 | | | 1.5 mV |
+| shift_mv (baseline) | at most 30 mV | 1.15 | 1.52 | 0.91 | 28.5 mV (ss) |
+| psrr_1mhz_db (stretch) | at least 40 dB | 19.6 | 18.9 | 19.8 | missed |
+| baseline sigma (stretch) | at most 5 mV | 3.23 | | | 1.8 mV |
+
+The run before the new n3 and C1 (d2a948a) gave 933 / 1136 / 747 e, 1.45 / 1.23 / 1.68 mV/fC
+and 52.6 / 51.4 / 52.8 ns; C1/C2 went from 15/4 to 16/4, and `make sizes` re-chose R1, R2 and
+R_pz around it.
 
 With the loop in the netlist, ENC gained its correction source (the noise bench's run before the
 loop gave 941 / 1149 / 752 e at 3bcd395) and idd its error amplifier and hold buffer. PSRR lost
@@ -337,8 +341,8 @@ at tt / ss / ff, caught by spec:enc at tt and ss. Not by the noise alone, as DR-
 (sizing: 1079 / 1350 / 839 e): the narrow device's V_GS rises from 0.51 to 0.62 V at tt, so the
 CSA's baseline (V_GS x 1.7) rises from 0.86 to 1.05 V; the load keeps 0.17 V of V_SD against its
 V_DSsat of 0.25 V, the CSA's open-loop gain falls, and the gain falls to a quarter.
-shaper_third_squares (R2's part at 7 of its 20 squares a unit) is caught by spec:peaking: 32.5 ns
-at ff after the trim search.
+shaper_third_squares (R2's part at 7 of its 19 squares a unit) is caught by spec:peaking: 33.0 ns
+at ff after the trim search (6faa34e).
 
 `make second` (analysis/second.py) checks the figures at tt against hand figures from the sizing.
 It reads signoff's spec/values.csv, the pulse, linearity and hold_droop run logs, enc_check.json
@@ -453,29 +457,29 @@ with 50 nA at ss found the kit resistor's spurious solution (sh_x at 66 V) befor
 The row baseline passes with the loop dead (second review of the plan, case 1). The own rows
 hold the CSA output too, which a dead loop leaves 50 nA x r_t under its level.
 
-Figures on the schematic (`signoff run signoff/channel.toml` on the tree of d2a948a):
+Figures on the schematic (`signoff run signoff/channel.toml` on the tree of 6faa34e):
 
 | row | limit | tt | ss | ff | least margin |
 |---|---|---|---|---|---|
-| baseline_leak | at most 30 mV | 6.48 | 8.59 | 5.12 | 21.4 mV (ss) |
-| baseline_leak_inl | at most 1.0 % | 0.33 | 0.48 | 0.58 | 0.42 % (ff) |
-| hold_droop_csa | at most 30 mV | 6.21 | 7.91 | 5.02 | 22.1 mV (ss) |
-| hold_droop_out | at most 30 mV | 0.98 | 1.24 | 0.80 | 28.8 mV (ss) |
-| hold_droop_windows | at most 30 mV | 6.19 | 8.04 | 4.91 | 22.0 mV (ss) |
-| hold_droop_growth | at most 1.0 | 0.03 | 0.00 | 0.00 | 0.97 (tt) |
-| veto_tail_csa | at most 30 mV | 0.29 | 0.32 | 0.18 | 29.7 mV (ss) |
+| baseline_leak | at most 30 mV | 6.42 | 8.54 | 5.05 | 21.5 mV (ss) |
+| baseline_leak_inl | at most 1.0 % | 0.38 | 0.54 | 0.32 | 0.46 % (ss) |
+| hold_droop_csa | at most 30 mV | 6.17 | 7.94 | 5.04 | 22.1 mV (ss) |
+| hold_droop_out | at most 30 mV | 1.10 | 1.41 | 0.90 | 28.6 mV (ss) |
+| hold_droop_windows | at most 30 mV | 6.16 | 8.01 | 4.90 | 22.0 mV (ss) |
+| hold_droop_growth | at most 1.0 | 0.00 | 0.00 | 0.00 | 1.0 (tt) |
+| veto_tail_csa | at most 30 mV | 0.28 | 0.31 | 0.15 | 29.7 mV (ss) |
 | veto_tail_out | at most 30 mV | 0.06 | 0.07 | 0.04 | 29.9 mV (ss) |
 
 The residues of 5 to 8.5 mV at the CSA output are the loop's own, with 50 nA on, and they are the
-same after a 40 ms hold and after each real window. The hold node falls 0.327 / 0.354 / 0.328 mV
+same after a 40 ms hold and after each real window. The hold node falls 0.328 / 0.356 / 0.331 mV
 over 40 ms at tt / ss / ff. The deck's second calculation, the node's leakage at its operating
-point times 40 ms over the capacitance it sees, gives 0.333 / 0.358 / 0.336 mV (18.0 / 21.8 /
-16.0 fA on 2.16 / 2.43 / 1.91 pF). `make second` compares the two at tt. The growth figure counts the first
+point times 40 ms over the capacitance it sees, gives 0.331 / 0.362 / 0.338 mV (17.9 / 22.0 /
+16.1 fA on 2.16 / 2.43 / 1.91 pF). `make second` compares the two at tt. The growth figure counts the first
 change as at least 0.1 mV, so residues that move less than that read near 0.
 
 **The fault stuck_sample** (tests/faults/stuck_sample.patch, sample tied low in rtl/, built with
-`make views rtl`) is caught by baseline_leak: 66.7 to 89.6 mV over the three corners. In the same
-run the row baseline reads 10.6 / 14.1 / 12.4 mV at tt / ss / ff and passes.
+`make views rtl`) is caught by baseline_leak: 66.7 to 89.6 mV over the three corners (6faa34e). In
+the run at d2a948a the row baseline read 10.6 / 14.1 / 12.4 mV at tt / ss / ff with it, and passed.
 
 ## The crossings
 
@@ -556,8 +560,15 @@ through the loader that the netlist uses. design/layout/layout.tcl draws a block
 in a scratch cell for the sizes their calls return, then again at places computed from those
 sizes and from the other parts' boxes; no coordinate of a part is typed. The nets are drawn with
 `fuku::wire`, and `fuku::pinlabel` puts each port on the pin's own metal in the block's top cell.
-`make views` writes build/mag/fuku_<block>.mag and build/gds/fuku_<block>.gds. fuku_csa,
-fuku_follower and fuku_rebalance are drawn; fuku_bias, fuku_shaper and the top follow.
+`make views` writes build/mag/fuku_<block>.mag and build/gds/fuku_<block>.gds for the five
+blocks; the top follows.
+
+Two parts were re-sized on their way into the layout, since neither folded into a floorplan of
+this size. Bias n3 at 25:1:1 has odd counts, so fuku::mirror draws it with four fingers a unit,
+a row of 240 um (its centroid form 166 x 74 um). At 24:1:1 it takes one finger a unit, a row of
+26 fingers, 121 x 2 um, and the tails carry I_P/96. Shaper C1 of 15 units was a single row of
+218 um, because fuku::mimarray puts only an even count into two rows. At 16 units it is two rows
+of eight, and C1/C2 is 4. `make sizes` re-chose R1, R2 and R_pz around the new C1.
 
 ### fuku_csa
 
@@ -579,6 +590,32 @@ Two parts changed on their way into the layout:
   against 2567 um2, the predicted figures of `make sizes` unchanged.
 - In a centroid mirror, d0's strap lay 0.16 um from d1's metal3 strap, so no via2 could land on
   it. The metal2 straps are now as wide as a via2 and keep m3.2 from the metal3 strap.
+
+### fuku_bias
+
+fuku_bias has three rows. The bottom row holds the gate filters and V_cas: nf_c, nf_r, pf_r, pf_c,
+vcas_c, then vcas_r and the V_cas replica. The two filter resistors are turned upside down so that
+their pins face the mirrors, and the V_bl multiplier (vbl_r and its replica) sits under them. The
+middle row holds the mirrors n1, n2, p2 and p1, upside down, with their gates towards the filters.
+n3 runs along the top. Between the bottom row and the mirrors lies a channel of metal2 tracks
+that carries rp, n1_g, p1_ref, p1_g, vcas and vbl. Pins above a track drop to it on metal1, and
+pins below rise on metal3, or on metal4 from a capacitor's top plate, so no two nets cross on
+one metal. A vss rail on metal1 runs under the bottom row. nf_c's plate carries vss up the
+block's left side to the mirrors, and metal1 straps join the nfet mirrors' source and body
+straps to n3's body. pf_c's plate carries vdd up between n2 and p2 to a metal2 rail over the
+pfet mirrors. n3_ref rises from p2 over the mirrors and n3 and runs back along n3's top to its
+gate and its diode.
+
+### fuku_shaper
+
+fuku_shaper has C1 along its bottom, with C_c at its right end and the cascode over C_c, so the
+high-impedance node amp_hi is about 2 um long. The top row holds R_pz at the left, the R1 and R2
+branches side by side in one orientation with their trim switches over them, C2, and the input
+device at the right. sh_in collects the switches' sources and the far ends of R1 and R2 in a
+metal4 lane, rises beside C2 to its top plate and reaches the input device's gate. The trim
+wires run over the switches along the block's top edge, at least 20 um from C1, sh_x and csa_out.
+csa_out runs down C1's left edge to its bottom plate, and a metal3 vss track over C1 picks up
+every resistor's tap and the switches' body line.
 
 ### fuku_follower and fuku_rebalance
 
@@ -623,51 +660,58 @@ klayout.db, and one from Magic's GDS of a catalog ring.
 
 ### Sign-off of the blocks
 
-signoff/blocks.toml runs drc, lvs and pex (`parasitics = "rc"`) of each drawn block against
-build/netlist/fuku_<block>.spice, and its own rows. Its area row gives each block the share of
+signoff/blocks.toml runs drc, lvs and pex (`parasitics = "rc"`) of each block against
+build/netlist/fuku_<block>.spice, and its own rows. Its area rows give each block the share of
 the channel's 40000 um2 that its primitives take of all the channel's (make sizes: fuku_csa 8651
-of 22255 um2, so 15548 um2). The bench csa (benches/csa.sp) runs the extracted fuku_csa inside
-the channel's other blocks, trim code 1, the window held open, and holds the preamplifier's rise
-to the specification's 15 ns. signoff supplies every block that signoff/blocks.toml lists as its
-extraction; the deck includes the others from build/netlist. Its two faults are the specification's:
+of 22359 um2, so 15476 um2). The bench csa (benches/csa.sp) runs the extracted fuku_csa inside
+the channel's other blocks, all extracted, trim code 1, the window held open, and holds the
+preamplifier's rise to the specification's 15 ns. Its two faults are the specification's:
 guard_ring (the ring deleted) must fail `make guardcheck`, and feedback_mim_open (Cf's top plate
 cut from the input) must fail lvs of fuku_csa.
 
 The bench rebalance (benches/rebalance.sp) runs the first 40 ms hold of the channel's
-hold_droop deck on the extracted fuku_rebalance in the channel's other blocks, and holds the own
-check hold_droop_csa.
+hold_droop deck on the extracted blocks, and holds the own check hold_droop_csa.
 
-Results (`make signoff-blocks` on the tree of a1d80f5, run before it was committed, SIGNOFF
-PASS, 2.5 minutes on six cores; fuku_csa's schematic column from `signoff sim signoff/blocks.toml
-csa --schematic` at 26f27f7):
+Results (`make signoff-blocks` on the tree of 6faa34e, SIGNOFF PASS, 7.4 minutes on three
+cores; fuku_csa's schematic column from `signoff sim signoff/blocks.toml csa --schematic` on the
+same tree):
 
 | figure | limit | tt | ss | ff | least margin |
 |---|---|---|---|---|---|
-| csa_rise, extracted | at most 15 ns | 8.28 | 9.92 | 7.06 | 5.1 ns (ss) |
-| csa_rise, schematic | | 8.07 | 9.97 | 6.49 | |
-| rebalance_hold_csa, extracted | at most 30 mV | 6.21 | 7.89 | 5.00 | 22.1 mV (ss) |
-| fuku_csa.area_um2 | at most 15548 um2 | 12867 | | | 2681 um2 |
-| fuku_follower.area_um2 | at most 1913 um2 | 1325 | | | 588 um2 |
-| fuku_rebalance.area_um2 | at most 3133 um2 | 2441 | | | 692 um2 |
-| wiring_fF: fuku_csa, fuku_follower, fuku_rebalance | | 907, 19.6, 104 | | | |
+| csa_rise, extracted | at most 15 ns | 8.26 | 9.89 | 7.03 | 5.1 ns (ss) |
+| csa_rise, schematic | | 8.09 | 9.99 | 6.51 | |
+| rebalance_hold_csa, extracted | at most 30 mV | 6.13 | 7.88 | 4.95 | 22.1 mV (ss) |
 
-Sizing predicts 1490 um2 for fuku_follower and 2441 um2 for fuku_rebalance (their primitives
-with the 40 % routing allowance); the layouts take 1325 and 2441 um2.
+| block | size, um | area, um2 | its row | sizing's prediction | wiring_fF | drc, lvs |
+|---|---|---|---|---|---|---|
+| fuku_csa | 140.7 x 91.2 | 12867 | at most 15476 | 12111 | 907 | pass, 268 devices, 6 ports |
+| fuku_bias | 127.2 x 67.8 | 8631 | at most 9106 | 7126 | 355 | pass, 204 devices, 11 ports |
+| fuku_shaper | 155.1 x 57.4 | 8910 | at most 10393 | 8134 | 255 | pass, 93 devices, 7 ports |
+| fuku_follower | 28.2 x 47.0 | 1325 | at most 1904 | 1490 | 19.6 | pass, 6 devices, 4 ports |
+| fuku_rebalance | 49.9 x 48.7 | 2441 | at most 3119 | 2442 | 104 | pass, 47 devices, 9 ports |
+
+Sizing's prediction is each block's primitives with the 40 % routing allowance. fuku_bias is 21 %
+over it: its row of mirrors and n3 are 127 and 121 um long and 4 and 2 um high, so the block is
+as wide as they are and the bottom row leaves 13 um under its resistors to the V_bl multiplier.
+fuku_shaper is 10 % over, with about 47 x 27 um empty in its top row between R_pz and R1. Most
+of fuku_shaper's wiring is the capacitor arrays' own: C1's plate to substrate (57 fF) and its
+spines over the plate (54 fF from csa_out to sh_x). Its trim nets couple neither to csa_out nor
+to sh_x.
 
 The hold node after extraction carries 24.3 fF of wiring, 21.5 fF of it to vss; its coupling to
 the switched nets is 0.22 fF to mid and 0.09 fF to sample_b. Its leakage paths are sw_b's drain
 junction (its well on mid, which the buffer holds at the hold's level), the buffer's input gate
-and the correction source's gate. Over the 40 ms hold the extracted block droops 0.007 / 0.100 /
--0.010 mV at tt / ss / ff, and the deck's second calculation gives 0.002 / 0.101 / -0.023 mV
-(0.11 / 6.2 / -1.1 fA on 2.18 / 2.45 / 1.93 pF). The schematic's droop is larger, 0.327 / 0.354 /
-0.328 mV from 18.0 / 21.8 / 16.0 fA; the difference in leakage between the schematic and the
-extraction is not analysed yet. Both are far under the own check's 30 mV.
+and the correction source's gate. Over the 40 ms hold the extracted blocks droop 0.011 / 0.108 /
+-0.010 mV at tt / ss / ff, and the deck's second calculation gives 0.008 / 0.107 / -0.016 mV
+(0.44 / 6.6 / -0.78 fA on 2.18 / 2.45 / 1.93 pF; 6faa34e). The schematic's droop is larger, 0.328 /
+0.356 / 0.331 mV from 17.9 / 22.0 / 16.1 fA; the difference in leakage between the schematic and
+the extraction is not analysed yet. Both are far under the own check's 30 mV.
 
 fuku_csa is 140.7 x 91.2 um. Sizing predicts 12111 um2 for it (its primitives' 8651 um2 with
 the 40 % routing allowance), so the layout is 6 % over. The largest empty areas are over the
 input device's ring and over the filter resistor. The extracted input net carries 77 fF of
 wiring and coupling (the C elements on in and in__* in build/signoff/blocks/netlists/fuku_csa.spice),
-under 1 % of the detector's 10 pF. The rise moves by +2.7 / -0.5 / +8.8 % at tt / ss / ff
+under 1 % of the detector's 10 pF. The rise moves by +2.1 / -1.0 / +8.0 % at tt / ss / ff
 against the same bench on the schematic; csa_hi, the CSA's high-impedance node, gains 119 fF
 and the load's gate 199 fF. drc passes in the kit's KLayout deck and in Magic's full rules, lvs
 matches 268 devices and 6 ports, and both faults are caught: guard_ring by `make guardcheck`
