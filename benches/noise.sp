@@ -14,6 +14,8 @@ rshot nshot 0 1
 gshot 0 in nshot 0 {sqrt(2*1.602176634e-19*ileak_na*1e-9/(4*1.380649e-23*300.15*1))}
 xdut in out rp trim0 trim1 vdd vdd 0 fuku_channel
 .include $ROOT/benches/trim_search.inc
+* ngspice runs no .noise under KLU, which signoff/channel.toml asks for
+.option sparse
 .control
 tran 0.1n 150n
 meas tran noise_base find v(out) at=9.9n

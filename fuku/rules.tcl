@@ -87,6 +87,13 @@ fuku::rule via3.5       0.090 "metal3 enclosure of via3, two adjacent edges"
 fuku::rule m4.1         0.300 "metal4 width"
 fuku::rule m4.2         0.300 "metal4 spacing"
 fuku::rule m4.3         0.065 "metal4 enclosure of via3"
+# --- via4 and metal5, for wiring over the blocks
+fuku::rule via4.1       0.800 "via4 size"
+fuku::rule via4.4       0.190 "metal4 enclosure of via4"
+fuku::rule m5.1         1.600 "metal5 width"
+fuku::rule m5.2         1.600 "metal5 spacing"
+fuku::rule m5.3         0.310 "metal5 enclosure of via4"
+fuku::rule m5.4         4.000 "metal5 area, um2"
 # the model's size range of cap_mim_m3_1 (DR-10). The combined continuous model states none; these
 # are the kit's own, from its Magic generator (sky130A.tcl, sky130_fd_pr__cap_mim_m3_1_defaults).
 # Kept here, not as a device, so that fuku::mos and fuku::pair never take a capacitor for a fet.

@@ -2,8 +2,8 @@
 
 namespace eval fuku::wire {
     # metals a wire may run on, and the via up from each
-    variable metals {metal1 metal2 metal3 metal4}
-    variable up {metal1 via1 metal2 via2 metal3 via3}
+    variable metals {metal1 metal2 metal3 metal4 metal5}
+    variable up {metal1 via1 metal2 via2 metal3 via3 metal4 via4}
 }
 
 # a via's geometry in nm: Magic's drawn contact (the cut and its least enclosure all round),
@@ -28,6 +28,12 @@ proc fuku::wire::via {via} {
             set m3 [expr {$cut + 2 * [$r via3.5]}]
             set m4 [expr {$cut + 2 * [$r m4.3]}]
             return [list [expr {$cut + 2 * [$r via3.4]}] [list $m3 [fuku::wire::long m3.6 $m3]] [list $m4 $m4]]
+        }
+        via4 {
+            set cut [$r via4.1]
+            set d [expr {$cut + 2 * [$r via4.4]}]
+            set m5 [expr {max($cut + 2 * [$r m5.3], [$r m5.1])}]
+            return [list $d [list $d $d] [list $m5 [fuku::wire::long m5.4 $m5]]]
         }
     }
     error "fuku: wire: no via $via"
@@ -302,7 +308,7 @@ proc fuku::wire {args} {
 
 # a metal's least width, nm
 proc fuku::wire::least {metal} {
-    return [fuku::draw::r [dict get {metal1 m1.1 metal2 m2.1 metal3 m3.1 metal4 m4.1} $metal]]
+    return [fuku::draw::r [dict get {metal1 m1.1 metal2 m2.1 metal3 m3.1 metal4 m4.1 metal5 m5.1} $metal]]
 }
 
 # fuku::pinlabel -net NAME -on instance/pin ?-index n?: the pin's rect painted on its metal in the

@@ -82,12 +82,20 @@ test wire-good-4 {to a point: no via there, and the path ends on it} -body {
     list [dict get $r vias] [lrange [dict get $r points] end-1 end] [dict get $r width_um]
 } -result {1 {30 3} 0.14}
 
+test wire-good-5 {over the devices on metal5: a via stack from metal1 at each end, DRC clean, the same net} -body {
+    set p [wire_parent good5]
+    set r [fuku::wire -from wa/g -to wb/s -metal metal5 -width 1.6 -through {2 7}]
+    fuku::pinlabel -net z -on wa/g
+    lassign [wire_check $p] n text
+    list $n [dict get $r vias] [fets_on $text z]
+} -result {0 8 {4 4}}
+
 test wire-bad-1 {a layer that is no metal} -body {
     wire_parent bad1
     set err [catch {fuku::wire -from wa/d -to wb/g -metal poly} msg]
     load fuku_test_top
     list $err $msg
-} -result {1 {fuku: wire: -metal poly is not one of metal1 metal2 metal3 metal4}}
+} -result {1 {fuku: wire: -metal poly is not one of metal1 metal2 metal3 metal4 metal5}}
 test wire-bad-2 {a pin the cell does not have} -body {
     wire_parent bad2
     set err [catch {fuku::wire -from wa/d -to wb/q -metal metal2} msg]
@@ -104,9 +112,11 @@ test wire-bad-4 {a width under the metal's least, and one off the 0.01 um grid} 
     wire_parent bad4
     set a [catch {fuku::wire -from wa/d -to wb/g -metal metal3 -width 0.29} ma]
     set b [catch {fuku::wire -from wa/d -to wb/g -metal metal2 -width 0.145} mb]
+    set c [catch {fuku::wire -from wa/d -to wb/g -metal metal5 -width 1.59} mc]
     load fuku_test_top
-    list $a [string match "fuku: wire: -width 0.29 um: *" $ma] $b [string match "fuku: wire: -width 0.145 um: *" $mb]
-} -result {1 1 1 1}
+    list $a [string match "fuku: wire: -width 0.29 um: *" $ma] $b [string match "fuku: wire: -width 0.145 um: *" $mb] \
+        $c [string match "fuku: wire: -width 1.59 um: want at least 1.6 um*" $mc]
+} -result {1 1 1 1 1 1}
 test wire-bad-5 {-through with an odd count, a point on no metal, an end that is neither pin nor point} -body {
     wire_parent bad5
     set a [catch {fuku::wire -from wa/d -to wb/g -metal metal2 -through {1 2 3}} ma]
@@ -114,7 +124,7 @@ test wire-bad-5 {-through with an odd count, a point on no metal, an end that is
     set c [catch {fuku::wire -from wa -to wb/g -metal metal2} mc]
     load fuku_test_top
     list $a $ma $b $mb $c $mc
-} -result {1 {fuku: wire: -through wants x y pairs} 1 {fuku: wire: -from: poly is not one of metal1 metal2 metal3 metal4} 1 {fuku: wire: 'wa' is not instance/pin}}
+} -result {1 {fuku: wire: -through wants x y pairs} 1 {fuku: wire: -from: poly is not one of metal1 metal2 metal3 metal4 metal5} 1 {fuku: wire: 'wa' is not instance/pin}}
 test wire-bad-6 {a refused wire paints nothing} -body {
     set p [wire_parent bad6]
     select top cell

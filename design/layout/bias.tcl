@@ -7,35 +7,39 @@ namespace eval fuku::layout::bias {}
 proc fuku::layout::bias {args} {
     begin bias $args
     set g 2.0
+    set ga 1.5
     set ch 7.0
 
     # row A: the gate filters' capacitors and resistors, V_cas's capacitor; the resistors
     # upside down at the row's top, so that every pin faces the mirrors
     place bias nf_c 0 0
-    set x [expr {$w(nf_c) + $g}]
+    set x [expr {$w(nf_c) + $ga}]
     set top [expr {max($h(nf_c), $h(pf_c), $h(vcas_c))}]
     place bias nf_r $x [expr {$top - $h(nf_r)}] v
     place bias vbl_r $x $ch
-    set x [expr {$x + $w(nf_r) + $g}]
+    set x [expr {$x + $w(nf_r) + $ga}]
     place bias pf_r $x [expr {$top - $h(pf_r)}] v
-    set x [expr {$x + $w(pf_r) + $g}]
+    set x [expr {$x + $w(pf_r) + $ga}]
     place bias pf_c $x 0
-    set x [expr {$x + $w(pf_c) + $g}]
+    set x [expr {$x + $w(pf_c) + $ga}]
     place bias vcas_c $x 0
-    set x [expr {$x + $w(vcas_c) + $g}]
+    set x [expr {$x + $w(vcas_c) + $ga}]
     place bias vcas_r $x [expr {$top - $h(vcas_r)}] v
-    place bias vcas [expr {$x + $w(vcas_r) + $g}] [expr {$top - $h(vcas)}]
+    place bias vcas [expr {$x + $w(vcas_r) + $ga}] [expr {$top - $h(vcas)}]
     lassign [bbox vbl_r] - - vx2
-    place bias vbl [expr {$vx2 + $g}] $ch
+    place bias vbl [expr {$vx2 + $ga}] $ch
 
-    # row B: the mirrors, upside down, gates towards row A
+    # row B: the mirrors, upside down, gates towards row A; p2 over p1's left end, in the
+    # channel under n3, clear of p1's third drain
     set y [expr {$top + $ch}]
-    set hb [expr {max($h(n1), $h(n2), $h(p1), $h(p2))}]
+    set hb [expr {max($h(n1), $h(n2), $h(p1))}]
     set x 0
-    foreach part {n1 n2 p2 p1} {
+    foreach part {n1 n2 p1} {
         place bias $part $x [expr {$y + $hb - $h($part)}] v
         set x [expr {$x + $w($part) + $g}]
     }
+    lassign [bbox p1] p1_left
+    place bias p2 [expr {$p1_left + 4.5}] [expr {$y + $hb + 2.2}]
 
     # row C: n3, the loop's tails
     place bias n3 0 [expr {$y + $hb + $ch}]
@@ -93,10 +97,12 @@ proc fuku::layout::bias::wires {} {
     wire -from p1/g0 -to [list [g [cx p1/g0]] $t3 metal2] -metal metal1 -width 0.2
     wire -from pf_r/a0 -to [list [g [cx pf_r/a0]] $t3 metal2] -metal metal3 -width $s
 
-    # p1_g: the pfet mirrors' filtered gate, its filter's resistor and capacitor
-    set x1 [g [cx p2/g]]
+    # p1_g: the pfet mirrors' filtered gate, its filter's resistor and capacitor; up to p2
+    # over n2's right end, beside the vdd riser
+    lassign [bbox n2] - - n2_right
+    set x1 [g [expr {$n2_right - 1.3}]]
     set x2 [g [cx pf_c/t]]
-    wire -from p2/g -to [list $x1 $t2 metal2] -metal metal1 -width 0.2
+    wire -from p2/g -to [list $x1 $t2 metal2] -metal metal2 -vmetal metal3 -width $s
     wire -from p1/g -to [list [g [cx p1/g]] $t2 metal2] -metal metal1 -width 0.2
     wire -from pf_r/b1 -to [list $x2 $t2] -metal metal2 -vmetal metal3 -width $s -bend vh
     wire -from pf_c/t -to [list $x2 $t2 metal2] -metal metal4 -width $s
@@ -130,9 +136,9 @@ proc fuku::layout::bias::wires {} {
     lassign [bbox pf_r] - - pfr_right
     set xr [g [expr {($pfr_right + $pfc_left) / 2.0}]]
     set xp [g [expr {[lindex [pin p2/d0] 0] + 0.16}]]
-    wire -from vbl_r/a0 -to [list $xr $t1] -metal metal2 -width $s -through [list [g [cx vbl_r/a0]] $v1 $xr $v1]
-    wire -from p2/d0 -to [list $xp $t1 metal2] -metal metal1 -width 0.2 -through [list $xp [g [cy p2/d0]]]
-    wire -from [list $xp $t1] -to [list $xr $t1] -metal metal2 -width $s
+    wire -from vbl_r/a0 -to [list $xr $t0] -metal metal2 -width $s -through [list [g [cx vbl_r/a0]] $v1 $xr $v1]
+    wire -from p2/d0 -to [list $xp $t0 metal2] -metal metal3 -width $s -through [list $xp [g [cy p2/d0]]]
+    wire -from [list $xp $t0] -to [list $xr $t0] -metal metal2 -width $s
     wire -from vbl/d -to [list [g [cx vbl/d]] $v1] -metal metal2 -width $s
     set xg [g [expr {[lindex [bbox vbl] 0] - 1.0}]]
     set yg [g [cy vbl_r/a1]]
@@ -146,10 +152,11 @@ proc fuku::layout::bias::wires {} {
     set yb [g 0.4]
     lassign [bbox vcas] - - vcas_right
     wire -from [list 0.4 $yb] -to [list [g [expr {$vcas_right + 0.5}]] $yb] -metal metal1 -width $p
+    # each plate's run lies over its own plate: capm.11 keeps other metal3 1.34 um from a MIM
     foreach c {nf_c vcas_c} {
-        wire -from $c/b -to [list [g [cx $c/b]] $yb metal1] -metal metal3 -width $p
+        wire -from $c/b -to [list [g [expr {[lindex [pin $c/b] 0] + $p / 2.0}]] $yb metal1] -metal metal3 -width $p
     }
-    set xl [g [cx nf_c/b]]
+    set xl [g [expr {[lindex [pin nf_c/b] 0] + $p / 2.0}]]
     wire -from nf_c/b -to [list $xl $u1 metal2] -metal metal3 -width $p
     set xn [g [expr {[lindex [pin n1/b] 0] + 0.16}]]
     wire -from [list $xl $u1] -to [list $xn $u1] -metal metal2 -width $p
@@ -186,9 +193,9 @@ proc fuku::layout::bias::wires {} {
         }
     }
 
-    # vdd: the filter capacitor's plate up between n2 and p2, a rail over the pfet mirrors
+    # vdd: the filter capacitor's plate up between n2 and p1, a rail over the pfet mirrors
     lassign [bbox p1] - - p1_right
-    set xc [g [cx pf_c/b]]
+    set xc [g [expr {[lindex [pin pf_c/b] 0] + $p / 2.0}]]
     wire -from pf_c/b -to [list $xc $u1 metal2] -metal metal3 -width $p
     wire -from [list $xc $u1] -to [list [g [expr {$p1_right - 0.5}]] $u1] -metal metal2 -width $p
     foreach part {p2 p1} {

@@ -288,6 +288,18 @@ shaper_third_squares at ss, code 3 still settled with the output at 8.5 V. So th
 skips a code whose operating point puts the output outside 0 to 1.3 V, names it, and prints
 trim_skipped; with every code skipped the deck exits 1.
 
+After the new n3 and C1 the leakage deck's operating point at ff settled in r_t's spurious
+solution (the CSA output at 5.6 V, r_t at -728 V), where a `.nodeset` on the CSA output did
+nothing under `noopiter`. The deck now finds its operating point by source stepping
+(`.option gminsteps=0 srcsteps=20`), which gives the same figures at tt and ss as before.
+
+**The solver.** signoff/channel.toml and signoff/blocks.toml run ngspice with `klu`, its KLU
+sparse solver. It gives the same figures on the schematic (every figure of `signoff run
+signoff/channel.toml` within 3.2e-5 of its value with the default solver, on the tree of
+6faa34e), and it runs the extracted blocks' benches four times faster (the bench csa at tt:
+51 s against 207 s on one core). ngspice runs no `.noise` under KLU, so benches/noise.sp, and
+enc_check's copy of it, switch back with `.option sparse`.
+
 Figures on the schematic (`signoff run signoff/channel.toml` on the tree of 6faa34e: bias n3 at
 24:1:1, C1 of 16 units; each row also holds on the extracted netlist, which step 5 brings):
 
@@ -596,14 +608,15 @@ Two parts changed on their way into the layout:
 fuku_bias has three rows. The bottom row holds the gate filters and V_cas: nf_c, nf_r, pf_r, pf_c,
 vcas_c, then vcas_r and the V_cas replica. The two filter resistors are turned upside down so that
 their pins face the mirrors, and the V_bl multiplier (vbl_r and its replica) sits under them. The
-middle row holds the mirrors n1, n2, p2 and p1, upside down, with their gates towards the filters.
+middle row holds the mirrors n1, n2 and p1, upside down, with their gates towards the filters, and
+p2 stands over p1's left end, in the channel under n3.
 n3 runs along the top. Between the bottom row and the mirrors lies a channel of metal2 tracks
 that carries rp, n1_g, p1_ref, p1_g, vcas and vbl. Pins above a track drop to it on metal1, and
 pins below rise on metal3, or on metal4 from a capacitor's top plate, so no two nets cross on
 one metal. A vss rail on metal1 runs under the bottom row. nf_c's plate carries vss up the
 block's left side to the mirrors, and metal1 straps join the nfet mirrors' source and body
-straps to n3's body. pf_c's plate carries vdd up between n2 and p2 to a metal2 rail over the
-pfet mirrors. n3_ref rises from p2 over the mirrors and n3 and runs back along n3's top to its
+straps to n3's body. pf_c's plate carries vdd up between n2 and p1 to a metal2 rail over the
+pfet mirrors. n3_ref rises from p2 over n3 and runs back along n3's top to its
 gate and its diode.
 
 ### fuku_shaper
@@ -646,7 +659,15 @@ the area; on a square pin the pads lie the way the wire leaves it). The call ret
 of vias; a bad metal, width, point or pin stops with `fuku: wire:` and draws nothing. A via on a
 bus narrower than the via sticks out inward, so it is landed at the bus's end, over the end
 region's own strap; along the rest of a bus the cell keeps its other metal1 at m1.2. Metal3 keeps
-capm.11's 1.34 um from a MIM it is not part of. tests/wire.tcl holds its cases.
+capm.11's 1.34 um from a MIM it is not part of. The metals run from metal1 to metal5; metal5
+(1.6 um wide, its via4 pads 1.6 by 2.5 um for m5.4) is free over every block, so the top's long
+runs can cross them. tests/wire.tcl holds its cases.
+
+Where a pad is wider than a small pin, the call centres the pad flush with the pin's outer edge
+but lets the run keep its own line through the pin. With metal1 to metal4 the pads cover the
+offset; with metal5 the 35 nm step between the run and its pad is a notch that Magic reports as
+m5.2, so a metal5 run into a small pin must arrive on the pad's own line. No test holds this
+case yet.
 
 ### The guard-ring rule
 
@@ -673,8 +694,9 @@ The bench rebalance (benches/rebalance.sp) runs the first 40 ms hold of the chan
 hold_droop deck on the extracted blocks, and holds the own check hold_droop_csa.
 
 Results (`make signoff-blocks` on the tree of 6faa34e, SIGNOFF PASS, 7.4 minutes on three
-cores; fuku_csa's schematic column from `signoff sim signoff/blocks.toml csa --schematic` on the
-same tree):
+cores, and again with KLU and the narrower fuku_bias, 3.5 minutes on five cores, the same rows to
+0.01; fuku_csa's schematic column from `signoff sim signoff/blocks.toml csa --schematic` on the
+tree of 6faa34e):
 
 | figure | limit | tt | ss | ff | least margin |
 |---|---|---|---|---|---|
@@ -685,14 +707,15 @@ same tree):
 | block | size, um | area, um2 | its row | sizing's prediction | wiring_fF | drc, lvs |
 |---|---|---|---|---|---|---|
 | fuku_csa | 140.7 x 91.2 | 12867 | at most 15476 | 12111 | 907 | pass, 268 devices, 6 ports |
-| fuku_bias | 127.2 x 67.8 | 8631 | at most 9106 | 7126 | 355 | pass, 204 devices, 11 ports |
+| fuku_bias | 120.6 x 67.8 | 8188 | at most 9106 | 7126 | 356 | pass, 204 devices, 11 ports |
 | fuku_shaper | 155.1 x 57.4 | 8910 | at most 10393 | 8134 | 255 | pass, 93 devices, 7 ports |
 | fuku_follower | 28.2 x 47.0 | 1325 | at most 1904 | 1490 | 19.6 | pass, 6 devices, 4 ports |
 | fuku_rebalance | 49.9 x 48.7 | 2441 | at most 3119 | 2442 | 104 | pass, 47 devices, 9 ports |
 
-Sizing's prediction is each block's primitives with the 40 % routing allowance. fuku_bias is 21 %
-over it: its row of mirrors and n3 are 127 and 121 um long and 4 and 2 um high, so the block is
-as wide as they are and the bottom row leaves 13 um under its resistors to the V_bl multiplier.
+Sizing's prediction is each block's primitives with the 40 % routing allowance. fuku_bias is 15 %
+over it: n3 is 121 um long and 2 um high, so the block is as wide as n3, and the bottom row leaves
+13 um under its resistors to the V_bl multiplier. p2 stands over p1's left end, in the channel
+under n3, so the mirrors' row is no longer than n3 (it took 8631 um2 with p2 in the row).
 fuku_shaper is 10 % over, with about 47 x 27 um empty in its top row between R_pz and R1. Most
 of fuku_shaper's wiring is the capacitor arrays' own: C1's plate to substrate (57 fF) and its
 spines over the plate (54 fF from csa_out to sh_x). Its trim nets couple neither to csa_out nor
@@ -703,7 +726,7 @@ the switched nets is 0.22 fF to mid and 0.09 fF to sample_b. Its leakage paths a
 junction (its well on mid, which the buffer holds at the hold's level), the buffer's input gate
 and the correction source's gate. Over the 40 ms hold the extracted blocks droop 0.011 / 0.108 /
 -0.010 mV at tt / ss / ff, and the deck's second calculation gives 0.008 / 0.107 / -0.016 mV
-(0.44 / 6.6 / -0.78 fA on 2.18 / 2.45 / 1.93 pF; 6faa34e). The schematic's droop is larger, 0.328 /
+(0.44 / 6.6 / -0.78 fA on 2.18 / 2.45 / 1.93 pF; 6faa34e; with KLU 0.009 / 0.107 / -0.013 mV). The schematic's droop is larger, 0.328 /
 0.356 / 0.331 mV from 17.9 / 22.0 / 16.1 fA; the difference in leakage between the schematic and
 the extraction is not analysed yet. Both are far under the own check's 30 mV.
 
