@@ -296,7 +296,7 @@ nothing under `noopiter`. The deck now finds its operating point by source stepp
 **The solver.** signoff/channel.toml and signoff/blocks.toml run ngspice with `klu`, its KLU
 sparse solver. It gives the same figures on the schematic (every figure of `signoff run
 signoff/channel.toml` within 3.2e-5 of its value with the default solver, on the tree of
-6faa34e), and it runs the extracted blocks' benches four times faster (the bench csa at tt:
+b0ecf29), and it runs the extracted blocks' benches four times faster (the bench csa at tt:
 51 s against 207 s on one core). ngspice runs no `.noise` under KLU, so benches/noise.sp, and
 enc_check's copy of it, switch back with `.option sparse`.
 
@@ -694,8 +694,8 @@ The bench rebalance (benches/rebalance.sp) runs the first 40 ms hold of the chan
 hold_droop deck on the extracted blocks, and holds the own check hold_droop_csa.
 
 Results (`make signoff-blocks` on the tree of 6faa34e, SIGNOFF PASS, 7.4 minutes on three
-cores, and again with KLU and the narrower fuku_bias, 3.5 minutes on five cores, the same rows to
-0.01; fuku_csa's schematic column from `signoff sim signoff/blocks.toml csa --schematic` on the
+cores, and again with KLU and the narrower fuku_bias on the tree of b0ecf29, 3.5 minutes on five
+cores, the same rows to 0.01; fuku_csa's schematic column from `signoff sim signoff/blocks.toml csa --schematic` on the
 tree of 6faa34e):
 
 | figure | limit | tt | ss | ff | least margin |
