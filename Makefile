@@ -7,7 +7,7 @@ VENV     := build/venv
 PYTHON   := $(VENV)/bin/python
 SIGNOFF  ?= signoff
 
-.PHONY: all channel views prims test tcltest pytest venv signoff signoff-prims signoff-blocks signoff-channel \
+.PHONY: all channel views prims test tcltest pytest venv signoff signoff-prims signoff-blocks signoff-channel signoff-extracted \
         kitarea docs checks pending clean devices model model-check sizes sizes-check sizes-diff \
         rtl rtl-bench cosim netlist second guardcheck
 
@@ -124,20 +124,21 @@ cosim: venv $(RTL_SO) $(RTL_PORTS)
 # design/netlist/fuku_channel.spice to the fresh one ([[rebuilt]]).
 NETLIST := build/netlist/fuku_channel.spice
 BLOCKS  := csa bias shaper follower rebalance
+LAYOUTS := $(BLOCKS) channel
 views:
-	rm -f $(NETLIST) $(BLOCKS:%=build/gds/fuku_%.gds)
+	rm -f $(NETLIST) $(LAYOUTS:%=build/gds/fuku_%.gds)
 	mkdir -p build/netlist build/mag build/gds
-	SIZES=design/sizes.json OUT=$(NETLIST) MAGDIR=build/mag GDSDIR=build/gds BLOCKS="$(BLOCKS)" \
+	SIZES=design/sizes.json OUT=$(NETLIST) MAGDIR=build/mag GDSDIR=build/gds BLOCKS="$(LAYOUTS)" \
 	  $(MAGIC) design/netlist/views.tcl </dev/null
 	test -f $(NETLIST)
-	for b in $(BLOCKS); do test -f build/mag/fuku_$$b.mag && test -f build/gds/fuku_$$b.gds || exit 1; done
+	for b in $(LAYOUTS); do test -f build/mag/fuku_$$b.mag && test -f build/gds/fuku_$$b.gds || exit 1; done
 
 # After a change to the sizes or the wiring: the fresh netlist becomes the committed one.
 netlist: views
 	cp $(NETLIST) design/netlist/fuku_channel.spice
 
 channel: prims views
-	@echo "fuku_channel: the netlist and the five blocks' layouts are built (build/netlist, build/mag, build/gds); the top is not yet. The open list:"
+	@echo "fuku_channel: the netlist and the layouts of the five blocks and the top are built (build/netlist, build/mag, build/gds). The open list:"
 	@cat signoff/pending
 
 # The crossings study (signoff/crossings.toml), outside CI: each corner with the kit's resistors
@@ -186,6 +187,10 @@ signoff-blocks: venv views
 signoff-channel: views rtl
 	$(SIGNOFF) run signoff/channel.toml
 
+# every bench of signoff/channel.toml on the extracted layout, outside CI (its budget)
+signoff-extracted: views rtl
+	$(SIGNOFF) run signoff/channel.toml -D 'layout=build/mag/{cell}.mag' --out build/signoff/extracted
+
 signoff: signoff-prims signoff-blocks signoff-channel
 
 # The kit's own device generators for the same devices, for doc/primitives.md.
@@ -208,7 +213,7 @@ checks: signoff-prims
 	bash tests/test_resunit.sh
 
 # The input guard ring on the block's GDS
-GUARD_GDS := build/gds/fuku_csa.gds
+GUARD_GDS := build/gds/fuku_csa.gds build/gds/fuku_channel.gds
 guardcheck: venv views
 	$(PYTHON) -m checks.guardring $(GUARD_GDS)
 

@@ -14,8 +14,6 @@ rshot nshot 0 1
 gshot 0 in nshot 0 {sqrt(2*1.602176634e-19*ileak_na*1e-9/(4*1.380649e-23*300.15*1))}
 xdut in out rp trim0 trim1 vdd vdd 0 fuku_channel
 .include $ROOT/benches/trim_search.inc
-* ngspice runs no .noise under KLU, which signoff/channel.toml asks for
-.option sparse
 .control
 tran 0.1n 150n
 meas tran noise_base find v(out) at=9.9n
@@ -23,7 +21,10 @@ meas tran noise_peak max v(out) from=10n to=150n
 echo "noise_base_v = $&noise_base"
 echo "noise_peak_v = $&noise_peak"
 destroy all
-noise v(out) iq dec 50 1k 10G 1
+* ngspice runs no .noise under KLU, signoff/channel.toml's solver; the transients above keep it.
+* 20 points a decade: 927.09 e at tt on the schematic against 927.71 e at 50 (6faa34e's tree).
+option sparse
+noise v(out) iq dec 20 1k 10G 1
 setplot noise2
 print all > noise_totals.txt
 .endc

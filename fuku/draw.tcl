@@ -127,6 +127,8 @@ proc fuku::draw::rowgeom {N l} {
 #   well     0: no well drawn (the caller draws one around several rows); default 1
 #   pins     0: no port labels (the caller labels its straps); default 1
 #   busw     bus width in nm (default 230; 280 holds a via1 or a via2 where a strap lands)
+#   strap    1: one gate net's poly bar above the up bus, contacted all along and strapped on
+#            metal1, the strap its pin; default 0
 # Returns a dict: xr (the diffusion's right end), ub0 ub1 db0 db1 (up and down buses),
 # kb0 kb1 (the tap's metal1), busr (the buses' right end), pads {net x0 y0 x1 y1 ...},
 # box (all that was drawn, well included), nets (the nets that have a bus here), fingers {gate drain xc yc ...}: each finger that is
@@ -144,6 +146,7 @@ proc fuku::draw::row {spec} {
     set well 1
     set pins 1
     set busw ""
+    set strap 0
     dict with spec {}
     set drawwell $well
     set lic    [r licon.1]
@@ -249,6 +252,8 @@ proc fuku::draw::row {spec} {
         set tb0 [expr {$T + max($pdsp, $pcd - $pe)}]
         set tc0 [expr {$tb0 + $pe}]
         if {$tc0 - $m1e - $my1 < $m1sp} { set tc0 [expr {$my1 + $m1sp + $m1e}] }
+        # strapped: the bar goes over the up bus, whose metal1 sits at the pad's height
+        if {$strap} { set tc0 [expr {$my1 + $m1sp + $bw + $m1sp + $m1e}] }
         set tb0 [expr {$tc0 - $pe}]
         set tc1 [expr {$tc0 + $lic}]
         set tb1 [expr {$tc1 + $pe}]
@@ -408,6 +413,24 @@ proc fuku::draw::row {spec} {
         rect poly $g0 $tb0 $g1 $tb1
         set pcs [column [expr {$g0 + $pe1}] [expr {$g1 - $pe1}] $lic $licsp]
         foreach x $pcs { rect pc $x $tc0 [expr {$x + $lic}] $tc1 }
+        if {$strap} {
+            # li along the bar, an mcon column over it, metal1 over all
+            set lx0 [expr {[lindex $pcs 0] - $lienc}]
+            set lx1 [expr {[lindex $pcs end] + $lic + $lienc}]
+            rect li $lx0 $tc0 $lx1 $tc1
+            foreach x [column [expr {$lx0 + $lienc}] [expr {$lx1 - $lienc}] $ct $ctsp] {
+                rect mcon $x $tc0 [expr {$x + $ct}] $tc1
+            }
+            set sy0 [expr {$tc0 - $m1e}]
+            set sy1 [expr {$tc1 + $m1e}]
+            rect m1 $lx0 $sy0 $lx1 $sy1
+            lappend pads $top $lx0 $sy0 $lx1 $sy1
+            if {$pins} { pin $top metal1 [dict get $ports $top] $lx0 $sy0 $lx1 $sy1 }
+            set dside(left) ""
+            set dside(right) ""
+        }
+    }
+    if {!$lmode && !$split && !$strap} {
         # the pad over the first region going down
         set k [lsearch -exact $regions $down1]
         set pc [lindex $cx $k]

@@ -95,6 +95,40 @@ test mos-edge-1 {L 0.35 and W 0.42 are legal} -body {
     nextbox
     dict get [fuku::mos -dev nfet_01v8_lvt -w 0.42 -l 0.35] cell
 } -result fuku_mos_nfet_01v8_lvt_w0p42_l0p35_nf1
+# a cell's own Magic DRC count, and the gate nets of its extracted devices
+proc strap_check {cell} {
+    load $cell
+    select top cell
+    drc check
+    drc catchup
+    set n [drc listall count total]
+    set dir [file join $::fuku::outdir strap]
+    file mkdir $dir
+    set here [pwd]
+    cd $dir
+    extract all
+    ext2spice lvs
+    ext2spice -o $cell.spice
+    cd $here
+    set gates {}
+    foreach line [split [slurp [file join $dir $cell.spice]] \n] {
+        if {[regexp {^X\S+ \S+ (\S+) } $line -> g]} { dict incr gates $g }
+    }
+    load fuku_test_top
+    return [list $n $gates]
+}
+test mos-strap-1 {-strap: the bar over the drain bus, on metal1 along the row; DRC clean, every gate on g} -body {
+    nextbox
+    set r [fuku::mos -dev nfet_01v8_lvt -w 5 -l 0.35 -nf 112 -strap]
+    list [dict get $r cell] {*}[strap_check [dict get $r cell]]
+} -result {fuku_mos_nfet_01v8_lvt_w5_l0p35_nf112_st 0 {g 112}}
+test mos-strap-2 {-strap on one finger of a pfet} -body {
+    nextbox
+    set r [fuku::mos -dev pfet_01v8_lvt -w 1 -l 0.5 -strap]
+    list [dict get $r cell] {*}[strap_check [dict get $r cell]]
+} -result {fuku_mos_pfet_01v8_lvt_w1_l0p5_nf1_st 0 {g 1}}
+test mos-strap-bad-1 {-strap takes no value} -body { bad fuku::mos -dev nfet_01v8_lvt -w 1 -l 0.35 -strap 1 } -result ok
+
 test mos-edge-2 {nfet_03v3_nvt L 0.5 is legal; 0.905 um, the last grid point under 0.908, too} -body {
     nextbox
     set a [dict get [fuku::mos -dev nfet_03v3_nvt -w 1 -l 0.5] cell]

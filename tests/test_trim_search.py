@@ -1,8 +1,4 @@
-"""Tests of benches/trim_search.inc, the shared trim search, in ngspice: a stand-in circuit whose
-output is a double RC pulse, t exp(-t / tau), peaking about tau after the pulse, with tau set by
-trim_code. The search must keep the code whose peak is nearest 50 ns, in either order of the
-codes, and just past a tie; a code whose operating point puts the output outside 0 to 1.3 V is
-skipped, and the deck exits 1 when every code is."""
+"""Tests of benches/trim_search.inc, the shared trim search, in ngspice."""
 
 import re
 import shutil
@@ -42,19 +38,32 @@ def run(tmp_path, taus, off=0):
 
 
 def search(tmp_path, taus, off=0):
+    """(the code kept, {code: peak ns} of the codes run)"""
     rc, out = run(tmp_path, taus, off)
     assert rc == 0, out[-2000:]
     codes = re.findall(r"^trim_code = (\S+)$", out, re.M)
-    peaks = [float(x) for x in re.findall(r"^trim_peak_ns_\d = (\S+)$", out, re.M)]
+    peaks = {int(c): float(x) for c, x in re.findall(r"^trim_peak_ns_(\d) = (\S+)$", out, re.M)}
     skipped = re.findall(r"^trim_skipped = (\S+)$", out, re.M)
-    assert len(codes) == 1 and len(skipped) == 1 and len(peaks) == 4 - int(float(skipped[0])), out[-2000:]
+    assert len(codes) == 1 and len(skipped) == 1, out[-2000:]
     return int(float(codes[0])), peaks
 
 
 def test_peaks_follow_tau(tmp_path):
-    """The stand-in peaks near tau after the pulse (t exp(-t/tau) of a 1 ns pulse: tau + 0.5 ns)."""
-    _, peaks = search(tmp_path, (70, 52, 45, 38))
-    assert peaks == pytest.approx([70.5, 52.5, 45.5, 38.5], abs=0.3)
+    """The stand-in, t exp(-t/tau) of a 1 ns pulse, peaks tau + 0.5 ns after it."""
+    _, peaks = search(tmp_path, (48, 90, 90, 90))
+    assert [peaks[c] for c in range(4)] == pytest.approx([48.5, 90.5, 90.5, 90.5], abs=0.3)
+
+
+@pytest.mark.parametrize("taus, ran", [
+    ((70, 52, 45, 38), [1, 2]),         # 50 ns between codes 1 and 2
+    ((38, 45, 52, 70), [1, 2]),         # the same, rising with the code
+    ((70, 60, 55, 38), [1, 2, 3]),      # both above: code 2 is nearer, so 3 runs
+    ((38, 45, 47, 70), [1, 2, 3]),      # both below, rising: 3 runs
+    ((52, 45, 38, 30), [1, 2, 0]),      # both below, falling: 0 runs
+    ((48, 90, 90, 90), [1, 2, 0, 3]),   # equal peaks: every code
+])
+def test_codes_run(tmp_path, taus, ran):
+    assert sorted(search(tmp_path, taus)[1]) == sorted(ran)
 
 
 @pytest.mark.parametrize("taus, code", [
@@ -65,6 +74,12 @@ def test_peaks_follow_tau(tmp_path):
 ])
 def test_nearest_code(tmp_path, taus, code):
     assert search(tmp_path, taus)[0] == code
+
+
+@pytest.mark.xfail(strict=True, reason="a known miss: the search takes the peak to move one way "
+                   "with the code, and a trim whose peaks do not keeps a code further from 50 ns")
+def test_peaks_not_monotonic(tmp_path):
+    assert search(tmp_path, (60, 45, 70, 50))[0] == 3
 
 
 def test_just_past_a_tie(tmp_path):

@@ -1,7 +1,10 @@
 # design/layout/bias.tcl: fuku_bias, the bias network.
 source [file join [file dirname [file normalize [info script]]] layout.tcl]
 
-namespace eval fuku::layout::bias {}
+namespace eval fuku::layout::bias {
+    # the vdd rail over the pfet mirrors: its y in the block's um, for the top's stack
+    variable vdd_rail 0
+}
 
 # fuku::layout::bias -sizes FILE: draws fuku_bias into fuku::outdir; returns its dict
 proc fuku::layout::bias {args} {
@@ -65,6 +68,7 @@ proc fuku::layout::bias::wires {} {
     set t3 [g [expr {$top + 5.6}]]
     lassign [bbox n3] - n3_bot - n3_top
     set u1 [g [expr {$rowb_top + 1.2}]]
+    variable vdd_rail $u1
 
     # rp: the reference's gate and drain, the filter's far end
     set x0 [g [cx n1/g0]]

@@ -1,7 +1,10 @@
 # design/layout/rebalance.tcl: fuku_rebalance, the gated baseline rebalance.
 source [file join [file dirname [file normalize [info script]]] layout.tcl]
 
-namespace eval fuku::layout::rebalance {}
+namespace eval fuku::layout::rebalance {
+    # the tails' escapes: net {x y} in the block's um, where each ends on metal3 at its top edge
+    variable ends {}
+}
 
 # fuku::layout::rebalance -sizes FILE: draws fuku_rebalance into fuku::outdir; returns its dict
 proc fuku::layout::rebalance {args} {
@@ -25,6 +28,7 @@ proc fuku::layout::rebalance {args} {
     row $x0 $y $g {ea_pair ea_load}
 
     rebalance::wires
+    rebalance::escapes
     labels {in corr/d sample ea_gate/g vdd ea_load/b vss buf_pair/b vbl ea_pair/ga
                        csa_out ea_pair/gb ea_tail ea_gate/s hold corr/g buf_tail buf_pair/s}
     return [finish fuku_rebalance]
@@ -179,4 +183,33 @@ proc fuku::layout::rebalance::wires {} {
     wire -from [list [g [cx sw_c/b]] $yw] -to [list $xe $yw] -metal metal1 -width 0.2
     wire -from [list $xe $yw metal1] -to [list $spine_vdd $c3 metal3] -metal metal4 -vmetal metal3 -width $s \
         -through [list $xe $c3]
+}
+
+# the two tails' pins lie inside the rows, between metal2 and metal4 wires where no stack fits;
+# each leaves on metal2 to the right margin and rises on metal3 to the block's top edge
+proc fuku::layout::rebalance::escapes {} {
+    namespace import ::fuku::layout::*
+    variable ends
+    set n 0.3
+    lassign [bbox] - - - top
+    lassign [bbox buf_pair] - row2_bot
+    lassign [bbox ea_gate] - row3_bot
+    set ye [g [expr {$top - 0.15}]]
+
+    # ea_tail: off the tail switch's source to its left, under the row, up beside the vdd spine
+    set x1 [g [expr {[lindex [pin ea_gate/s] 0] - 0.33}]]
+    set y1 [g [expr {$row3_bot - 0.5}]]
+    set xe [g [expr {[lindex [bbox sw_b] 2] - 0.14}]]
+    # on metal1 under the row: sample_b's metal2 riser stands in channel C
+    wire -from ea_gate/s -to [list $xe $y1 metal3] -metal metal1 -width 0.23 -through [list $x1 [g [cy ea_gate/s]] $x1 $y1]
+    wire -from [list $xe $y1] -to [list $xe $ye] -metal metal3 -width $n
+    dict set ends ea_tail [list $xe $ye]
+
+    # buf_tail: the pair's source bus at its end, down into channel B, clear of sw_b's drain
+    set x2 [g [expr {[lindex [pin buf_pair/s] 2] - 0.16}]]
+    set y2 [g [expr {$row2_bot - 0.42}]]
+    set xb [g [expr {$xe - 1.05}]]
+    wire -from buf_pair/s -to [list $xb $y2 metal3] -metal metal2 -width $n -through [list $x2 $y2]
+    wire -from [list $xb $y2] -to [list $xb $ye] -metal metal3 -width $n
+    dict set ends buf_tail [list $xb $ye]
 }

@@ -1,8 +1,8 @@
 * fuku_channel: written by make views (design/netlist/netlist.tcl) from design/sizes.json and design/netlist/wiring.tcl; a generated file, do not edit
 * Each part's subcircuit is the .spice that its fuku:: call writes, copied as it is.
 
-* fuku_mos_nfet_01v8_lvt_w5_l0p35_nf112: written by fuku::mos from its parameters (not extracted)
-.subckt fuku_mos_nfet_01v8_lvt_w5_l0p35_nf112 d g s b
+* fuku_mos_nfet_01v8_lvt_w5_l0p35_nf112_st: written by fuku::mos from its parameters (not extracted)
+.subckt fuku_mos_nfet_01v8_lvt_w5_l0p35_nf112_st d g s b
 XM1 d g s b sky130_fd_pr__nfet_01v8_lvt w=5 l=0.35
 XM2 d g s b sky130_fd_pr__nfet_01v8_lvt w=5 l=0.35
 XM3 d g s b sky130_fd_pr__nfet_01v8_lvt w=5 l=0.35
@@ -117,9 +117,9 @@ XM111 d g s b sky130_fd_pr__nfet_01v8_lvt w=5 l=0.35
 XM112 d g s b sky130_fd_pr__nfet_01v8_lvt w=5 l=0.35
 .ends
 
-* fuku_guardring_psub_fuku_mos_nfet_01v8_lvt_w5_l0p35_nf112: written by fuku::guardring from its parameters (not extracted)
-.subckt fuku_guardring_psub_fuku_mos_nfet_01v8_lvt_w5_l0p35_nf112 b
-* no devices: the ring is the net b, around fuku_mos_nfet_01v8_lvt_w5_l0p35_nf112
+* fuku_guardring_psub_fuku_mos_nfet_01v8_lvt_w5_l0p35_nf112_st: written by fuku::guardring from its parameters (not extracted)
+.subckt fuku_guardring_psub_fuku_mos_nfet_01v8_lvt_w5_l0p35_nf112_st b
+* no devices: the ring is the net b, around fuku_mos_nfet_01v8_lvt_w5_l0p35_nf112_st
 .ends
 
 * fuku_mos_nfet_01v8_lvt_w4_l0p35_nf12: written by fuku::mos from its parameters (not extracted)
@@ -742,8 +742,8 @@ XD2 sub sub sub sky130_fd_pr__res_xhigh_po_0p35 l=17.5
 .ends
 
 .subckt fuku_csa in vdd vss vcas load_ref csa_out
-xin csa_d in vss vss fuku_mos_nfet_01v8_lvt_w5_l0p35_nf112
-xring vss fuku_guardring_psub_fuku_mos_nfet_01v8_lvt_w5_l0p35_nf112
+xin csa_d in vss vss fuku_mos_nfet_01v8_lvt_w5_l0p35_nf112_st
+xring vss fuku_guardring_psub_fuku_mos_nfet_01v8_lvt_w5_l0p35_nf112_st
 xcas csa_hi vcas csa_d vss fuku_mos_nfet_01v8_lvt_w4_l0p35_nf12
 xload load_ref load_ref csa_hi load_g vdd vdd fuku_mirror_pfet_01v8_lvt_w10_l4_r1x24_cc_gs_d1
 xfilt_r load_ref load_fm load_fm load_g vss fuku_resarray_res_xhigh_po_w0p35_u50_r20x20_d1

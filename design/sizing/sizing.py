@@ -118,8 +118,11 @@ def limits(path=LIMITS_FILE):
 
 # --- the parts ---------------------------------------------------------------------------------
 
-def mos(dev, w, l, nf, role, **extra):
-    return dict({"call": "mos", "opts": {"-dev": dev, "-w": w, "-l": l, "-nf": nf}, "role": role}, **extra)
+def mos(dev, w, l, nf, role, strap=False, **extra):
+    opts = {"-dev": dev, "-w": w, "-l": l, "-nf": nf}
+    if strap:
+        opts["-strap"] = True
+    return dict({"call": "mos", "opts": opts, "role": role}, **extra)
 
 
 def mirror(dev, w, l, ratio, role, gate="common", centroid=False, **extra):
@@ -159,7 +162,9 @@ def parts(cc_csa, cc_amp, rpz_units, hold, r1=(1.41, 2, 2, 6, 3), r2=(1.41, 8, 2
         "csa": {"about": "charge-sensitive preamplifier: input device in its psub ring, cascode, pfet load mirror "
                          "with a filtered split gate, native follower inside the loop, Cf, T-network DC feedback",
                 "parts": {
-                    "in": mos(n, 5, 0.35, 112, "input device, gate on the input", name="csa_in"),
+                    # its gate strapped on metal1: fed from one end through li, the extracted gate's
+                    # kOhm took ENC from 1128 to 1862 e at ss
+                    "in": mos(n, 5, 0.35, 112, "input device, gate on the input", strap=True, name="csa_in"),
                     "ring": {"call": "guardring", "opts": {"-around": "csa_in", "-kind": "psub"},
                              "role": "psub guard ring around the input device, on ground"},
                     "cas": mos(n, 4, 0.35, 12, "cascode, gate at V_cas"),

@@ -189,10 +189,14 @@ same 52 values in spec/values.csv on the flat netlist (at 86064cc) and on the bl
 
 ## Step 4: the benches
 
-Every bench first runs the shared trim search (benches/trim_search.inc): the 100 fC pulse at each
-code of trim[1:0], and the code whose output peak, from the pulse's start, is nearest 50 ns. The
-deck prints each code's peak and trim_code, then runs at that code. Each has the 10 pF detector at
-the input, 1 pF at the output and R_P from vdd.
+Every bench first runs the shared trim search (benches/trim_search.inc): the 100 fC pulse at the
+codes of trim[1:0], and the code whose output peak, from the pulse's start, is nearest 50 ns. The
+trim adds conductance with the code, so the peak moves one way with it. The search runs codes 1
+and 2; when 50 ns lies between their peaks the nearer wins, else it runs the neighbour beyond the
+nearer one (code 0 or 3). A skipped code or two equal peaks run all four. A trim whose peaks do
+not move one way could keep a code further from 50 ns: tests/test_trim_search.py holds that case
+as a known miss. The deck prints the peak of each code it ran and trim_code, then runs at that
+code. Each has the 10 pF detector at the input, 1 pF at the output and R_P from vdd.
 
 signoff runs each bench's post from the project's root with SIGNOFF_DIR set to the run's folder.
 To run a post by hand, give it the folder with `--dir DIR`. A post prints its figures as
@@ -602,6 +606,13 @@ Two parts changed on their way into the layout:
   against 2567 um2, the predicted figures of `make sizes` unchanged.
 - In a centroid mirror, d0's strap lay 0.16 um from d1's metal3 strap, so no via2 could land on
   it. The metal2 straps are now as wide as a via2 and keep m3.2 from the metal3 strap.
+- The whole channel's first extraction gave 1862 e at ss (1128 e on the schematic). The largest
+  noise came from resistors of 300 Ohm to 2 kOhm on the input net: fuku::mos fed the poly bar of
+  its 112 gates from one end through a li strip some 70 um long. `fuku::mos -strap` now lifts the
+  bar over the drain bus and straps it on metal1 along the row, with an mcon at every step, and
+  csa_in is drawn with it (`make sizes`: csa.in takes `-strap`, 451 um2 against 438 um2). The
+  same bench then gave 1224 e (`signoff sim signoff/channel.toml noise --corner ss` on the tree
+  after 2882c9c with this change).
 
 ### fuku_bias
 
@@ -646,6 +657,37 @@ its nf1 devices' pins lie too close together for metal3 pads. The inverter's sou
 its tap, is joined to vss by metal over the top of the block: signoff's lvs refuses a source fed
 only through the substrate.
 
+The two tails' pins, ea_tail and buf_tail, sit inside the rows between metal2 and metal4 wires,
+where no via stack from above fits. Each leaves its pin on a low metal to the block's right
+margin and rises on metal3 to its top edge (`fuku::layout::rebalance::ends` gives the two ends
+to the top).
+
+### fuku_channel
+
+fuku_channel places the five blocks in three rows. fuku_rebalance stands beside fuku_bias at
+the bottom, fuku_shaper spans the middle, and fuku_csa is at the top with fuku_follower at its
+right, under the shaper's amplifier. The box is 172.5 x 227.8 um. Between the rows lie lanes of
+metal4 tracks: five over the bias network and three under the CSA. The long runs cross the
+blocks on metal5, which no block uses, and drop to a lane or a pin through a via stack.
+
+| net | route |
+|---|---|
+| in | from the CSA's own metal4 run between C_f's spines, down the channel's left edge on metal5, to the correction source's drain |
+| csa_out | the CSA's follower down over the shaper to lane L1, C1's plate at the shaper's left edge, the error amplifier's input and the bias network's sink |
+| vcas | lane A from the CSA's cascode gate to the shaper's, down to the bias network's p1 |
+| load_ref | from the bias network's n2 diode, below its strap, up the middle to the CSA load's metal4 run |
+| out | lane B from the shaper's C2 to the follower's own metal4, and down to the bias network's n2 |
+| amp_hi | up the right side from the bias network's p1 to C_c's top plate (metal4, since the plate's bus takes no via4) and on to the follower's gate |
+| vdd | the bias network's rail up into the CSA's load strap and across to the follower's drain; the rebalance on lane L2 |
+| vss | lane C under the CSA's ring and the follower, down to n3's body strap; C_c's plate on lane L1; the rebalance from the foot of its vss spine to the bias network's bottom rail |
+| ea_tail, buf_tail, vbl | from the rebalance's escapes and its V_bl pin, on metal3 and lanes L4 and L5, to the bias network's n3 and p2 |
+
+Every port of the channel (in, out, rp, trim0, trim1, sample, vdd, vss) and every probed net
+(csa_out, out, hold) is labelled on its block's pin in the top cell. A stack must not land its
+vias half over a block's own: the CSA's input and its vdd are therefore reached on the block's
+own metal4 and metal3 runs, not on their pins. Lane L3 carries nothing: ea_tail goes straight
+from the rebalance's top edge into n3's drain on metal2.
+
 ### The wiring call
 
     fuku::wire -from csa_in/g -to rb/b1 -metal metal4 -vmetal metal3 -width 0.4 -through {42.71 22.52}
@@ -683,8 +725,10 @@ klayout.db, and one from Magic's GDS of a catalog ring.
 
 signoff/blocks.toml runs drc, lvs and pex (`parasitics = "rc"`) of each block against
 build/netlist/fuku_<block>.spice, and its own rows. Its area rows give each block the share of
-the channel's 40000 um2 that its primitives take of all the channel's (make sizes: fuku_csa 8651
-of 22359 um2, so 15476 um2). The bench csa (benches/csa.sp) runs the extracted fuku_csa inside
+the channel's 40000 um2 that its primitives take of all the channel's (make sizes: fuku_csa 8678
+of 22386 um2, so 15505 um2). fuku_channel itself is in the same run, drc, lvs and pex, and
+holds the specification's 40000 um2 in the row channel_area; guard_ring_channel is the guard-ring
+fault again, which `make guardcheck` must also find on fuku_channel's GDS. The bench csa (benches/csa.sp) runs the extracted fuku_csa inside
 the channel's other blocks, all extracted, trim code 1, the window held open, and holds the
 preamplifier's rise to the specification's 15 ns. Its two faults are the specification's:
 guard_ring (the ring deleted) must fail `make guardcheck`, and feedback_mim_open (Cf's top plate
@@ -693,24 +737,25 @@ cut from the input) must fail lvs of fuku_csa.
 The bench rebalance (benches/rebalance.sp) runs the first 40 ms hold of the channel's
 hold_droop deck on the extracted blocks, and holds the own check hold_droop_csa.
 
-Results (`make signoff-blocks` on the tree of 6faa34e, SIGNOFF PASS, 7.4 minutes on three
-cores, and again with KLU and the narrower fuku_bias on the tree of b0ecf29, 3.5 minutes on five
-cores, the same rows to 0.01; fuku_csa's schematic column from `signoff sim signoff/blocks.toml csa --schematic` on the
-tree of 6faa34e):
+Results (`make signoff-blocks` on the tree committed after 2882c9c, with the strapped input
+device, the rebalance's escapes and fuku_channel: SIGNOFF PASS, 3.6 minutes on four cores;
+fuku_csa's schematic column from `signoff sim signoff/blocks.toml csa --schematic` on the tree
+of 6faa34e). The strap made csa_rise 8 to 11 % slower than at b0ecf29 (8.26 / 9.89 / 7.03 ns).
 
 | figure | limit | tt | ss | ff | least margin |
 |---|---|---|---|---|---|
-| csa_rise, extracted | at most 15 ns | 8.26 | 9.89 | 7.03 | 5.1 ns (ss) |
+| csa_rise, extracted | at most 15 ns | 8.97 | 10.96 | 7.30 | 4.0 ns (ss) |
 | csa_rise, schematic | | 8.09 | 9.99 | 6.51 | |
 | rebalance_hold_csa, extracted | at most 30 mV | 6.13 | 7.88 | 4.95 | 22.1 mV (ss) |
 
 | block | size, um | area, um2 | its row | sizing's prediction | wiring_fF | drc, lvs |
 |---|---|---|---|---|---|---|
-| fuku_csa | 140.7 x 91.2 | 12867 | at most 15476 | 12111 | 907 | pass, 268 devices, 6 ports |
-| fuku_bias | 120.6 x 67.8 | 8188 | at most 9106 | 7126 | 356 | pass, 204 devices, 11 ports |
-| fuku_shaper | 155.1 x 57.4 | 8910 | at most 10393 | 8134 | 255 | pass, 93 devices, 7 ports |
-| fuku_follower | 28.2 x 47.0 | 1325 | at most 1904 | 1490 | 19.6 | pass, 6 devices, 4 ports |
-| fuku_rebalance | 49.9 x 48.7 | 2441 | at most 3119 | 2442 | 104 | pass, 47 devices, 9 ports |
+| fuku_csa | 140.7 x 91.2 | 12867 | at most 15505 | 12149 | 919 | pass, 268 devices, 6 ports |
+| fuku_bias | 120.6 x 67.8 | 8188 | at most 9095 | 7126 | 356 | pass, 204 devices, 11 ports |
+| fuku_shaper | 155.1 x 57.4 | 8910 | at most 10380 | 8134 | 255 | pass, 93 devices, 7 ports |
+| fuku_follower | 28.2 x 47.0 | 1325 | at most 1902 | 1490 | 19.6 | pass, 6 devices, 4 ports |
+| fuku_rebalance | 49.9 x 48.7 | 2441 | at most 3115 | 2442 | 109 | pass, 47 devices, 9 ports |
+| fuku_channel | 172.5 x 227.8 | 39348 | at most 40000 | 31340 | 1857 | pass, 618 devices, 8 ports |
 
 Sizing's prediction is each block's primitives with the 40 % routing allowance. fuku_bias is 15 %
 over it: n3 is 121 um long and 2 um high, so the block is as wide as n3, and the bottom row leaves
