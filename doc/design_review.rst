@@ -39,12 +39,12 @@ or mislead without a wrong figure. Figures name their run in the README.
      - an opened feedback MiM crashed the pulse deck
      - medium
      - each figure measured on its own, --may-fail; probed nets are block ports
-     - tests/test_pulse.py; tcltest netlist-good-3; lvs of the five blocks, each port labelled; fault feedback_mim_open fails lvs of fuku_csa, its gain entry waits for the whole channel
+     - tests/test_pulse.py; tcltest netlist-good-3; lvs of the five blocks and fuku_channel, each port labelled; fault feedback_mim_open fails lvs of fuku_csa, its gain entry waits for the extraction's benches in CI
    * - DR-6
      - no passive tau holds 40 to 60 ns at ss and ff
      - high
-     - 2-bit trim, the shared trim search
-     - bench pulse, spec:peaking; tests/test_trim_search.py
+     - 2-bit trim, the shared trim search (two or three codes)
+     - bench pulse, spec:peaking; tests/test_trim_search.py, one known miss
    * - DR-7
      - on-chip res_xhigh_po reference breaks idd and ENC
      - high

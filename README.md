@@ -570,6 +570,7 @@ crossing would need a pending row over the whole row and would hide a regression
     make views
     make signoff-blocks
     make guardcheck
+    make signoff-extracted
 
 The layout is drawn block by block in design/layout/, from the committed design/sizes.json
 through the loader that the netlist uses. design/layout/layout.tcl draws a block's parts once
@@ -577,7 +578,7 @@ in a scratch cell for the sizes their calls return, then again at places compute
 sizes and from the other parts' boxes; no coordinate of a part is typed. The nets are drawn with
 `fuku::wire`, and `fuku::pinlabel` puts each port on the pin's own metal in the block's top cell.
 `make views` writes build/mag/fuku_<block>.mag and build/gds/fuku_<block>.gds for the five
-blocks; the top follows.
+blocks and for fuku_channel, which joins them.
 
 Two parts were re-sized on their way into the layout, since neither folded into a floorplan of
 this size. Bias n3 at 25:1:1 has odd counts, so fuku::mirror draws it with four fingers a unit,
@@ -611,8 +612,7 @@ Two parts changed on their way into the layout:
   its 112 gates from one end through a li strip some 70 um long. `fuku::mos -strap` now lifts the
   bar over the drain bus and straps it on metal1 along the row, with an mcon at every step, and
   csa_in is drawn with it (`make sizes`: csa.in takes `-strap`, 451 um2 against 438 um2). The
-  same bench then gave 1224 e (`signoff sim signoff/channel.toml noise --corner ss` on the tree
-  after 2882c9c with this change).
+  same bench then gave 1224 e (`make signoff-extracted` on the tree of dc903aa).
 
 ### fuku_bias
 
@@ -687,6 +687,46 @@ Every port of the channel (in, out, rp, trim0, trim1, sample, vdd, vss) and ever
 vias half over a block's own: the CSA's input and its vdd are therefore reached on the block's
 own metal4 and metal3 runs, not on their pins. Lane L3 carries nothing: ea_tail goes straight
 from the rebalance's top edge into n3's drain on metal2.
+
+### The channel on its extraction
+
+`make signoff-extracted` runs every bench of signoff/channel.toml on fuku_channel extracted with
+its wiring's resistance and capacitance (1857 fF of wiring, about 30000 resistors). CI does not:
+the run takes 125 CPU minutes, twice CI's budget for all of .ci/run on two cores, so CI holds the
+schematic to the rows and signoff/pending carries both sets of figures. Figures below are from
+`make signoff-extracted` on the tree of dc903aa (28.8 minutes on six cores); the schematic's are
+from 6faa34e.
+
+| row | limit | extracted tt / ss / ff | schematic tt / ss / ff |
+|---|---|---|---|
+| enc | at most 1200 e | 1061 / **1224** / 817 | 928 / 1128 / 743 |
+| enc_model | at most 30 % | 7.1 / 5.1 / 11.8 | 0.8 / 2.6 / 3.3 |
+| inl | at most 1.0 % | 0.48 / 0.76 / 0.56 | 0.43 / 0.56 / 0.42 |
+| rise | at most 15 ns | 9.10 / 11.35 / 7.08 | 8.09 / 10.36 / 6.35 |
+| peaking | 40 to 60 ns | 46.1 / 53.8 / 54.8 (codes 2 / 3 / 0) | 52.5 / 51.5 / 52.6 (codes 1 / 3 / 0) |
+| gain | 1.0 to 2.0 mV/fC | 1.385 / 1.177 / 1.601 | 1.481 / 1.251 / 1.712 |
+| idd | at most 500 uA | 424 / 387 / 455 | 427 / 390 / 458 |
+| baseline | at most 30 mV | 1.26 / 1.68 / 0.98 | 1.15 / 1.52 / 0.91 |
+| area | at most 40000 um2 | 39348 | |
+| baseline_leak | at most 30 mV | 7.1 / 9.5 / 5.5 | 6.4 / 8.5 / 5.1 |
+| hold_droop_csa | at most 30 mV | 6.5 / 8.2 / 5.4 | 6.2 / 7.9 / 5.0 |
+| veto_tail_csa | at most 30 mV | not measured / 0.65 / 0.28 | 0.28 / 0.31 / 0.15 |
+
+Every row holds on the extraction but enc at ss, 24 e over. Extraction moved gain by -6 %, rise by
++9 to +13 % and ENC by +8 to +14 %. The nets that did it:
+- The input device's gate. Fed from one end through 70 um of li, its extracted gate carried
+  resistors of 300 Ohm to 2 kOhm, and ENC at ss was 1862 e; `fuku::mos -strap` brought it to
+  1224 e (fuku_csa, above).
+- The charge gain, 6 % under the schematic's at ss (0.1885 against 0.2005 uV/e in the noise
+  bench). The CSA's own step falls 2 % extracted (the bench csa of signoff/blocks.toml); in
+  carries 121 fF of wiring and coupling, csa_out 198 fF and amp_hi 46 fF.
+- The output's wiring resistance: 13 Ohm between the follower and the port adds 145 e of
+  unshaped noise up to the bench's 10 GHz.
+At tt the veto_tail deck and 3 of the 30 baseline samples stop with ngspice's "timestep too small" a few
+ps into the transient, at nodes of trim0's and vss's extracted wiring; the same decks run at ss
+and ff. The fault input_tenth_width can catch nothing there, since spec:enc misses without it.
+feedback_mim_open has its second entry in signoff/channel.toml, spec:gain; CI's run, which names
+no layout, cannot catch it, and signoff/pending says so.
 
 ### The wiring call
 
@@ -789,7 +829,7 @@ matches 268 devices and 6 ports, and both faults are caught: guard_ring by `make
 
 | target | does |
 |---|---|
-| `all`, `channel` | `prims` and `views`; prints signoff/pending (fuku_channel has no layout of its own yet) |
+| `all`, `channel` | `prims` and `views`; prints signoff/pending |
 | `prims` | the cells of prims/catalog.tcl and prims/sweep.tcl into build/mag |
 | `views` | from design/sizes.json: the netlist of fuku_channel and of each block (build/netlist), and the drawn blocks' layouts (build/mag, build/gds) |
 | `netlist` | `views`, then the fresh netlist becomes the committed design/netlist/fuku_channel.spice |
@@ -801,9 +841,10 @@ matches 268 devices and 6 ports, and both faults are caught: guard_ring by `make
 | `checks` | the own checks of tests/: docs generator, GDS box, pair, mirror and MIM benches |
 | `signoff` | `signoff-prims`, `signoff-blocks`, then `signoff-channel` |
 | `signoff-prims` | `signoff run signoff/primitives.toml`: the catalog's and the sweep's cells, with its two faults (tests/faults/) |
-| `signoff-blocks` | `views` and `rtl`, then `signoff run signoff/blocks.toml`: drc, lvs and pex of each drawn block, its rows, the faults guard_ring and feedback_mim_open |
+| `signoff-blocks` | `views`, then `signoff run signoff/blocks.toml`: drc, lvs and pex of each block and of fuku_channel, their rows, the faults guard_ring, guard_ring_channel and feedback_mim_open |
 | `guardcheck` | checks/guardring.py on every GDS that holds csa_in (build/gds/fuku_csa.gds) |
 | `signoff-channel` | `views` and `rtl`, then `signoff run signoff/channel.toml`: every bench of step 4 and of the rebalance loop on the schematic at tt, ss and ff, the netlist's rebuilt check, and the faults of tests/faults/ (shaper_third_squares, input_tenth_width, stuck_sample and the sequencer's three) |
+| `signoff-extracted` | `views` and `rtl`, then the same run on fuku_channel's extracted layout (`-D layout=build/mag/{cell}.mag`, into build/signoff/extracted); outside CI, for its time |
 | `crossings` | the crossings study (signoff/crossings.toml, not in CI): pulse, noise, linearity, supply, hold_droop and veto_tail at nine corners, with the kit's and with temperature-true resistors; writes doc/crossings.md |
 | `kitarea` | the kit's own device generators for the same devices, into build/kit |
 | `docs` | doc/primitives.md from `kitarea` |
